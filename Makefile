@@ -1,0 +1,66 @@
+# zuloom -- what a user asks for.
+#   make leaf  CELL=cfglat_1   draw one cell: .mag, GDS, CDL, LEF under build/cells/
+#   make check CELL=cfglat_1   every per-cell gate, each printing its figure
+#   make char  CORNER=tt       the Liberty of every leaf at that corner, into views/
+#   make views                 every library view (LEF, Liberty per corner, Verilog) into views/
+#   make macro                 the routed spine block (a configuration column)
+#   make test                  set-up, every view rebuilt into build/views, every gate
+SHELL   := /bin/bash
+CELL    ?= cfglat_1
+CORNER  ?= tt
+CORNERS := tt ss ff
+NUM_CORES ?= $(shell nproc)
+export NUM_CORES
+ZU      := tclsh zu/cli.tcl
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc zuloom.tcl
+CELLS   := $(notdir $(wildcard cells/*))
+
+.PHONY: setup leaf leaves check char views macro test clean kit
+
+setup: build/.setup
+build/.setup: .ci/setup
+	bash .ci/setup
+	@mkdir -p build && touch $@
+
+kit:
+	@$(ZU) kit_root >/dev/null
+
+leaf: kit
+	@echo "zu::leaf $(CELL); quit -noprompt" | $(MAGIC) | grep -v '^Reading "' ; test -f build/cells/$(CELL)/zuloom__$(CELL).gds
+
+leaves: kit
+	@for c in $(CELLS); do $(MAKE) --no-print-directory leaf CELL=$$c || exit 1; done
+
+check: leaf
+	ZU_CELLS=$(CELL) tclsh tests/all.tcl -file "cell_*.test"
+
+char: leaves
+	$(ZU) char $(CORNER) views
+
+views: leaves
+	$(ZU) write_lef views
+	$(MAKE) -j3 $(addprefix char-,$(CORNERS)) OUT=views
+	$(ZU) write_verilog views
+
+# Corners side by side: one ngspice process (one thread) per corner.
+char-%:
+	$(ZU) char $* $(OUT)
+
+# Rebuild every view into build/views; the rebuild gate compares it with views/.
+build/views/.done: leaves
+	mkdir -p build/views
+	$(ZU) write_lef build/views
+	$(MAKE) -j3 $(addprefix char-,$(CORNERS)) OUT=build/views
+	$(ZU) write_verilog build/views
+	touch $@
+
+macro: kit
+	$(ZU) macro
+
+test: setup kit
+	rm -f build/views/.done
+	$(MAKE) build/views/.done
+	tclsh tests/all.tcl
+
+clean:
+	rm -rf build
