@@ -27,6 +27,13 @@ namespace eval zu::tpl {
     variable sa 0.265  sb 0.265  sd 0.28
     # In-cell wiring: li1 runs vertically, met1 horizontally (nonpreferred to
     # the router's met1/li1), leaving the router its own directions.
+    # Wells and full-width implant bands (y, um), as the kit's cells have them:
+    # bands that stop short of the cell edge leave slivers beside kit cells and
+    # taps that KLayout's deck flags (psdm.1, nsdm.1, hvtp.2, npc.2).
+    variable nwell_y1   1.305
+    variable nsdm_y     {-0.19 1.015}
+    variable psdm_y     {1.355 2.91}
+    variable hvtp_y     {1.25 2.72}
 }
 
 proc zu::tpl::width {sites} { return [expr {$sites * $zu::tpl::site}] }
