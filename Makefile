@@ -15,7 +15,10 @@ ZU      := tclsh zu/cli.tcl
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc zuloom.tcl
 CELLS   := $(notdir $(wildcard cells/*))
 
-.PHONY: setup leaf leaves check char views macro test clean kit
+.PHONY: all setup leaf leaves check char views macro test clean kit
+
+# The main job: every library view, then the routed block.
+all: setup views macro
 
 setup: build/.setup
 build/.setup: .ci/setup
@@ -26,6 +29,7 @@ kit:
 	@$(ZU) kit_root >/dev/null
 
 leaf: kit
+	@$(ZU) need_tool magic
 	@echo "zu::leaf $(CELL); quit -noprompt" | $(MAGIC) | grep -v '^Reading "' ; test -f build/cells/$(CELL)/zuloom__$(CELL).gds
 
 leaves: kit
@@ -57,9 +61,13 @@ build/views/.done: leaves
 macro: kit
 	$(ZU) macro
 
+# The gates check what the build left; a build that fails leaves files
+# missing, and the gates that need them fail by name, so the run always ends
+# with its count.
 test: setup kit
 	rm -f build/views/.done
-	$(MAKE) build/views/.done
+	-$(MAKE) build/views/.done
+	-$(MAKE) macro
 	tclsh tests/all.tcl
 
 clean:

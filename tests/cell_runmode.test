@@ -1,0 +1,69 @@
+# Gate 5: retention in run mode.  WL low, RESET_B high, D a square wave of
+# runmode_period_ns (10 ns: one rise and one fall a cycle) for
+# runmode_cycles (100) cycles, one instance holding 0 and one holding 1, on
+# the extracted R+C netlist at every spec.tcl corner: every piece of the
+# storage nets A, XB and Q stays within runmode_rail_frac (5 %) of VDD of its
+# rail for the whole run, so none flips.
+package require tcltest 2
+namespace import -force ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. zuloom.tcl]
+
+set rcells [expr {[info exists env(ZU_CELLS)] ? $env(ZU_CELLS) : [zu::cells]}]
+
+foreach c $rcells {
+    foreach corner [dict keys $zu::spec::corners] {
+        test runmode-$c-$corner "$c at $corner: storage nodes stay within runmode_rail_frac of their rails while D toggles" -body {
+            set net [zu::bench::read_netlist [zu::bench::extracted $c rc] [zu::full_name $c]]
+            set report [zu::runmode::run $net $corner [zu::build_dir tests runmode $c]]
+            lassign [zu::runmode::window] w0 w1
+            puts "cell_runmode: $c at $corner ([zu::spec::corner $corner vdd] V), D period [zu::bench::bench_value runmode_period_ns] ns x [zu::bench::bench_value runmode_cycles] cycles, window ${w0}-${w1} ns:\n$report"
+            regexp -all {holds} $report
+        } -match regexp -result {^[1-9][0-9]*$}
+    }
+
+    test runmode-$c-damage "$c: a copy of the extracted netlist without its feedback transmission gate (A to Q) fails at tt" -body {
+        set dir [zu::build_dir tests runmode $c damaged]
+        lassign [zu::bench::drop_channel_copy [zu::bench::extracted $c rc] \
+            [file join $dir [zu::full_name $c].nofeedback.spice] [zu::full_name $c] A Q] copy dropped
+        puts "cell_runmode: damaged copy without devices $dropped"
+        if {[catch {zu::runmode::run [zu::bench::read_netlist $copy [zu::full_name $c]] tt $dir} m]} {
+            puts "cell_runmode: the damaged copy fails, as it must:\n$m"
+            error $m
+        }
+        set m
+    } -returnCodes error -match glob -result {*leave the rail band*}
+}
+
+# Limits: the judge on synthetic waveforms (a node held at a rail with one
+# excursion) just past and just inside the band, over and under each rail.
+proc runmode_wave {rail excursion} {
+    # 0..100 ns at 1 ns, one sample moved by excursion at 50 ns
+    set w {}
+    for {set t 0} {$t <= 100} {incr t} { lappend w $t [expr {$t == 50 ? $rail + $excursion : $rail}] }
+    return $w
+}
+proc runmode_judge_wave {level rail excursion vdd} {
+    lassign [zu::runmode::extremes [runmode_wave $rail $excursion]] mn mx
+    expr {![catch {zu::runmode::judge [list [list synthetic $level $mn $mx]] $vdd}]}
+}
+
+test runmode-limit-1 "judge: a high node dipping just past the band fails, just inside passes; overshoot likewise" -body {
+    set vdd 1.8
+    set b [expr {[dict get $zu::spec::limits runmode_rail_frac] * $vdd}]
+    list [runmode_judge_wave 1 $vdd [expr {-1.01 * $b}] $vdd] [runmode_judge_wave 1 $vdd [expr {-0.99 * $b}] $vdd] \
+         [runmode_judge_wave 1 $vdd [expr {1.01 * $b}] $vdd]  [runmode_judge_wave 1 $vdd [expr {0.99 * $b}] $vdd]
+} -result {0 1 0 1}
+
+test runmode-limit-2 "judge: a low node rising just past the band fails, just inside passes; undershoot likewise" -body {
+    set vdd 1.6
+    set b [expr {[dict get $zu::spec::limits runmode_rail_frac] * $vdd}]
+    list [runmode_judge_wave 0 0.0 [expr {1.01 * $b}] $vdd] [runmode_judge_wave 0 0.0 [expr {0.99 * $b}] $vdd] \
+         [runmode_judge_wave 0 0.0 [expr {-1.01 * $b}] $vdd] [runmode_judge_wave 0 0.0 [expr {-0.99 * $b}] $vdd]
+} -result {0 1 0 1}
+
+test runmode-limit-3 "judge: a flipped node (held 1, found at 0) fails and is named" -body {
+    lassign [zu::runmode::extremes [runmode_wave 1.8 -1.8]] mn mx
+    zu::runmode::judge [list [list X1.A 1 $mn $mx]] 1.8
+} -returnCodes error -match glob -result {*X1.A*holds 1: min 0.0000 V*}
+
+cleanupTests
