@@ -24,7 +24,7 @@
 # 0.21 (poly.2) from the next.
 #
 # Wiring: li1 vertical on contact and gate columns, met1 horizontal on two
-# tracks: TL (row L: A, from the NAND's A pad to the A strip) and TU (row U:
+# tracks: TL (y 0.85: A, from the NAND's A pad to the A strip) and TU (row U:
 # XB, from the XB diffusions to the XB pad; WL, from the g4p pad to the WL
 # pad beside g6).  Every n-to-p li1 strip (Q, A, D, WLB) is a node of its
 # own column; the only gate pads between strips (g3 XB, g4p WL) have their
@@ -32,6 +32,13 @@
 # elsewhere, except: XB leaves k0 up the cell's left edge (li1 0.085 from
 # it), shifting g1 right by 0.04 so that g1's pad clears it; g1's and g2's
 # pads sit side by side at row L, 0.21 apart (g2 0.06 further right).
+# Router pin access (zu::pin_access, tests/cell_pinaccess.test): the router
+# reaches an li1 pin through an mcon whose met1 pad (0.29 x 0.23) must keep
+# 0.14 from the cell's met1, on a track crossing (x 0.23 + 0.46k, y 0.17 +
+# 0.34j).  TL therefore sits centred on the met1 track y 0.85 and is only
+# 0.14 high between its mcons, leaving y 0.51 and 1.19 free beside it; pins
+# get li1 stubs onto free crossings: D (2.99, 0.85) (2.99, 2.21), RESET_B
+# (1.15, 1.19), WL (3.91, 1.19) (3.91, 1.53), Q (1.61, 0.51) (1.61, 2.21).
 # Why 9 sites and not 6: see reports/unmet.txt.
 namespace eval zu::gen {}
 
@@ -145,7 +152,13 @@ proc zu::gen::cfglat_1 {} {
     # ---- diffusion contacts and their li1 ---------------------------------
     set nli1 [expr {$nc_y - $lie}]; set nli2 [expr {$nc_y + $lc + $lie}]
     set pli1 [expr {$pc_y - $lie}]; set pli2 [expr {$pc_y + $lc + $lie}]
-    foreach x [list $k0 $k4 $k6 $k8 $k10 $p6 $p7] { $P\::diffcont n $x $nc_y }
+    # k0's n contact sits 0.015 lower (0.06 inside the diffusion's bottom,
+    # licon.5c, as it is only 0.04 inside its left end) so that the A pad
+    # beside it can reach down to the TL mcon (see TL below): li1 corner to
+    # corner 0.179, not 0.166.
+    set nc0_y [expr {$nd_y1 + 0.06}]
+    $P\::diffcont n $k0 $nc0_y
+    foreach x [list $k4 $k6 $k8 $k10 $p6 $p7] { $P\::diffcont n $x $nc_y }
     foreach x [list $k0 $k2 $k4 $k6 $k8 $k10 $p6 $p7] { $P\::diffcont p $x $pc_y }
     # Rails: VGND (n) at k4, p7; VPWR (p) at k0, k4, p7.
     foreach x [list $k4 $p7] { $P\::li $x 0 [expr {$x + $lc}] $nli2 }
@@ -158,13 +171,15 @@ proc zu::gen::cfglat_1 {} {
     set liU1 [expr {$rowU - $lie}]; set liU2 [expr {$rowU + $lc + $lie}]
     # XB, n side: from k0's contact up the left edge (0.085 from it), past
     # g1's pad, to the TU mcon.
-    $P\::li $k0 $nli1 [expr {$k0 + $lc}] $nli2
-    $P\::li 0.085 $nli1 [expr {0.085 + $lc}] [expr {$rowU + $lc}]
+    $P\::li $k0 [expr {$nc0_y - $lie}] [expr {$k0 + $lc}] [expr {$nc0_y + $lc + $lie}]
+    $P\::li 0.085 [expr {$nc0_y - $lie}] [expr {0.085 + $lc}] [expr {$rowU + $lc}]
     $P\::li 0.085 [expr {$liL2 + $sp}] [expr {$k0 + $lc}] [expr {$rowU + $lc}]
     # XB, p side: from k2's contact down to the TU mcon.
     $P\::li $k2 $rowU [expr {$k2 + $lc}] $pli2
     # Gate pads.
-    $P\::li $cg1 $liL1 [expr {$cg1 + $lc}] $liL2
+    # A's pad reaches down to the TL mcon (TL below).
+    set tl_y [expr {[zu::tpl::y t2] - $lc / 2}]
+    $P\::li $cg1 $tl_y [expr {$cg1 + $lc}] $liL2
     $P\::li $cg2 $liL1 [expr {$cg2 + $lc}] $liL2
     $P\::li $cg3 $liU1 [expr {$cg3 + $lc}] $liU2
     $P\::li $cg4 $liU1 [expr {$cg4 + $lc}] $liU2
@@ -175,7 +190,13 @@ proc zu::gen::cfglat_1 {} {
 
     set e  $zu::paint::m1_enc_dir    ;# 0.06 past the end mcons
     set e3 $zu::paint::m1_enc        ;# 0.03 above and below
-    cfglat_1_run $rowL $e $e3 [list $cg1 $k8]            ;# TL: A (NAND pad to the A strip)
+    # TL: A, from the NAND's A pad to the A strip.  Its mcons sit centred on
+    # the met1 track t2 (y 0.85) and between them the run is met1's minimum
+    # width (0.14) on that track, so that it blocks no other track: a router
+    # via's met1 pad (0.23 high) on t1 (y 0.51: Q) or t3 (y 1.19: RESET_B)
+    # keeps 0.155 from it (met1 spacing 0.14).  With the run 0.23 high at
+    # y 0.875-1.105 (as before) RESET_B, under it, had no access point.
+    cfglat_1_run $tl_y $e $e3 [list $cg1 $k8] 0.14
     cfglat_1_run $rowU $e $e3 [list $k0 $k2 $cg3]        ;# TU: XB (both diffusions to the XB pad)
     cfglat_1_run $rowU $e $e3 [list $cg4 $p7]            ;# TU: WL (g4p pad to the WL pad)
 
@@ -189,19 +210,29 @@ proc zu::gen::cfglat_1 {} {
     set qx [zu::tpl::xtrack 3]
     $P\::li [expr {$qx - 0.085}] [expr {[zu::tpl::y t1] - 0.085}] $k6 [expr {[zu::tpl::y t1] + 0.085}]
     cfglat_1_label Q 3 t1
+    # A second router access point for Q: the same stub on t6 (y 2.21), in
+    # the free met1 band between the TU runs and the VPWR rail.
+    $P\::li [expr {$qx - 0.085}] [expr {[zu::tpl::y t6] - 0.085}] $k6 [expr {[zu::tpl::y t6] + 0.085}]
     # D: stub right from its strip, under the pocket pad, to x 2.99 on t2.
     set dx [zu::tpl::xtrack 6]; set dy [zu::tpl::y t2]
     $P\::li $k10 [expr {$dy - 0.085}] [expr {$dx + 0.085}] [expr {$dy + 0.085}]
     cfglat_1_label D 6 t2
+    # A second access point for D: a stub on t6 (y 2.21), 0.21 clear of the
+    # WLB strip p6.
+    $P\::li $k10 [expr {[zu::tpl::y t6] - 0.085}] [expr {$dx + 0.085}] [expr {[zu::tpl::y t6] + 0.085}]
     # RESET_B: its pad grown up to t3 and right to x 1.15 (free of li1
-    # there: k4's li1 stops at the rows).
+    # there: k4's li1 stops at the rows).  Its one router access point is
+    # (1.15, 1.19): the via's met1 pad (0.29 x 0.23) sits 0.155 above the thin
+    # TL run and 0.225 below TU.  It has no second: the A pad, k4's rail
+    # straps and the XB run box its li1 in on every other track.
     set rx [zu::tpl::xtrack 2]; set ry [zu::tpl::y t3]
     $P\::li $cg2 $liL1 [expr {$cg2 + $lc}] [expr {$ry + 0.085}]
     $P\::li $cg2 [expr {$ry - 0.085}] [expr {$rx + 0.085}] [expr {$ry + 0.085}]
     cfglat_1_label RESET_B 2 t3
-    # WL: its li1 widened right to x 3.91 at t3.
+    # WL: its li1 widened right to x 3.91 from t3 to t4 (two access points:
+    # y 1.19 and 1.53; 0.145 from the cell's right edge).
     set wx [zu::tpl::xtrack 8]; set wy [zu::tpl::y t3]
-    $P\::li $p7 [expr {$wy - 0.085}] [expr {$wx + 0.085}] [expr {$wy + 0.085}]
+    $P\::li $p7 [expr {$wy - 0.085}] [expr {$wx + 0.085}] [expr {[zu::tpl::y t4] + 0.085}]
     cfglat_1_label WL 8 t3
     $P\::pin VGND    metal1 0.145 -0.085 0.315 0.085
     $P\::pin VPWR    metal1 0.145 [expr {$h - 0.085}] 0.315 [expr {$h + 0.085}]
@@ -215,12 +246,20 @@ proc zu::gen::cfglat_1 {} {
 
 # A met1 run on one horizontal track through mcons at xs (mcon left edges),
 # at mcon height y: 0.06 past the end mcons, 0.03 above and below (0.23 high).
-proc zu::gen::cfglat_1_run {y el ev xs} {
+# With thin (a height), the run is 0.23 high only over each mcon (0.06 past
+# it left and right) and thin high between, centred on the mcons.
+proc zu::gen::cfglat_1_run {y el ev xs {thin {}}} {
     set lc $::zu::paint::licon
     foreach x $xs { ::zu::paint::mcon $x $y }
     set x1 [expr {[tcl::mathfunc::min {*}$xs] - $el}]
     set x2 [expr {[tcl::mathfunc::max {*}$xs] + $lc + $el}]
-    ::zu::paint::m1 $x1 [expr {$y - $ev}] $x2 [expr {$y + $lc + $ev}]
+    if {$thin eq ""} {
+        ::zu::paint::m1 $x1 [expr {$y - $ev}] $x2 [expr {$y + $lc + $ev}]
+        return
+    }
+    foreach x $xs { ::zu::paint::m1 [expr {$x - $el}] [expr {$y - $ev}] [expr {$x + $lc + $el}] [expr {$y + $lc + $ev}] }
+    set yc [expr {$y + $lc / 2.0}]
+    ::zu::paint::m1 $x1 [expr {$yc - $thin / 2.0}] $x2 [expr {$yc + $thin / 2.0}]
 }
 
 # A signal pin label: a 0.17 um li1 box centred on x track k and named y
