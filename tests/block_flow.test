@@ -1,0 +1,171 @@
+# The routed block, as `make macro` left it under build/block/ (make test
+# runs it first; a missing result fails): timing met at the flow corner with
+# nothing of our cell unclocked or unconstrained, zero DRC from Magic and
+# from KLayout, a unique LVS match; and the damaged copies that show each
+# gate catches what it guards: our Liberty with delays halved moves STA's
+# arc, an SDC without a bit-line delay leaves latches unconstrained, a met1
+# sliver draws DRC errors, a swapped latch pin breaks LVS.  The limits:
+# slack -0.001 fails and 0 passes, one DRC error fails.
+package require tcltest 2
+namespace import -force ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. zuloom.tcl]
+
+set blk [zu::block_design]
+set bp [zu::block_paths $blk]
+set bname [dict get $blk name]
+set bcorner [dict get $blk corner]
+set so [dict get $bp signoff]
+set scratch [zu::build_dir tests block_flow]
+set stalog [file join $so sta.$bcorner.log]
+
+test block-flow-results "make macro left the routed block and its sign-off" -body {
+    lmap k {gds odb netlist spef summary} { file exists [dict get $bp $k] }
+} -result {1 1 1 1 1}
+
+test block-flow-cells "the routed netlist holds the rows of our cell and kit taps, the merged GDS their layout" -body {
+    set v [zu::so_slurp [dict get $bp netlist]]
+    set n [regexp -all "\\m[dict get $blk cell]\\s" $v]
+    set taps [regexp -all {\msky130_fd_sc_hd__tapvpwrvgnd_1\s} [zu::so_slurp [file join $so lvs $bname.pwr.v]]]
+    set merge [zu::so_slurp [file join [dict get $bp logs] 6_1_merge.log]]
+    puts "  $n x [dict get $blk cell], $taps tap cells"
+    list [expr {$n == [dict get $blk rows]}] [expr {$taps > 0}] [regexp {All LEF cells have matching GDS} $merge]
+} -result {1 1 1}
+
+test block-flow-sta-inputs "sign-off STA read the final netlist, the SPEF, our Liberty and the kit's" -body {
+    set s [zu::so_slurp [file rootname $stalog].tcl]
+    set need [list [dict get $bp netlist] [dict get $bp spef] [zu::block_kit_lib $bcorner] {*}[dict get $blk libs $bcorner]]
+    lmap f $need { expr {[string first "[list $f]" $s] >= 0} }
+} -result [lrepeat [expr {3 + [llength [dict get $blk libs $bcorner]]}] 1]
+
+test block-flow-timing "timing met at the flow corner (setup, hold, latch closing-edge margin)" -body {
+    set r [zu::block_sta_parse [zu::so_slurp $stalog]]
+    set faults [zu::block_timing_faults $r [dict get $blk rows]]
+    lassign [zu::block_latch_extremes $r] margin borrow who
+    puts "  $bcorner: setup worst [zu::block_worst_other $r], latch margin $margin ns ($who, borrow up to $borrow ns), hold [dict get $r wns_min] ns"
+    set faults
+} -result {}
+
+test block-flow-constrained "no pin of our cell unclocked or unconstrained, check_setup silent" -body {
+    set r [zu::block_sta_parse [zu::so_slurp $stalog]]
+    set open 0
+    dict for {n e} [dict get $r latch] {
+        foreach role {D RESET_B} {
+            foreach w {max min} { if {![zu::block_finite [dict get $e $role $w]]} { incr open } }
+        }
+        if {[dict get $e WL clocks] < 1} { incr open }
+    }
+    list latches [dict get $r latches] open $open unconstrained [llength [dict get $r unconstrained]] \
+        check_setup [llength [dict get $r check_setup]] violators [llength [dict get $r violators]]
+} -result [list latches [dict get $blk rows] open 0 unconstrained 0 check_setup 0 violators 0]
+
+test block-flow-drc-magic "Magic drc(full) on the flattened merged GDS: zero" -body {
+    set r [dict get [zu::so_results [zu::so_slurp [file join $so drc magic_drc.log]]] drc]
+    zu::signoff_drc_verdict "magic drc(full) $bname" [dict get $r count]
+} -result "magic drc(full) $bname: 0 DRC errors"
+
+test block-flow-drc-klayout "KLayout sky130A_mr.drc (feol beol offgrid): zero items, over 200 rules" -body {
+    set r [zu::lyrdb_read [file join $so drc $bname.lyrdb]]
+    zu::signoff_klayout_verdict "klayout $bname" [dict get $r count] [dict get $r categories]
+} -match glob -result "klayout $bname: 0 DRC errors, * categories checked"
+
+test block-flow-lvs "netgen: the merged GDS matches the routed netlist uniquely" -body {
+    zu::block_lvs_parse [zu::so_slurp [file join $so lvs $bname.lvs.txt]]
+} -result {pass 1 final {Circuits match uniquely.} property_errors 0 pins_equivalent 1 subcell_mismatches 0}
+
+# ---- damage
+
+test block-flow-damage-lib "our Liberty with its delays halved halves STA's arc of our cell" -body {
+    set libs {}
+    set k 0
+    foreach l [dict get $blk libs $bcorner] {
+        set copy [file join $scratch half_[incr k].lib]
+        if {[catch {zu::block_lib_scale $l [dict get $blk cell] 0.5 $copy}]} { file copy -force $l $copy } else { set scaled $l }
+        lappend libs $copy
+    }
+    if {![info exists scaled]} { error "no Liberty of [dict get $blk cell] among {[dict get $blk libs $bcorner]}" }
+    set full [dict get [zu::block_sta_parse [zu::so_slurp $stalog]] arc]
+    set half [dict get [zu::block_sta_parse [zu::block_sta_run $blk $bcorner [file join $scratch sta_half.log] [dict create libs $libs]]] arc]
+    puts "  arc WL->Q (rise, fall): [join $full {, }] ns with our Liberty, [join $half {, }] ns halved"
+    lmap a $full b $half { expr {$b > 0.4 * $a && $b < 0.6 * $a} }
+} -result {1 1}
+
+test block-flow-damage-sdc "an SDC without the bit line's input delay leaves every latch D unconstrained" -body {
+    set text [string map {"[delete_from_list [all_inputs] [get_ports clk]]" "[get_ports {rst_n we waddr* raddr*}]"} \
+        [zu::so_slurp [dict get $bp sdc]]]
+    set f [zu::so_spit [file join $scratch no_bl.sdc] $text]
+    set r [zu::block_sta_parse [zu::block_sta_run $blk $bcorner [file join $scratch sta_no_bl.log] [dict create sdc $f]]]
+    set faults [zu::block_timing_faults $r [dict get $blk rows]]
+    list [llength [lsearch -all -glob $faults "* D: unconstrained (max slack *"]] \
+        [expr {[lsearch -glob $faults "check_setup: *unconstrained endpoints*"] >= 0}]
+} -result [list [dict get $blk rows] 1]
+
+test block-flow-damage-drc "a met1 sliver in the top cell and a met2 sliver in our cell are caught by both DRCs" -body {
+    set a [zu::block_gds_add_box [dict get $bp gds] [file join $scratch sliver_top.gds] $bname 68 20 {0.5 0.5 0.6 3.0}]
+    set b [zu::block_gds_add_box [dict get $bp gds] [file join $scratch sliver_cell.gds] [dict get $blk cell] 69 20 {0.5 0.5 0.57 1.5}]
+    set out {}
+    foreach g [list $a $b] {
+        set m [zu::block_drc_magic $g $bname [file join $scratch [file rootname [file tail $g]]]]
+        set k [zu::klayout_drc $g $bname]
+        lappend out [expr {[dict get $m count] > 0}] [expr {[dict get $k count] > 0}] \
+            [catch {zu::signoff_drc_verdict magic [dict get $m count]}]
+    }
+    set out
+} -result {1 1 1 1 1 1}
+
+test block-flow-damage-lvs "the routed netlist with one latch's D and RESET_B swapped does not match" -body {
+    set lv [file join $so lvs]
+    set copy [file join $scratch $bname.swapped.v]
+    zu::block_verilog_swap $blk [file join $lv $bname.pwr.v] $copy
+    set r [zu::block_netgen $blk [file join $lv $bname.lvs.spice] $copy [file join $scratch lvs_swapped.txt]]
+    list [dict get $r pass] [string match "Circuits match uniquely.*" [dict get $r final]]
+} -result {0 0}
+
+test block-flow-damage-lvs-cell "our cell's hand SPICE with one W changed, or one device rewired, fails the block's LVS" -body {
+    set lv [file join $so lvs]
+    set src [lindex [dict get $blk spice] 0]
+    set lines [split [zu::so_slurp $src] \n]
+    set k [lsearch -regexp $lines {^[Xx]\S*\s}]
+    set dev [lindex $lines $k]
+    regexp {\mw=([0-9.]+)} $dev -> w
+    set wider [regsub {\mw=[0-9.]+} $dev "w=[expr {$w + 0.04}]"]
+    # drain and gate swapped: the same devices, another circuit.
+    set rewired [lreplace $dev 1 2 [lindex $dev 2] [lindex $dev 1]]
+    set out {}
+    foreach {tag line} [list wider $wider rewired [join $rewired]] {
+        set f [zu::so_spit [file join $scratch [file rootname [file tail $src]].$tag.spice] [join [lreplace $lines $k $k $line] \n]]
+        set d2 $blk
+        dict set d2 spice [list $f]
+        set r [zu::block_netgen $d2 [file join $lv $bname.lvs.spice] [file join $lv $bname.pwr.v] [file join $scratch lvs_cell_$tag.txt]]
+        lappend out $tag [dict get $r pass] [dict get $r property_errors] [expr {[dict get $r subcell_mismatches] > 0 || ![string match "Circuits match uniquely.*" [dict get $r final]]}]
+    }
+    set out
+} -result {wider 0 1 0 rewired 0 0 1}
+
+# ---- limits: the slack floor (spec block slack_min_ns) and the DRC ceiling
+
+test block-flow-limit-slack "slack -0.001 fails, 0 and 0.001 pass, no number fails" -body {
+    list [catch {zu::block_slack_verdict x -0.001}] [catch {zu::block_slack_verdict x 0}] \
+        [catch {zu::block_slack_verdict x 0.001}] [catch {zu::block_slack_verdict x INF}]
+} -result {1 0 0 1}
+
+test block-flow-limit-timing "the timing verdict on the real numbers with one moved to -0.001 / 0" -body {
+    set r [zu::block_sta_parse [zu::so_slurp $stalog]]
+    set rows [dict get $blk rows]
+    set first [lindex [dict keys [dict get $r latch]] 0]
+    set out {}
+    foreach v {-0.001 0.0} {
+        set h $r; dict set h wns_min $v
+        set m $r; dict set m latch $first margin $v
+        set e $r; dict set e endpoints_max [linsert [dict get $r endpoints_max] 0 [list probe/D clk $v]]
+        lappend out [llength [zu::block_timing_faults $h $rows]] [llength [zu::block_timing_faults $m $rows]] \
+            [llength [zu::block_timing_faults $e $rows]]
+    }
+    set out
+} -result {1 1 1 0 0 0}
+
+test block-flow-limit-drc "one DRC error fails, zero passes; KLayout needs over 200 rules" -body {
+    list [catch {zu::signoff_drc_verdict b 1}] [catch {zu::signoff_drc_verdict b 0}] \
+        [catch {zu::signoff_klayout_verdict b 0 200}] [catch {zu::signoff_klayout_verdict b 0 201}]
+} -result {1 0 1 0}
+
+cleanupTests
