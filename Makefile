@@ -45,6 +45,7 @@ views: leaves
 	$(ZU) write_lef views
 	$(MAKE) -j3 $(addprefix char-,$(CORNERS)) OUT=views
 	$(ZU) write_verilog views
+	$(ZU) datasheets
 
 # Corners side by side: one ngspice process (one thread) per corner.
 char-%:

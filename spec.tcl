@@ -33,13 +33,110 @@ namespace eval zu::spec {
     }
 
     # Gate tolerances.  Each has must-fail cases just past it in tests/.
+    # Independent re-simulation (tests/cell_independent.test, hand-written
+    # benches): delays and transitions within independent_rel or
+    # independent_abs_ps; constraints and pulse widths within
+    # independent_constraint_ps (the bench sweeps in 2 ps steps, the
+    # characterizer bisects to < 1 ps: both resolutions and 1 ps of numerics);
+    # pin capacitance independent_cap_rel; internal energy
+    # independent_energy_rel or independent_energy_abs_fj (an input's own
+    # energy can sit near zero); leakage independent_leak_rel.  Each is tighter
+    # than a factor of 2, the other edge's value and the other state's value
+    # at the points checked (the test shows it).
+    # Liberty rebuild (tests/cell_rebuild_lib.test): each figure within
+    # rebuild_rel or an absolute floor of its kind, whichever is larger:
+    # time rebuild_abs_ps; pin capacitance rebuild_abs_cap_pf (0.01 fF, 0.5 %
+    # of the smallest pin's 2 fF: below what a pin load changes); internal
+    # energy rebuild_abs_energy_pj (0.01 fJ: the kit's split, supply energy
+    # less 1/2 C V^2 of the load, crosses zero at mid loads, where no relative
+    # tolerance holds; 0.01 fJ is 0.1 % of a write's energy); leakage
+    # rebuild_abs_leak_nw (0.01 pW, 0.1 % of the cell's ~10 pW).
     variable limits {
         rebuild_rel 0.01   rebuild_abs_ps 0.5
+        rebuild_abs_cap_pf 1e-5  rebuild_abs_energy_pj 1e-5  rebuild_abs_leak_nw 1e-5
         independent_rel 0.05 independent_abs_ps 2.0
+        independent_constraint_ps 5.0  independent_cap_rel 0.05
+        independent_energy_rel 0.05  independent_energy_abs_fj 0.2  independent_leak_rel 0.05
         runmode_rail_frac 0.05
         specify_rel 0.01
         energy_rel 0.10
         drc_min_rules 200
+        drc_max_errors 0
+    }
+
+    # Sign-off damage cases (zu/signoff.tcl, tests/cell_*.test): met1 probes
+    # beside a rail, one space_under closer than the met1 spacing rule
+    # (met1.2 / m1.2, 0.14 um) and one exactly at it; an inner li1 wire cut
+    # by a band cut_h high; a LEF pin rectangle moved by lef_shift (one li1
+    # track).  Microns.
+    variable signoff {
+        met1_space 0.14  space_under 0.01  probe_w 0.60  probe_h 0.17
+        cut_h 0.17  lef_shift 0.46
+    }
+
+    # The point of the tt Liberty the library Verilog's specify numbers are
+    # read at (zu::write_verilog): 0-based table positions.  Delays: input
+    # slew index_1[2], load index_2[2] (0.053 ns, 0.0034 pF on the kit's
+    # grid); constraints: both slews at index [0] (the smallest, nearest the
+    # delay point's slew on a 3-point grid).
+    variable verilog_point {
+        delay      {index_1 2 index_2 2}
+        constraint {index_1 0 index_2 0}
+    }
+
+    # Transistor-level function and run-mode benches (tests/cell_function,
+    # tests/cell_runmode).  Times in ns, load in pF.  One vector step lasts
+    # step_ns and Q is read sample_ns before its end; inputs move with
+    # edge_ns ramps.  Run mode: D toggles every period_ns for runmode_cycles
+    # cycles with WL low and RESET_B high, at a coarser largest time step
+    # (ngspice still steps finely at every D edge; on a latch of this size
+    # 0.05 and 0.02 ns gave the same extremes, 0.01 ns moved them by under
+    # 1 mV, 0.05 % of VDD, at a quarter of the cost).
+    variable bench {
+        step_ns 5.0  sample_ns 0.2  edge_ns 0.02  load_pf 0.0034  max_step_ns 0.01
+        runmode_period_ns 10.0  runmode_cycles 100  runmode_max_step_ns 0.05
+    }
+
+    # The routed block (zu/block.tcl, tests/block_*.test): the configuration
+    # column of `rows` latches, routed and signed off at `corner` (the other
+    # corners are extracted with their own RC deck and reported).  Slack floor
+    # (ns) for setup, hold and each latch's closing-edge margin (max time
+    # borrow less actual borrow); DRC uses drc_max_errors and drc_min_rules.
+    variable block {
+        design cfgcol  cell cfglat_1  corner tt  rows 16
+        slack_min_ns 0.0
+    }
+}
+
+# Characterization (zu/char.tcl).  Times in s, capacitance in F (SI inside
+# the characterizer).  ngspice: reltol/chgtol tighter than the defaults (the
+# default chgtol 1e-14 C is ten times a small cell's node charge, which left
+# 20-80 % slews of fast edges 15 % long at 20 ps steps); tmax is the largest
+# time step (50 ps moved tt delays < 0.1 ps and slews < 0.15 % against
+# 20 ps).  Each event of a sequence is spaced 2 input ramps + settle_base
+# (per corner: the slowest unloaded delay with margin) + settle_s_per_f *
+# load apart; Q must end within settled_frac of the rail or the run stops.
+# Constraints: bisect_steps bisection steps from a bracket bracket_margin
+# beyond the edges' ramps (hold/removal's capturing end hold_fail_extra
+# further); violation = the kit's delay
+# degradation (its violation_delay_degrade_pct) or, where Q must keep its
+# value (hold, removal), Q moving by more than glitch_frac of the supply.
+# The constraint load is the grid's load at constraint_load_index.  Leakage:
+# each state held leak_hold, supply current averaged over its last leak_avg,
+# at most leak_tmax a step, with gmin and abstol (default 1e-12, i.e. 1 pA
+# a node against leakages of a few pA) lowered to leak_gmin, leak_abstol.
+# The report's delays and energies are read at report_point (grid indices:
+# slew 0.053 ns, load 0.0034 pF at tt).  Pin capacitance: the charge an
+# input's source delivers during its ramp, at slew index pin_cap_slew_index
+# (0.053 ns at tt), the largest over the states visited.
+namespace eval zu::spec {
+    variable char {
+        reltol 1e-4  chgtol 1e-18  tstep 5e-12  tmax 50e-12
+        settle_base {tt 0.5e-9 ss 1.5e-9 ff 0.4e-9}  settle_s_per_f 6e4  settled_frac 0.02
+        bisect_steps 14  bracket_margin 0.1e-9  hold_fail_extra 1.0e-9  td_margin 10e-12
+        glitch_frac 0.1  constraint_load_index 0
+        leak_hold 1e-3  leak_avg 1e-4  leak_tmax 1e-5  leak_gmin 1e-15  leak_abstol 1e-15
+        report_point {slew_index 2 load_index 2}  pin_cap_slew_index 2
     }
 }
 
@@ -50,4 +147,34 @@ proc zu::spec::corner {name {key {}}} {
     }
     if {$key eq {}} { return [dict get $corners $name] }
     return [dict get $corners $name $key]
+}
+
+# Router pin access (zu::pin_access, tests/cell_pinaccess.test).  An access
+# point of a signal pin is a router via li1 -> met1 (the kit's L1M1_PR*
+# vias) centred on a track crossing: x on the li1/met2 tracks (0.23 + 0.46k),
+# y on the met1 tracks (0.17 + 0.34j) (zu::tpl li1_x0/li1_xpitch,
+# li1_y0/li1_ypitch; the flow's make_tracks).  Its mcon must lie on the
+# pin's li1 and its met1 pad, in either orientation, keep the met1 spacing
+# from every met1 shape of the cell that is not the pin's own (OBS, the
+# rails, other pins).  Numbers from the kit's tech LEF,
+# $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+# (tests/cell_pinaccess.test reads them back from it):
+#   mcon        LAYER mcon WIDTH 0.17 (mcon.1)
+#   li1_enc     LAYER mcon ENCLOSURE BELOW 0 0 (li1 over mcon)
+#   m1_enc      LAYER mcon ENCLOSURE ABOVE 0.03 0.06 (met1.4, met1.5): met1
+#   m1_enc_end  0.03 on one pair of sides and 0.06 on the other, so the pad
+#               is 0.29 x 0.23 or 0.23 x 0.29
+#   met1_space  LAYER met1 SPACINGTABLE WIDTH 0 0.14 (met1.2)
+#   met1_wide   SPACINGTABLE WIDTH 3 0.28 (met1.3b): shapes this wide need
+#               more; a 2.72 um row cell has none, and the gate refuses one
+#               rather than judge it with 0.14
+# closer: how far past the spacing the limits cases move a shape (the
+# 0.005 um manufacturing grid).  min_points: the fewest access points a
+# signal pin may have (the router stops with DRT-0073 at none).
+namespace eval zu::spec {
+    variable pin_access {
+        mcon 0.17  li1_enc 0.0  m1_enc 0.03  m1_enc_end 0.06
+        met1_space 0.14  met1_wide 3.0
+        closer 0.005  min_points 1
+    }
 }

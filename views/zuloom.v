@@ -93,17 +93,17 @@ module zuloom__cfglat_1 (
     specify
         // Delays (ns) from the tt Liberty at the stated point (verilog_point
         // in spec.tcl): (rise, fall) where a path can do both.
-        specparam tpd_D_Q_rise       = 0.2002222;  // zu:lib Q D combinational cell_rise delay @ index_1[2]=0.0531329 index_2[2]=0.00340191
-        specparam tpd_D_Q_fall       = 0.1724317;  // zu:lib Q D combinational cell_fall delay @ index_1[2]=0.0531329 index_2[2]=0.00340191
-        specparam tpd_WL_Q_rise      = 0.2351626;  // zu:lib Q WL rising_edge cell_rise delay @ index_1[2]=0.0531329 index_2[2]=0.00340191
-        specparam tpd_WL_Q_fall      = 0.1790174;  // zu:lib Q WL rising_edge cell_fall delay @ index_1[2]=0.0531329 index_2[2]=0.00340191
-        specparam tpd_RESET_B_Q_fall = 0.1711395;  // zu:lib Q RESET_B clear cell_fall delay @ index_1[2]=0.0531329 index_2[2]=0.00340191
-        specparam tsetup_D_rise      = 0.04702118;  // zu:lib D WL setup_falling rise_constraint constraint @ index_1[0]=0.01 index_2[0]=0.01
-        specparam tsetup_D_fall      = 0.05124154;  // zu:lib D WL setup_falling fall_constraint constraint @ index_1[0]=0.01 index_2[0]=0.01
-        specparam thold_D_rise       = -0.01456299;  // zu:lib D WL hold_falling rise_constraint constraint @ index_1[0]=0.01 index_2[0]=0.01
-        specparam thold_D_fall       = -0.0004923503;  // zu:lib D WL hold_falling fall_constraint constraint @ index_1[0]=0.01 index_2[0]=0.01
-        specparam trecovery_RESET_B  = -0.008475202;  // zu:lib RESET_B WL recovery_falling rise_constraint constraint @ index_1[0]=0.01 index_2[0]=0.01
-        specparam tremoval_RESET_B   = 0.0689331;  // zu:lib RESET_B WL removal_falling rise_constraint constraint @ index_1[0]=0.01 index_2[0]=0.01
+        specparam tpd_D_Q_rise       = 0.1938491;  // zu:lib Q D combinational cell_rise delay @ index_1[2]=0.0531329 index_2[2]=0.00340191
+        specparam tpd_D_Q_fall       = 0.156569;  // zu:lib Q D combinational cell_fall delay @ index_1[2]=0.0531329 index_2[2]=0.00340191
+        specparam tpd_WL_Q_rise      = 0.2246798;  // zu:lib Q WL rising_edge cell_rise delay @ index_1[2]=0.0531329 index_2[2]=0.00340191
+        specparam tpd_WL_Q_fall      = 0.1630121;  // zu:lib Q WL rising_edge cell_fall delay @ index_1[2]=0.0531329 index_2[2]=0.00340191
+        specparam tpd_RESET_B_Q_fall = 0.1455753;  // zu:lib Q RESET_B clear cell_fall delay @ index_1[2]=0.0531329 index_2[2]=0.00340191
+        specparam tsetup_D_rise      = 0.03845298;  // zu:lib D WL setup_falling rise_constraint constraint @ index_1[0]=0.01 index_2[0]=0.01
+        specparam tsetup_D_fall      = 0.04535239;  // zu:lib D WL setup_falling fall_constraint constraint @ index_1[0]=0.01 index_2[0]=0.01
+        specparam thold_D_rise       = -0.01386719;  // zu:lib D WL hold_falling rise_constraint constraint @ index_1[0]=0.01 index_2[0]=0.01
+        specparam thold_D_fall       = -0.00884196;  // zu:lib D WL hold_falling fall_constraint constraint @ index_1[0]=0.01 index_2[0]=0.01
+        specparam trecovery_RESET_B  = -0.008161497;  // zu:lib RESET_B WL recovery_falling rise_constraint constraint @ index_1[0]=0.01 index_2[0]=0.01
+        specparam tremoval_RESET_B   = 0.05656331;  // zu:lib RESET_B WL removal_falling rise_constraint constraint @ index_1[0]=0.01 index_2[0]=0.01
 
         ( D +=> Q ) = ( tpd_D_Q_rise , tpd_D_Q_fall );
         ( posedge WL => ( Q +: D ) ) = ( tpd_WL_Q_rise , tpd_WL_Q_fall );

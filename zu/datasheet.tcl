@@ -1,0 +1,130 @@
+# zu/datasheet.tcl -- a cell's one-page datasheet (cells/<cell>/README.md)
+# and its layout picture, made from the views and the characterization report
+# so that no figure on it is typed by hand.
+
+proc zu::picture {cell} {
+    global env
+    set gds [file join [zu::build_dir cells $cell] [zu::full_name $cell].gds]
+    if {![file exists $gds]} { error "no layout for $cell: run `make leaf CELL=$cell` first" }
+    set py [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+    set png [file join [zu::cell_dir $cell] $cell.png]
+    exec $py [file join $zu::root zu picture.py] $gds [zu::full_name $cell] $png
+    return $png
+}
+
+# The figures section of a cell's datasheet, between the two markers below in
+# cells/<cell>/README.md; the prose around it is written by hand.  Figures
+# come from the characterization report of the tt corner (our cell and the
+# kit's dlrtp_1 in the same ngspice run) and from the LEF.
+namespace eval zu::datasheet {
+    variable begin "<!-- figures: written by zu::datasheet from reports/char_tt.txt; do not edit -->"
+    variable end   "<!-- end of figures -->"
+}
+
+proc zu::datasheet::section {cell {report {}}} {
+    if {$report eq ""} { set report [file join $zu::root reports char_tt.txt] }
+    if {![file exists $report]} { error "no characterization report $report: run `make char CORNER=tt`" }
+    set f [open $report]; set lines [split [read $f] \n]; close $f
+    set full [zu::full_name $cell]
+    # The figure table: the header row names the cells in columns.
+    set head [lsearch -regexp $lines {^\s+figure\s}]
+    if {$head < 0} { error "$report has no figure table" }
+    # Columns are set apart by two or more spaces (a figure's name and a
+    # value may hold single ones).
+    set split {apply {{line} {
+        set out {}
+        foreach w [regexp -all -inline {\S+(?: \S+)*} [string trim $line]] { lappend out $w }
+        return $out
+    }}}
+    set cols [lrange [{*}$split [lindex $lines $head]] 1 end-1]
+    set ours [lsearch -exact $cols $full]
+    if {$ours < 0} { error "$report has no column for $full" }
+    set n [llength $cols]
+    set out [list "| figure | $full | [join [lreplace $cols $ours $ours] { | }] | unit |" \
+                  "|---|---:|[string repeat ---:| [expr {$n - 1}]]---|"]
+    for {set k [expr {$head + 1}]} {$k < [llength $lines]} {incr k} {
+        set line [lindex $lines $k]
+        if {![regexp {^  \S} $line]} break
+        set words [{*}$split $line]
+        if {[llength $words] != $n + 2} { error "$report: cannot read the row '$line'" }
+        set vals [lrange $words 1 end-1]
+        set row "| [lindex $words 0] | [lindex $vals $ours] |"
+        foreach v [lreplace $vals $ours $ours] { append row " $v |" }
+        lappend out "$row [lindex $words end] |"
+    }
+    set conditions {}
+    foreach line $lines {
+        if {[regexp {^(Delays at .*|violation: .*)$} $line -> t]} { lappend conditions [string trim $t] }
+    }
+    set cal [lsearch -inline -regexp $lines {delays, transitions and pin capacitances together}]
+    set corner [lindex $lines 0]
+    return [join [list \
+        "[string trim $corner]; both cells extracted from their layouts the same way (capacitance, kit stress parameters) and simulated in the same ngspice run." \
+        "" {*}$out "" \
+        [join $conditions " "] "" \
+        "Calibration of the characterizer, our dlrtp_1 against the kit's own Liberty: [string trim $cal]." \
+        ] \n]
+}
+
+# Rewrite the section in place; returns the README path.
+proc zu::datasheet {cell {report {}}} {
+    set readme [file join [zu::cell_dir $cell] README.md]
+    set f [open $readme]; set text [read $f]; close $f
+    set a [string first $zu::datasheet::begin $text]
+    set b [string first $zu::datasheet::end $text]
+    if {$a < 0 || $b < $a} { error "$readme lacks the figure markers" }
+    set new "[string range $text 0 [expr {$a - 1}]]$zu::datasheet::begin\n[zu::datasheet::section $cell $report]\n[string range $text $b end]"
+    set f [open $readme w]; puts -nonewline $f $new; close $f
+    return $readme
+}
+
+# Every cell's picture and figures (the `views` target ends with this).
+proc zu::datasheets {} {
+    set out {}
+    foreach cell [zu::cells] {
+        zu::picture $cell
+        lappend out [zu::datasheet $cell]
+    }
+    return [join $out \n]
+}
+
+# The figure table of a characterization report as {figure unit {numbers}}
+# rows, for comparing a committed report with a regenerated one.
+proc zu::datasheet::report_rows {report} {
+    set f [open $report]; set lines [split [read $f] \n]; close $f
+    set head [lsearch -regexp $lines {^\s+figure\s}]
+    if {$head < 0} { error "$report has no figure table" }
+    set rows {}
+    foreach line [lrange $lines [expr {$head + 1}] end] {
+        if {![regexp {^  \S} $line]} break
+        set words [regexp -all -inline {\S+(?: \S+)*} [string trim $line]]
+        set nums [regexp -all -inline {[-+]?[0-9]+(?:\.[0-9]+)?} [join [lrange $words 1 end-1] " "]]
+        lappend rows [list [lindex $words 0] [lindex $words end] $nums]
+    }
+    return $rows
+}
+
+# Faults between two reports' figure tables: each number within rebuild_rel
+# or the absolute floor of its unit (spec limits), the same rows and units.
+proc zu::datasheet::compare_reports {a b} {
+    set lim $zu::spec::limits
+    set floor [dict create ps [dict get $lim rebuild_abs_ps] \
+        fF [expr {[dict get $lim rebuild_abs_cap_pf] * 1e3}] \
+        fJ [expr {[dict get $lim rebuild_abs_energy_pj] * 1e3}] \
+        pW [expr {[dict get $lim rebuild_abs_leak_nw] * 1e3}] um2 0.005]
+    set ra [zu::datasheet::report_rows $a]; set rb [zu::datasheet::report_rows $b]
+    if {[llength $ra] != [llength $rb]} { return [list "rows: [llength $ra] against [llength $rb]"] }
+    set faults {}
+    foreach x $ra y $rb {
+        lassign $x name unit na; lassign $y nameb unitb nb
+        if {$name ne $nameb || $unit ne $unitb || [llength $na] != [llength $nb]} {
+            lappend faults "row '$name' ($unit) against '$nameb' ($unitb)"; continue
+        }
+        if {![dict exists $floor $unit]} { lappend faults "row '$name': no floor for unit $unit"; continue }
+        foreach u $na v $nb {
+            set tol [expr {max([dict get $lim rebuild_rel] * abs($u), [dict get $floor $unit])}]
+            if {abs($u - $v) > $tol + 1e-12} { lappend faults "$name: $u against $v $unit (tolerance $tol)" }
+        }
+    }
+    return $faults
+}
