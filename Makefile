@@ -35,7 +35,9 @@ leaf: kit
 leaves: kit
 	@for c in $(CELLS); do $(MAKE) --no-print-directory leaf CELL=$$c || exit 1; done
 
-check: leaf
+# The per-cell gates read the views rebuilt into build/views (remade when
+# any source is newer).
+check: leaf build/views/.done
 	ZU_CELLS=$(CELL) tclsh tests/all.tcl -file "cell_*.test"
 
 char: leaves
@@ -52,7 +54,9 @@ char-%:
 	$(ZU) char $* $(OUT)
 
 # Rebuild every view into build/views; the rebuild gate compares it with views/.
-build/views/.done: leaves
+SOURCES := spec.tcl zuloom.tcl $(wildcard zu/*) $(wildcard cells/*/*.tcl cells/*/*.spice cells/*/*.v)
+build/views/.done: $(SOURCES)
+	$(MAKE) leaves
 	mkdir -p build/views
 	$(ZU) write_lef build/views
 	$(MAKE) -j3 $(addprefix char-,$(CORNERS)) OUT=build/views

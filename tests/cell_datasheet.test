@@ -9,19 +9,14 @@ set ds_cells [expr {[info exists env(ZU_CELLS)] ? $env(ZU_CELLS) : [zu::cells]}]
 set ds_report [file join $zu::root reports char_tt.txt]
 set ds_rebuilt [file join $zu::root build views char_tt.txt]
 
-proc ds_section_of {readme} {
-    set f [open $readme]; set text [read $f]; close $f
-    set a [string first $zu::datasheet::begin $text]
-    set b [string first $zu::datasheet::end $text]
-    if {$a < 0 || $b < $a} { return "no markers" }
-    return [string trim [string range $text [expr {$a + [string length $zu::datasheet::begin]}] [expr {$b - 1}]]]
-}
-
 foreach cell $ds_cells {
-    test datasheet-$cell "the datasheet of $cell shows the report's figures" -body {
-        set have [ds_section_of [file join [zu::cell_dir $cell] README.md]]
-        expr {$have eq [string trim [zu::datasheet::section $cell $ds_report]] ? "same" : "stale: run `make views`"}
-    } -result same
+    foreach path [zu::datasheet::files $cell] {
+        test datasheet-$cell-[file tail [file dirname $path]] "$path shows the report's figures of $cell" -body {
+            lassign [zu::datasheet::current $cell $path] text a b
+            expr {[string trim [string range $text $a [expr {$b - 1}]]] eq [string trim [zu::datasheet::section $cell $ds_report]] \
+                ? "same" : "stale: run `make views`"}
+        } -result same
+    }
     test datasheet-picture-$cell "the datasheet has its layout picture" -body {
         file exists [file join [zu::cell_dir $cell] $cell.png]
     } -result 1

@@ -17,8 +17,28 @@ proc zu::picture {cell} {
 # come from the characterization report of the tt corner (our cell and the
 # kit's dlrtp_1 in the same ngspice run) and from the LEF.
 namespace eval zu::datasheet {
-    variable begin "<!-- figures: written by zu::datasheet from reports/char_tt.txt; do not edit -->"
     variable end   "<!-- end of figures -->"
+}
+
+# The opening marker of a cell's figures, in its datasheet and in the
+# library's README alike.
+proc zu::datasheet::begin {cell} {
+    return "<!-- figures of $cell: written by zu::datasheet from reports/char_tt.txt; do not edit -->"
+}
+
+# The text between a cell's markers in a file, or an error.
+proc zu::datasheet::current {cell path} {
+    set f [open $path]; set text [read $f]; close $f
+    set begin [zu::datasheet::begin $cell]
+    set a [string first $begin $text]
+    set b [string first $zu::datasheet::end $text $a]
+    if {$a < 0 || $b < $a} { error "$path lacks the figure markers of $cell" }
+    return [list $text [expr {$a + [string length $begin]}] $b]
+}
+
+# Where a cell's figures stand: its datasheet and the library's README.
+proc zu::datasheet::files {cell} {
+    return [list [file join [zu::cell_dir $cell] README.md] [file join $zu::root README.md]]
 }
 
 proc zu::datasheet::section {cell {report {}}} {
@@ -58,7 +78,11 @@ proc zu::datasheet::section {cell {report {}}} {
     }
     set cal [lsearch -inline -regexp $lines {delays, transitions and pin capacitances together}]
     set corner [lindex $lines 0]
-    return [join [list \
+    # Size from the library LEF, in sites of the template.
+    set f [open [file join $zu::root views zuloom.lef]]; set lef [read $f]; close $f
+    if {![regexp "MACRO $full\\M.*?SIZE (\\S+) BY (\\S+) ;" $lef -> w h]} { error "views/zuloom.lef has no SIZE for $full" }
+    set size [format "Size: %d sites, %.2f x %.2f um (views/zuloom.lef)." [expr {round($w / $zu::tpl::site)}] $w $h]
+    return [join [list $size "" \
         "[string trim $corner]; both cells extracted from their layouts the same way (capacitance, kit stress parameters) and simulated in the same ngspice run." \
         "" {*}$out "" \
         [join $conditions " "] "" \
@@ -66,16 +90,16 @@ proc zu::datasheet::section {cell {report {}}} {
         ] \n]
 }
 
-# Rewrite the section in place; returns the README path.
+# Rewrite the cell's figures in place in each file that shows them.
 proc zu::datasheet {cell {report {}}} {
-    set readme [file join [zu::cell_dir $cell] README.md]
-    set f [open $readme]; set text [read $f]; close $f
-    set a [string first $zu::datasheet::begin $text]
-    set b [string first $zu::datasheet::end $text]
-    if {$a < 0 || $b < $a} { error "$readme lacks the figure markers" }
-    set new "[string range $text 0 [expr {$a - 1}]]$zu::datasheet::begin\n[zu::datasheet::section $cell $report]\n[string range $text $b end]"
-    set f [open $readme w]; puts -nonewline $f $new; close $f
-    return $readme
+    set section [zu::datasheet::section $cell $report]
+    foreach path [zu::datasheet::files $cell] {
+        lassign [zu::datasheet::current $cell $path] text a b
+        set f [open $path w]
+        puts -nonewline $f "[string range $text 0 [expr {$a - 1}]]\n$section\n[string range $text $b end]"
+        close $f
+    }
+    return [join [zu::datasheet::files $cell] \n]
 }
 
 # Every cell's picture and figures (the `views` target ends with this).

@@ -41,10 +41,19 @@ stops with an error that says `nokit`.
 | painting primitives | `zu/paint.tcl` |
 | `zu::leaf` (views of a cell) | `zu/leaf.tcl` |
 | extraction, one way for ours and the kit's | `zu/extract.tcl` |
-| characterization, Liberty writer, linear model | `zu/char.tcl`, `zu/liberty.tcl`, `zu/linmodel.tcl` |
-| sign-off (DRC, abutment arrays, LVS, LEF check) | `zu/signoff.tcl` |
-| library Verilog writer | `zu/verilog.tcl` |
-| routed block | `zu/block.tcl`, `block/cfgcol/` |
+| running Magic from tclsh | `zu/run.tcl` |
+| characterization (one ngspice process a corner) and its ngspice session | `zu/char.tcl`, `zu/ngspice.tcl` |
+| Liberty reader and writer; its shape check; rebuild comparison | `zu/liberty.tcl`, `zu/libcheck.tcl`, `zu/libcompare.tcl` |
+| linear delay model beside every table | `zu/linmodel.tcl` |
+| characterization report (ours beside dlrtp_1, calibration) | `zu/charreport.tcl` → `reports/char_<corner>.txt` |
+| independent benches' driver | `zu/independent.tcl`, benches in `tests/cases/*.sp` |
+| sign-off (DRC, abutment arrays, LVS, LEF and pin-access checks) | `zu/signoff.tcl` |
+| transistor-level function and run-mode benches | `zu/bench.tcl`, `zu/function.tcl`, `zu/runmode.tcl` |
+| not-a-kit-cell XOR | `zu/notkit.tcl`, `zu/notkit_xor.py` |
+| library Verilog writer (specify from the tt Liberty) | `zu/verilog.tcl` |
+| datasheet figures and layout picture | `zu/datasheet.tcl`, `zu/picture.py` |
+| routed block | `zu/block.tcl`, `block/cfgcol/` → `reports/block_cfgcol.txt` |
+| the list of figures not yet met | `zu/figures.tcl`, `reports/unmet.txt` |
 | a cell: generator, hand schematic, functional model, datasheet | `cells/<cell>/` |
 | the library's views: LEF, Liberty per corner, Verilog | `views/` |
 | gates | `tests/*.test`; inputs we wrote in `tests/cases/` |
@@ -54,3 +63,68 @@ Add a cell by adding one folder under `cells/` with its generator
 (`<cell>.tcl`, defining `zu::gen::<cell>`), hand schematic
 (`zuloom__<cell>.spice`), functional model (`zuloom__<cell>.v`) and datasheet
 (`README.md`).
+
+## cfglat_1 beside the kit's dlrtp_1
+
+The 6-site target is not met (`reports/unmet.txt`).  The cell's
+[datasheet](cells/cfglat_1/README.md) has the layout picture.
+
+<!-- figures of cfglat_1: written by zu::datasheet from reports/char_tt.txt; do not edit -->
+Size: 9 sites, 4.14 x 2.72 um (views/zuloom.lef).
+
+zuloom characterization, corner tt (model tt, 25 C, 1.80 V); both cells extracted from their layouts the same way (capacitance, kit stress parameters) and simulated in the same ngspice run.
+
+| figure | zuloom__cfglat_1 | sky130_fd_sc_hd__dlrtp_1 | unit |
+|---|---:|---:|---|
+| area | 11.26 | 16.27 | um2 |
+| D->Q rise | 193.8 | 361.6 | ps |
+| D->Q fall | 156.6 | 244.6 | ps |
+| WL(GATE)->Q rise | 224.7 | 341.8 | ps |
+| WL(GATE)->Q fall | 163.0 | 294.1 | ps |
+| RESET_B->Q fall | 145.6 | 118.3 | ps |
+| Q rise transition (WL) | 95.5 | 52.4 | ps |
+| setup D rise | 38.5 | 206.7 | ps |
+| setup D fall | 45.4 | 34.4 | ps |
+| hold D rise | -13.9 | -198.6 | ps |
+| hold D fall | -8.8 | -25.9 | ps |
+| recovery RESET_B | -8.2 | -35.0 | ps |
+| removal RESET_B | 56.6 | 51.5 | ps |
+| min pulse WL high | 62.2 | 187.6 | ps |
+| min pulse RESET_B low | 101.7 | 92.2 | ps |
+| pin cap D rise/fall | 2.82/3.42 | 1.88/1.70 | fF |
+| pin cap WL(GATE) rise/fall | 3.57/2.92 | 1.76/1.63 | fF |
+| pin cap RESET_B rise/fall | 1.66/1.55 | 2.43/2.28 | fF |
+| leakage mean (min..max) | 10.96 (7.28..15.41) | 8.00 (5.83..11.14) | pW |
+| WL rise writing Q: supply+source | 14.78+4.81=19.59 | 41.81+3.78=45.59 | fJ |
+| WL fall holding Q: supply+source | 9.19-4.50=4.68 | 18.43-2.53=15.90 | fJ |
+| energy per write (all ports) | 23.77 | 62.83 | fJ |
+
+Delays at input slew 0.0531 ns, load 0.0034 pF; constraints and pulse widths at 0.01 ns slews, load 0.0005 pF; violation: 10 % delay degradation (setup, recovery, pulse width), Q moving > 10 % of the supply (hold, removal).
+
+Calibration of the characterizer, our dlrtp_1 against the kit's own Liberty: delays, transitions and pin capacitances together: median |err| 2.3 %, worst 14.9 % over 496 numbers.
+<!-- end of figures -->
+
+The routed column (16 cfglat_1, word lines from kit clock gates, Q read
+through kit muxes into flops) is summed up in `reports/block_cfgcol.txt`.
+
+## Gates
+
+`make test` rebuilds every view into `build/views` and the block into
+`build/block`, then runs `tests/all.tcl` (tcltest): rebuild (LEF and Verilog
+equal, Liberty within 1 % or 0.5 ps), Magic `drc(full)` and the kit's
+`sky130A_mr.drc` on the cell between taps and in six abutment arrays, netgen
+LVS against the hand schematic, pin access, after-extraction function at tt
+and ss against the Verilog model in iverilog, run-mode retention, Liberty
+read by OpenSTA and Yosys, linear models, specify against Liberty,
+independent benches, enable energy, not-a-kit-cell XOR, the routed block
+(timing, DRC, LVS), the spec comparison, and `nokit` and bad-input errors.
+Each gate with a limit has cases just past it that must fail, and damaged
+copies under `build/damage` that its gate must catch.  A figure that misses
+its target passes only while it has a row in `reports/unmet.txt`; CI prints
+that list, and no release is cut while it holds a row.
+
+## Packages
+
+Every tool and package named in the issues is served here; none was
+replaced.  `.ci/setup` apt-installs `tcl`, `tcllib`, `make` and `git` when
+missing; the EDA tools and the kit come with the machine.

@@ -28,8 +28,7 @@ gate, on while WL is low, closes the loop Q → A.  The two gates are never on
 together, so a write never fights a keeper (the failure of a single-nfet write,
 see KIT-NOTES).  nfet_01v8 at W 0.42–0.48, pfet_01v8_hvt at W 0.42–0.50, L 0.15.
 
-**Size**: 9 sites (4.14 × 2.72 um, 11.26 um²) against 13 sites (16.27 um²) for
-sky130_fd_sc_hd__dlrtp_1.  The target is 6 sites: not met, and listed in
+**Size**: in the figures below.  The target is 6 sites: not met, and listed in
 [reports/unmet.txt](../../reports/unmet.txt) with why.
 
 **Source and views**: generator [cfglat_1.tcl](cfglat_1.tcl) (`zu::leaf cfglat_1`),
@@ -38,7 +37,9 @@ functional model [zuloom__cfglat_1.v](zuloom__cfglat_1.v); library views in
 
 ## Beside the kit
 
-<!-- figures: written by zu::datasheet from reports/char_tt.txt; do not edit -->
+<!-- figures of cfglat_1: written by zu::datasheet from reports/char_tt.txt; do not edit -->
+Size: 9 sites, 4.14 x 2.72 um (views/zuloom.lef).
+
 zuloom characterization, corner tt (model tt, 25 C, 1.80 V); both cells extracted from their layouts the same way (capacitance, kit stress parameters) and simulated in the same ngspice run.
 
 | figure | zuloom__cfglat_1 | sky130_fd_sc_hd__dlrtp_1 | unit |
