@@ -40,8 +40,11 @@ leaves: kit
 check: leaf build/views/.done
 	ZU_CELLS=$(CELL) tclsh tests/all.tcl -file "cell_*.test"
 
+# Each run prints its report: ours beside the kit's dlrtp_1, and how far our
+# dlrtp_1 lands from the kit's own Liberty (the characterizer's calibration).
 char: leaves
 	$(ZU) char $(CORNER) views
+	@cat reports/char_$(CORNER).txt
 
 views: leaves
 	$(ZU) write_lef views
@@ -52,6 +55,7 @@ views: leaves
 # Corners side by side: one ngspice process (one thread) per corner.
 char-%:
 	$(ZU) char $* $(OUT)
+	@cat $(if $(filter views,$(OUT)),reports,$(OUT))/char_$*.txt
 
 # Rebuild every view into build/views; the rebuild gate compares it with views/.
 SOURCES := spec.tcl zuloom.tcl $(wildcard zu/*) $(wildcard cells/*/*.tcl cells/*/*.spice cells/*/*.v)
