@@ -25,7 +25,7 @@ what is missing):
     make leaf  CELL=cfglat_1     # the same, in batch
     make check CELL=cfglat_1     # every per-cell gate, each printing its figure
     make char  CORNER=tt         # the Liberty of every leaf at tt (tt, ss, ff: spec.tcl) into views/
-    make views                   # LEF, Liberty at every corner, Verilog into views/
+    make views                   # LEF, Liberty at every corner, Verilog into views/; datasheet figures
     make macro                   # the routed spine block: a 16-latch configuration column
 
 With `PDK_ROOT` unset, or naming a folder without sky130A, every entry point
@@ -53,11 +53,10 @@ stops with an error that says `nokit`.
 | library Verilog writer (specify from the tt Liberty) | `zu/verilog.tcl` |
 | datasheet figures and layout picture | `zu/datasheet.tcl`, `zu/picture.py` |
 | routed block | `zu/block.tcl`, `block/cfgcol/` → `reports/block_cfgcol.txt` |
-| the list of figures not yet met | `zu/figures.tcl`, `reports/unmet.txt` |
+| the one list of figures not yet met (one row a figure) | `reports/unmet.txt`, read by `zu/figures.tcl` |
 | a cell: generator, hand schematic, functional model, datasheet | `cells/<cell>/` |
 | the library's views: LEF, Liberty per corner, Verilog | `views/` |
 | gates | `tests/*.test`; inputs we wrote in `tests/cases/` |
-| figures not yet met (one row a figure) | `reports/unmet.txt` |
 
 Add a cell by adding one folder under `cells/` with its generator
 (`<cell>.tcl`, defining `zu::gen::<cell>`), hand schematic
