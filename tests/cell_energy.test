@@ -7,6 +7,7 @@
 # measured on its own by a hand-written bench (tests/cases/energy_wl_cap.sp:
 # the whole settled charge of an edge), within spec limits energy_rel.
 # Damage: the supply part alone (the source forgotten) must fail.
+# The energy per write is re-simulated by tests/cases/indep_write_energy.sp.
 package require tcltest 2
 namespace import -force ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. zuloom.tcl]
@@ -52,19 +53,19 @@ proc source_share {path cell} {
 }
 
 foreach c $ecells {
-    test energy-$c-edge-parts "$c: energy per WL edge is the supply's plus the WL source's (rise: source > 0; fall: < 0)" -body {
+    test energy-$c-edge-parts "$c: energy per WL edge is the supply's plus the WL source's plus the other inputs' sources' (rise: WL source > 0; fall: < 0)" -body {
         set e [dict get [char_results [results_path $corner]] cells $c lib energy]
         set out {}
         foreach k {en_rise_write en_fall_hold en_rise_idle en_fall_idle} {
             set p [dict get $e $k]
-            set sum [expr {[dict get $p supply] + [dict get $p source]}]
+            set sum [expr {[dict get $p supply] + [dict get $p source] + [dict get $p others]}]
             lappend out [expr {abs([dict get $p total] - $sum) <= 1e-12 * max(1.0, abs($sum))}]
         }
         lappend out [expr {[dict get $e en_rise_write source] > 0}] [expr {[dict get $e en_fall_hold source] < 0}]
-        puts [format "cell_energy: %s at slew %.4f ns, load %.4f pF (fJ): WL rise writing %.2f%+.2f=%.2f, WL fall holding %.2f%+.2f=%.2f, write %.2f" \
+        puts [format "cell_energy: %s at slew %.4f ns, load %.4f pF (fJ): WL rise writing %.2f%+.2f%+.2f=%.2f, WL fall holding %.2f%+.2f%+.2f=%.2f, write %.2f" \
             $c [dict get $e slew_ns] [dict get $e load_pf] \
-            [expr {1000*[dict get $e en_rise_write supply]}] [expr {1000*[dict get $e en_rise_write source]}] [expr {1000*[dict get $e en_rise_write total]}] \
-            [expr {1000*[dict get $e en_fall_hold supply]}] [expr {1000*[dict get $e en_fall_hold source]}] [expr {1000*[dict get $e en_fall_hold total]}] \
+            [expr {1000*[dict get $e en_rise_write supply]}] [expr {1000*[dict get $e en_rise_write source]}] [expr {1000*[dict get $e en_rise_write others]}] [expr {1000*[dict get $e en_rise_write total]}] \
+            [expr {1000*[dict get $e en_fall_hold supply]}] [expr {1000*[dict get $e en_fall_hold source]}] [expr {1000*[dict get $e en_fall_hold others]}] [expr {1000*[dict get $e en_fall_hold total]}] \
             [expr {1000*[dict get $e write]}]]
         set out
     } -result {1 1 1 1 1 1}
@@ -87,6 +88,30 @@ foreach c $ecells {
         puts "cell_energy: damaged copy: $text"
         set ok
     } -result 0
+
+    # The datasheet's energy per write against a hand-written bench that
+    # writes a 1 and a 0 and integrates what every source delivered
+    # (tests/cases/indep_write_energy.sp), within the independent energy
+    # tolerance.  A write energy that counts only the supply and the edge's
+    # own source (the bit line's share forgotten) must fail it.
+    test energy-$c-write-independent "$c: energy per write (all ports) agrees with indep_write_energy.sp" -body {
+        set r [dict get [zu::indep::run [zu::indep::folder $corner $c] indep_write_energy.sp] -]
+        set V [zu::spec::corner $corner vdd]
+        if {[dict get $r q_after1] < 0.9 * $V || [dict get $r q_after0] > 0.1 * $V} { error "indep_write_energy.sp: the writes did not take" }
+        set bench [expr {([dict get $r e_write1] + [dict get $r e_write0]) / 2.0 * 1e12}]
+        set e [dict get [char_results [results_path $corner]] cells $c lib energy]
+        set lib [dict get $e write]
+        set partial 0.0
+        foreach {k k0} {d_rise_idle d_fall_idle en_rise_write en_rise_write0 en_fall_hold en_fall_idle} {
+            foreach key [list $k $k0] {
+                set partial [expr {$partial + [dict get $e $key supply] + [dict get $e $key source]}]
+            }
+        }
+        set partial [expr {$partial / 2.0}]
+        puts [format "cell_energy: %s write energy: characterizer %.2f fJ, bench %.2f fJ; without the other inputs' sources %.2f fJ" \
+            $c [expr {1000*$lib}] [expr {1000*$bench}] [expr {1000*$partial}]]
+        list [zu::indep::agrees energy $lib $bench] [zu::indep::agrees energy $partial $bench]
+    } -result {1 0}
 }
 
 test energy-limits "energy_rel: just past fails, just inside passes, over and under" -body {

@@ -129,22 +129,11 @@ proc zu::bench::bench_value {key} {
 # dict of the .meas results (name in lower case -> value); raises an error
 # naming the deck when ngspice fails or a wanted measurement is missing.
 proc zu::bench::ngspice {dir name deck want} {
-    zu::need_tool ngspice
     file mkdir $dir
-    set f [open [file join $dir .spiceinit] w]
-    puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $f
+    set f [open [file join $dir $name.sp] w]; puts $f $deck; close $f
+    set out [zu::spice::batch $dir $name.sp]
     set sp [file join $dir $name.sp]
-    set f [open $sp w]; puts $f $deck; close $f
-    set here [pwd]
-    cd $dir
-    set rc [catch {exec ngspice -b $name.sp 2>@1} out]
-    cd $here
-    set f [open [file join $dir $name.out] w]; puts $f $out; close $f
-    set res {}
-    foreach {-> k v} [regexp -all -line -inline {^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)} $out] {
-        dict set res [string tolower $k] $v
-    }
+    set res [zu::spice::measures $out]
     set missing {}
     foreach k $want { if {![dict exists $res [string tolower $k]]} { lappend missing $k } }
     if {[llength $missing]} {

@@ -333,6 +333,11 @@ proc zu::char::grid_point {S duts slew load vdd} {
         lappend ms [zu::char::m_charge ${tag}_qi $role $from $to]
         lappend ms [zu::char::m_charge ${tag}_qr $role $from [expr {$t + $r / 2.0}]]
         lappend ms [zu::char::m_srcenergy ${tag}_ei $role $from $to]
+        # the other inputs' sources pay too: a WL edge of a cell whose D
+        # drives a transmission gate draws on the bit line's driver
+        foreach other {D EN RB} {
+            if {$other ne $role} { lappend ms [zu::char::m_srcenergy ${tag}_eo[string tolower $other] $other $from $to] }
+        }
         lappend ms [zu::char::m_at ${tag}_qend Q [expr {$to - 1e-12}]]
         if {$out ne "-"} {
             lappend ms [zu::char::m_delay ${tag}_d $role $v Q $out $from $vdd]
@@ -361,9 +366,17 @@ proc zu::char::grid_point {S duts slew load vdd} {
                 error "[dict get $d cell] $tag (slew $slew load $load): Q ends at $qend V, expected [expr {$qnext * $vdd}] V settled: wrong function or window too short"
             }
             set lastv [lindex $edge 1]
+            set others 0.0
+            foreach other {D EN RB} {
+                if {$other eq [lindex $edge 0]} continue
+                set m ${tag}_eo[string tolower $other]
+                zu::char::need $r $m "[dict get $d cell] $tag energy of the $other source"
+                set others [expr {$others - [dict get $r $m]}]
+            }
             set rec [dict create \
                 supply [expr {-[dict get $r ${tag}_qs] * $vdd}] \
                 src_energy [expr {-[dict get $r ${tag}_ei]}] \
+                others_energy $others \
                 pin_cap [expr {abs([dict get $r ${tag}_qi]) / $vdd}] \
                 pin_cap_ramp [expr {abs([dict get $r ${tag}_qr]) / $vdd}]]
             if {$o ne "-"} {
@@ -1012,9 +1025,11 @@ proc zu::char::max_transition {tables} {
 }
 
 # Energies at the report point (spec char report_point: slew and load
-# indices), in pJ: per enable edge, supply and driving source each, and per
-# write.  The source part of an input edge is what the ideal ramp source put
-# into the pin (rising) or took back (falling); a real driver burns that too.
+# indices), in pJ: per enable edge, the supply's, the edge's own driving
+# source's and the other inputs' sources' (held steady, they still deliver
+# current: cfglat_1's D feeds a transmission gate), and per write.  The
+# source part of an input edge is what the ideal ramp source put into the
+# pin (rising) or took back (falling); a real driver burns that too.
 proc zu::char::energies {grid slews loads vdd} {
     set i [dict get $zu::spec::char report_point slew_index]
     set j [dict get $zu::spec::char report_point load_index]
@@ -1025,7 +1040,8 @@ proc zu::char::energies {grid slews loads vdd} {
         set r [dict get $recs $tag]
         dict set out $name [dict create supply [expr {[dict get $r supply] * 1e12}] \
             source [expr {[dict get $r src_energy] * 1e12}] \
-            total [expr {([dict get $r supply] + [dict get $r src_energy]) * 1e12}] \
+            others [expr {[dict get $r others_energy] * 1e12}] \
+            total [expr {([dict get $r supply] + [dict get $r src_energy] + [dict get $r others_energy]) * 1e12}] \
             pin_cap_pf [expr {[dict get $r pin_cap] * 1e12}]]
     }
     # one write of a new value: D changes (latch closed), the enable rises

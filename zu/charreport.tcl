@@ -93,16 +93,18 @@ proc zu::charreport::text {data} {
         set vs [dict values [dict get $L leakage]]
         format "%.2f (%.2f..%.2f)" [expr {1000 * [dict get $L leakage_default]}] [expr {1000 * [tcl::mathfunc::min {*}$vs]}] [expr {1000 * [tcl::mathfunc::max {*}$vs]}]
     }] pW]
-    foreach {label key} {"WL rise writing Q: supply+source" en_rise_write "WL fall holding Q: supply+source" en_fall_hold} {
+    foreach {label key} {"WL rise writing Q: supply+WL+D" en_rise_write "WL fall holding Q: supply+WL+D" en_fall_hold} {
         lappend rows [list $label {*}[lmap lab $labs {
             set e [dict get $cells $lab lib energy $key]
-            format "%.2f%+.2f=%.2f" [expr {1000 * [dict get $e supply]}] [expr {1000 * [dict get $e source]}] [expr {1000 * [dict get $e total]}]
+            format "%.2f%+.2f%+.2f=%.2f" [expr {1000 * [dict get $e supply]}] [expr {1000 * [dict get $e source]}] \
+                [expr {1000 * [dict get $e others]}] [expr {1000 * [dict get $e total]}]
         }] fJ]
     }
     lappend rows [list "energy per write (all ports)" {*}[lmap lab $labs {format %.2f [expr {1000 * [dict get $cells $lab lib energy write]}]}] fJ]
     append t [zu::charreport::table $rows]
-    append t "Enable-edge energy: the supply's energy plus the WL source's (what the ideal ramp put into the pin on the rise,\n"
-    append t "negative: what it took back on the fall).  A write: D changes, WL rises (Q flips) and falls; mean of writing 1 and 0.\n"
+    append t "Enable-edge energy: the supply's, plus the WL source's (what the ideal ramp put into the pin on the rise,\n"
+    append t "negative: what it took back on the fall), plus the steady D (and RESET_B) sources' (a bit line feeding a\n"
+    append t "transmission gate pays on the WL edge).  A write: D changes, WL rises (Q flips) and falls; mean of writing 1 and 0.\n"
     # calibration
     if {$kitlab ne ""} {
         append t "\nCalibration: our $kitlab ([dict get $cells $kitlab cell]) against the kit's own Liberty ([zu::spec::corner $corner kitlib])\n"

@@ -79,8 +79,9 @@ proc zu::datasheet::section {cell {report {}}} {
     set cal [lsearch -inline -regexp $lines {delays, transitions and pin capacitances together}]
     set corner [lindex $lines 0]
     # Size from the library LEF, in sites of the template.
-    set f [open [file join $zu::root views zuloom.lef]]; set lef [read $f]; close $f
-    if {![regexp "MACRO $full\\M.*?SIZE (\\S+) BY (\\S+) ;" $lef -> w h]} { error "views/zuloom.lef has no SIZE for $full" }
+    set macros [zu::lef_macros [file join $zu::root views zuloom.lef]]
+    if {![dict exists $macros $full]} { error "views/zuloom.lef has no MACRO $full" }
+    lassign [dict get $macros $full size] w h
     set size [format "Size: %d sites, %.2f x %.2f um (views/zuloom.lef)." [expr {round($w / $zu::tpl::site)}] $w $h]
     return [join [list $size "" \
         "[string trim $corner]; both cells extracted from their layouts the same way (capacitance, kit stress parameters) and simulated in the same ngspice run." \
@@ -128,14 +129,11 @@ proc zu::datasheet::report_rows {report} {
     return $rows
 }
 
-# Faults between two reports' figure tables: each number within rebuild_rel
-# or the absolute floor of its unit (spec limits), the same rows and units.
+# Faults between two reports' figure tables: the same rows and units, and
+# each number within the Liberty rebuild tolerance of its kind
+# (zu::libcmp::within, in the Liberty's units); an area must be equal.
 proc zu::datasheet::compare_reports {a b} {
-    set lim $zu::spec::limits
-    set floor [dict create ps [dict get $lim rebuild_abs_ps] \
-        fF [expr {[dict get $lim rebuild_abs_cap_pf] * 1e3}] \
-        fJ [expr {[dict get $lim rebuild_abs_energy_pj] * 1e3}] \
-        pW [expr {[dict get $lim rebuild_abs_leak_nw] * 1e3}] um2 0.005]
+    set kinds {ps {time 1e-3} fF {capacitance 1e-3} fJ {energy 1e-3} pW {leakage 1e-3} um2 {other 1.0}}
     set ra [zu::datasheet::report_rows $a]; set rb [zu::datasheet::report_rows $b]
     if {[llength $ra] != [llength $rb]} { return [list "rows: [llength $ra] against [llength $rb]"] }
     set faults {}
@@ -144,10 +142,12 @@ proc zu::datasheet::compare_reports {a b} {
         if {$name ne $nameb || $unit ne $unitb || [llength $na] != [llength $nb]} {
             lappend faults "row '$name' ($unit) against '$nameb' ($unitb)"; continue
         }
-        if {![dict exists $floor $unit]} { lappend faults "row '$name': no floor for unit $unit"; continue }
+        if {![dict exists $kinds $unit]} { lappend faults "row '$name': no tolerance for unit $unit"; continue }
+        lassign [dict get $kinds $unit] kind scale
         foreach u $na v $nb {
-            set tol [expr {max([dict get $lim rebuild_rel] * abs($u), [dict get $floor $unit])}]
-            if {abs($u - $v) > $tol + 1e-12} { lappend faults "$name: $u against $v $unit (tolerance $tol)" }
+            if {![zu::libcmp::within $kind [expr {$u * $scale}] [expr {$v * $scale}]]} {
+                lappend faults "$name: $u against $v $unit"
+            }
         }
     }
     return $faults

@@ -56,18 +56,10 @@ proc zu::indep::folder {corner cell} {
 }
 
 proc zu::indep::run {dir bench} {
-    zu::need_tool ngspice
     set src [file join $zu::root tests cases $bench]
     if {![file exists $src]} { error "no bench $src" }
     file copy -force $src [file join $dir $bench]
-    set here [pwd]
-    cd $dir
-    set rc [catch {exec ngspice -b $bench 2>@1} out]
-    cd $here
-    set f [open [file join $dir [file rootname $bench].out] w]; puts $f $out; close $f
-    if {[regexp -line {^.*(could not find|singular matrix|timestep too small|no such vector|RHS .* invalid).*$} $out line]} {
-        error "ngspice on $bench: $line"
-    }
+    set out [zu::spice::batch $dir $bench]
     set runs {}
     set label -
     set cur {}

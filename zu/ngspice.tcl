@@ -18,6 +18,24 @@ proc zu::spice::spiceinit {dir} {
     close $f
 }
 
+# One deck in batch (`ngspice -b`) in folder dir, one thread: the deck file
+# must already be in dir.  Its output is kept beside it as <deck root>.out and
+# returned; a run that stops (a model not found, a singular matrix, a step
+# too small) is an error naming the deck.
+proc zu::spice::batch {dir deck} {
+    zu::need_tool ngspice
+    zu::spice::spiceinit $dir
+    set here [pwd]
+    cd $dir
+    set rc [catch {exec ngspice -b $deck 2>@1} out]
+    cd $here
+    set f [open [file join $dir [file rootname $deck].out] w]; puts $f $out; close $f
+    if {[regexp -line {^.*(could not find|singular matrix|timestep too small|no such vector|RHS .* invalid).*$} $out line]} {
+        error "ngspice on [file join $dir $deck]: $line\n[zu::tail $out 20]"
+    }
+    return $out
+}
+
 proc zu::spice::open_session {dir deck} {
     zu::need_tool ngspice
     file mkdir $dir

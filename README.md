@@ -94,9 +94,9 @@ zuloom characterization, corner tt (model tt, 25 C, 1.80 V); both cells extracte
 | pin cap WL(GATE) rise/fall | 3.57/2.92 | 1.76/1.63 | fF |
 | pin cap RESET_B rise/fall | 1.66/1.55 | 2.43/2.28 | fF |
 | leakage mean (min..max) | 10.96 (7.28..15.41) | 8.00 (5.83..11.14) | pW |
-| WL rise writing Q: supply+source | 14.78+4.81=19.59 | 41.81+3.78=45.59 | fJ |
-| WL fall holding Q: supply+source | 9.19-4.50=4.68 | 18.43-2.53=15.90 | fJ |
-| energy per write (all ports) | 23.77 | 62.83 | fJ |
+| WL rise writing Q: supply+WL+D | 14.78+4.81+13.30=32.89 | 41.81+3.78+0.76=46.35 | fJ |
+| WL fall holding Q: supply+WL+D | 9.19-4.50+0.12=4.80 | 18.43-2.53-0.04=15.86 | fJ |
+| energy per write (all ports) | 30.42 | 62.83 | fJ |
 
 Delays at input slew 0.0531 ns, load 0.0034 pF; constraints and pulse widths at 0.01 ns slews, load 0.0005 pF; violation: 10 % delay degradation (setup, recovery, pulse width), Q moving > 10 % of the supply (hold, removal).
 
