@@ -40,8 +40,10 @@ leaves: kit
 check: leaf build/views/.done
 	ZU_CELLS=$(CELL) tclsh tests/all.tcl -file "cell_*.test"
 
-# Each run prints its report: ours beside the kit's dlrtp_1, and how far our
-# dlrtp_1 lands from the kit's own Liberty (the characterizer's calibration).
+# Each run prints the transients it ran and the time it took (by group: a
+# zuloom cell beside its kit peer), then its report: each cell beside its
+# peer, and how far each peer lands from the kit's own Liberty (the
+# characterizer's calibration).
 char: leaves
 	$(ZU) char $(CORNER) views
 	@cat reports/char_$(CORNER).txt
@@ -58,7 +60,7 @@ char-%:
 	@cat $(if $(filter views,$(OUT)),reports,$(OUT))/char_$*.txt
 
 # Rebuild every view into build/views; the rebuild gate compares it with views/.
-SOURCES := spec.tcl zuloom.tcl $(wildcard zu/*) $(wildcard cells/*/*.tcl cells/*/*.spice cells/*/*.v)
+SOURCES := spec.tcl zuloom.tcl $(wildcard zu/*.tcl zu/*/*.tcl zu/*/*.py) $(wildcard cells/*/*.tcl cells/*/*.spice cells/*/*.v)
 build/views/.done: $(SOURCES)
 	$(MAKE) leaves
 	mkdir -p build/views

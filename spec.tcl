@@ -26,11 +26,9 @@ namespace eval zu::spec {
     # Characterization conventions: the kit's own (50 % delay, 20-80 % slew).
     variable thresholds {delay 0.5 slew_lower 0.2 slew_upper 0.8}
 
-    # Figures: target each leaf is held to.  A figure not met appears in
+    # The figures each cell is held to stand in its definition
+    # (cells/<cell>/definition.tcl); a figure not met appears in
     # reports/unmet.txt, and nowhere else.
-    variable figures {
-        cfglat_1 {sites 6}
-    }
 
     # Gate tolerances.  Each has must-fail cases just past it in tests/.
     # Independent re-simulation (tests/cell_independent.test, hand-written
@@ -64,7 +62,7 @@ namespace eval zu::spec {
         drc_max_errors 0
     }
 
-    # Sign-off damage cases (zu/signoff.tcl, tests/cell_*.test): met1 probes
+    # Sign-off damage cases (zu/signoff/damage.tcl, tests/cell_*.test): met1 probes
     # beside a rail, one space_under closer than the met1 spacing rule
     # (met1.2 / m1.2, 0.14 um) and one exactly at it; an inner li1 wire cut
     # by a band cut_h high; a LEF pin rectangle moved by lef_shift (one li1
@@ -97,7 +95,7 @@ namespace eval zu::spec {
         runmode_period_ns 10.0  runmode_cycles 100  runmode_max_step_ns 0.05
     }
 
-    # The routed block (zu/block.tcl, tests/block_*.test): the configuration
+    # The routed block (zu/block/, tests/block_*.test): the configuration
     # column of `rows` latches, routed and signed off at `corner` (the other
     # corners are extracted with their own RC deck and reported).  Slack floor
     # (ns) for setup, hold and each latch's closing-edge margin (max time

@@ -18,10 +18,12 @@ set out [tcltest::configure -outfile]
 set f [open $out]; set text [read $f]; close $f
 file rename -force $out [file join [zu::build_dir tests] tests.out]
 puts $text
+# Each row whole, with its note, as the file holds it.
 puts "Figures not yet met (reports/unmet.txt):"
 set rows [zu::unmet_rows]
 if {![llength $rows]} { puts "  none" }
-foreach r $rows { puts "  $r" }
+set f [open [zu::unmet_file]]; set unmet_lines [split [read $f] \n]; close $f
+foreach r $rows { puts "  [lindex $unmet_lines [expr {[lindex $r 4] - 1}]]" }
 if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $text -> tot pass skip fail]} {
     puts "0 passed, 1 failed"; exit 1
 }

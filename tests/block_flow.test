@@ -4,8 +4,10 @@
 # from KLayout, a unique LVS match; and the damaged copies that show each
 # gate catches what it guards: our Liberty with delays halved moves STA's
 # arc, an SDC without a bit-line delay leaves latches unconstrained, a met1
-# sliver draws DRC errors, a swapped latch pin breaks LVS.  The limits:
-# slack -0.001 fails and 0 passes, one DRC error fails.
+# sliver draws DRC errors, a swapped latch pin breaks LVS, a netgen report
+# whose top matches while a subcircuit does not match uniquely fails (a
+# report excerpt in tests/cases).  The limits: slack -0.001 fails and 0
+# passes, one DRC error fails.
 package require tcltest 2
 namespace import -force ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. zuloom.tcl]
@@ -39,7 +41,7 @@ test block-flow-sta-inputs "sign-off STA read the final netlist, the SPEF, our L
 
 test block-flow-timing "timing met at the flow corner (setup, hold, latch closing-edge margin)" -body {
     set r [zu::block_sta_parse [zu::so_slurp $stalog]]
-    set faults [zu::block_timing_faults $r [dict get $blk rows]]
+    set faults [zu::block_timing_faults $r $blk]
     lassign [zu::block_latch_extremes $r] margin borrow who
     puts "  $bcorner: setup worst [zu::block_worst_other $r], latch margin $margin ns ($who, borrow up to $borrow ns), hold [dict get $r wns_min] ns"
     set faults
@@ -49,10 +51,10 @@ test block-flow-constrained "no pin of our cell unclocked or unconstrained, chec
     set r [zu::block_sta_parse [zu::so_slurp $stalog]]
     set open 0
     dict for {n e} [dict get $r latch] {
-        foreach role {D RESET_B} {
+        foreach role {D RB} {
             foreach w {max min} { if {![zu::block_finite [dict get $e $role $w]]} { incr open } }
         }
-        if {[dict get $e WL clocks] < 1} { incr open }
+        if {[dict get $e EN clocks] < 1} { incr open }
     }
     list latches [dict get $r latches] open $open unconstrained [llength [dict get $r unconstrained]] \
         check_setup [llength [dict get $r check_setup]] violators [llength [dict get $r violators]]
@@ -70,7 +72,40 @@ test block-flow-drc-klayout "KLayout sky130A_mr.drc (feol beol offgrid): zero it
 
 test block-flow-lvs "netgen: the merged GDS matches the routed netlist uniquely" -body {
     zu::block_lvs_parse [zu::so_slurp [file join $so lvs $bname.lvs.txt]]
-} -result {pass 1 final {Circuits match uniquely.} property_errors 0 pins_equivalent 1 subcell_mismatches 0}
+} -result {pass 1 final {Circuits match uniquely.} property_errors 0 pins_equivalent 1 subcell_mismatches 0 failed {}}
+
+# netgen's top may say "Circuits match uniquely" while a subcircuit did not
+# match uniquely.  tests/cases/netgen_subcell_pin_mismatch.txt is an excerpt
+# of the report of a run on a copy of the merged GDS whose cfglat_1 had its D
+# label moved onto another net: the cell's pin lists "altered to match", D
+# marked **Mismatch**, the top matching.  It fails, and so does each variant
+# with one fault in that subcircuit; repaired (pins equivalent), it passes.
+proc block_flow_lvs_variant {text fault} {
+    set t [string map [list " **Mismatch**" "" "a_543_59#" "D" \
+        "Cell pin lists for zuloom__cfglat_1 and zuloom__cfglat_1 altered to match." "Cell pin lists are equivalent."] $text]
+    # The cell's own "Netlists" line: the first after its summary table.
+    set at [string first "Circuit 1: zuloom__cfglat_1" $t]
+    set ok "\nNetlists match uniquely.\n"
+    set k [string first $ok $t $at]
+    switch -- $fault {
+        none     { return $t }
+        mismatch { return [string map [list "|D   " "|D **Mismatch**   "] $t] }
+        altered  { return [string map [list "Cell pin lists are equivalent.\nDevice classes zuloom__cfglat_1" \
+                       "Cell pin lists for zuloom__cfglat_1 and zuloom__cfglat_1 altered to match.\nDevice classes zuloom__cfglat_1"] $t] }
+        default  { return [string replace $t $k [expr {$k + [string length $ok] - 1}] "\nNetlists $fault.\n"] }
+    }
+}
+
+test block-flow-lvs-subcell "a subcircuit matched with port errors, a pin marked Mismatch, altered pins, do not match, property errors: each fails though the top matches" -body {
+    set text [zu::so_slurp [file join $zu::root tests cases netgen_subcell_pin_mismatch.txt]]
+    set real [zu::block_lvs_parse $text]
+    set out [list [dict get $real pass] [dict get $real final] [dict get $real failed]]
+    foreach fault {none mismatch altered {match uniquely with port errors} {do not match} {match uniquely with property errors}} {
+        set r [zu::block_lvs_parse [block_flow_lvs_variant $text $fault]]
+        lappend out [dict get $r pass]
+    }
+    set out
+} -result {0 {Circuits match uniquely.} {{zuloom__cfglat_1: pin a_543_59# against D marked Mismatch; pin lists for zuloom__cfglat_1 and zuloom__cfglat_1 altered to match}} 1 0 0 0 0 0}
 
 # ---- damage
 
@@ -85,7 +120,7 @@ test block-flow-damage-lib "our Liberty with its delays halved halves STA's arc 
     if {![info exists scaled]} { error "no Liberty of [dict get $blk cell] among {[dict get $blk libs $bcorner]}" }
     set full [dict get [zu::block_sta_parse [zu::so_slurp $stalog]] arc]
     set half [dict get [zu::block_sta_parse [zu::block_sta_run $blk $bcorner [file join $scratch sta_half.log] [dict create libs $libs]]] arc]
-    puts "  arc WL->Q (rise, fall): [join $full {, }] ns with our Liberty, [join $half {, }] ns halved"
+    puts "  arc [dict get $blk pins EN]->[dict get $blk pins Q] (rise, fall): [join $full {, }] ns with our Liberty, [join $half {, }] ns halved"
     lmap a $full b $half { expr {$b > 0.4 * $a && $b < 0.6 * $a} }
 } -result {1 1}
 
@@ -94,8 +129,8 @@ test block-flow-damage-sdc "an SDC without the bit line's input delay leaves eve
         [zu::so_slurp [dict get $bp sdc]]]
     set f [zu::so_spit [file join $scratch no_bl.sdc] $text]
     set r [zu::block_sta_parse [zu::block_sta_run $blk $bcorner [file join $scratch sta_no_bl.log] [dict create sdc $f]]]
-    set faults [zu::block_timing_faults $r [dict get $blk rows]]
-    list [llength [lsearch -all -glob $faults "* D: unconstrained (max slack *"]] \
+    set faults [zu::block_timing_faults $r $blk]
+    list [llength [lsearch -all -glob $faults "* [dict get $blk pins D]: unconstrained (max slack *"]] \
         [expr {[lsearch -glob $faults "check_setup: *unconstrained endpoints*"] >= 0}]
 } -result [list [dict get $blk rows] 1]
 
@@ -112,7 +147,7 @@ test block-flow-damage-drc "a met1 sliver in the top cell and a met2 sliver in o
     set out
 } -result {1 1 1 1 1 1}
 
-test block-flow-damage-lvs "the routed netlist with one latch's D and RESET_B swapped does not match" -body {
+test block-flow-damage-lvs "the routed netlist with one latch's data (D) and clear (RB) nets swapped does not match" -body {
     set lv [file join $so lvs]
     set copy [file join $scratch $bname.swapped.v]
     zu::block_verilog_swap $blk [file join $lv $bname.pwr.v] $copy
@@ -150,15 +185,14 @@ test block-flow-limit-slack "slack -0.001 fails, 0 and 0.001 pass, no number fai
 
 test block-flow-limit-timing "the timing verdict on the real numbers with one moved to -0.001 / 0" -body {
     set r [zu::block_sta_parse [zu::so_slurp $stalog]]
-    set rows [dict get $blk rows]
     set first [lindex [dict keys [dict get $r latch]] 0]
     set out {}
     foreach v {-0.001 0.0} {
         set h $r; dict set h wns_min $v
         set m $r; dict set m latch $first margin $v
         set e $r; dict set e endpoints_max [linsert [dict get $r endpoints_max] 0 [list probe/D clk $v]]
-        lappend out [llength [zu::block_timing_faults $h $rows]] [llength [zu::block_timing_faults $m $rows]] \
-            [llength [zu::block_timing_faults $e $rows]]
+        lappend out [llength [zu::block_timing_faults $h $blk]] [llength [zu::block_timing_faults $m $blk]] \
+            [llength [zu::block_timing_faults $e $blk]]
     }
     set out
 } -result {1 1 1 0 0 0}

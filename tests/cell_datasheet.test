@@ -5,6 +5,7 @@ package require tcltest 2
 namespace import -force ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. zuloom.tcl]
 
+proc ds_bytes {path} { set f [open $path rb]; set b [read $f]; close $f; return $b }
 set ds_cells [expr {[info exists env(ZU_CELLS)] ? $env(ZU_CELLS) : [zu::cells]}]
 set ds_report [file join $zu::root reports char_tt.txt]
 set ds_rebuilt [file join $zu::root build views char_tt.txt]
@@ -17,8 +18,20 @@ foreach cell $ds_cells {
                 ? "same" : "stale: run `make views`"}
         } -result same
     }
-    test datasheet-picture-$cell "the datasheet has its layout picture" -body {
-        file exists [file join [zu::cell_dir $cell] $cell.png]
+    # The committed picture is the current layout's: drawn again from the
+    # built GDS it is the same file, byte for byte; drawn from a damaged
+    # copy of the layout (a met1 probe added) it is not.
+    test datasheet-picture-$cell "the datasheet's layout picture shows the current layout" -body {
+        set png [zu::picture $cell [file join [zu::build_dir tests datasheet] $cell.png]]
+        set committed [file join [zu::cell_dir $cell] $cell.png]
+        if {![file exists $committed]} { error "no picture $committed" }
+        expr {[ds_bytes $png] eq [ds_bytes $committed] ? "same" : "stale: run `make views`"}
+    } -result same
+    test datasheet-picture-damage-$cell "a picture of a changed layout differs from the committed one" -body {
+        set files [zu::signoff_files $cell]
+        set d [zu::signoff_damage [dict get $files gds] [zu::full_name $cell] spacing [zu::build_dir damage datasheet $cell]]
+        set png [zu::picture $cell [file join [zu::build_dir tests datasheet] $cell.damaged.png] [dict get $d gds]]
+        expr {[ds_bytes $png] ne [ds_bytes [file join [zu::cell_dir $cell] $cell.png]]}
     } -result 1
 }
 
@@ -28,9 +41,19 @@ test datasheet-report-rebuild "the committed tt report equals the regenerated on
 
 # Limits: a copy of the report with one delay moved just past 1 % (over and
 # under) or just past the 0.5 ps floor must fail; just inside must pass.
+# The rows: the first delay row of the report (above 50 ps, where 1 % rules)
+# and the first row under 25 ps in magnitude (where the 0.5 ps floor rules).
+proc ds_row {pred} {
+    foreach r [zu::datasheet::report_rows $::ds_report] {
+        lassign $r name unit nums
+        if {$unit eq "ps" && [llength $nums] == 2 && [apply $pred [lindex $nums 0]]} { return [lindex [split $name :] end] }
+    }
+    error "no such row in $::ds_report"
+}
 proc ds_perturbed {row scale {add 0}} {
     set f [open $::ds_report]; set lines [split [read $f] \n]; close $f
-    set k [lsearch -regexp $lines "^  $row  "]
+    set row [string trim $row]
+    set k [lsearch -regexp $lines "^  [string map {( \\( ) \\) . \\. + \\+} $row]  "]
     set words [regexp -all -inline {\S+(?: \S+)*} [string trim [lindex $lines $k]]]
     set v [lindex $words 1]
     set nv [format %.4f [expr {$v * $scale + $add}]]
@@ -40,13 +63,14 @@ proc ds_perturbed {row scale {add 0}} {
     return $path
 }
 test datasheet-limits "1 % and 0.5 ps, each side" -body {
+    set big [ds_row {{v} {expr {abs($v) > 50}}}]
+    set small [ds_row {{v} {expr {abs($v) < 25 && $v != 0}}}]
     set out {}
     foreach {scale add} {1.011 0 0.989 0 1.009 0 0.991 0} {
-        lappend out [llength [zu::datasheet::compare_reports $ds_report [ds_perturbed {D->Q rise} $scale $add]]]
+        lappend out [llength [zu::datasheet::compare_reports $ds_report [ds_perturbed $big $scale $add]]]
     }
-    # A small figure, where the absolute floor governs: hold D fall (-8.7 ps).
     foreach {scale add} {1 0.51 1 -0.51 1 0.49 1 -0.49} {
-        lappend out [llength [zu::datasheet::compare_reports $ds_report [ds_perturbed {hold D fall} $scale $add]]]
+        lappend out [llength [zu::datasheet::compare_reports $ds_report [ds_perturbed $small $scale $add]]]
     }
     set out
 } -result {1 1 0 0 1 1 0 0}

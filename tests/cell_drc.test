@@ -1,4 +1,4 @@
-# Per-cell DRC gates (zu/signoff.tcl).  Magic drc(full) on six abutment
+# Per-cell DRC gates (zu/signoff/arrays.tcl).  Magic drc(full) on six abutment
 # arrays built with kit cells read from the kit GDS (a cell alone always
 # breaks the tap rules, so Magic judges it between taps and in rows); the
 # kit's KLayout deck on the lone cell and on every array.  Each prints its

@@ -1,4 +1,5 @@
-# Gate: honest enable energy.  The characterizer's energy per WL edge
+# Gate: honest enable energy, for a latch (its enable: cfglat_1's WL).  The
+# characterizer's energy per enable edge
 # (build/char/tt/results.tcl, the report's "supply+source") integrates the
 # supply AND the WL driving source.  An ideal ramp source puts energy into
 # the pin on the rise and takes part of it back on the fall; the pair's mean
@@ -15,30 +16,34 @@ source [file join [file dirname [file normalize [info script]]] .. zuloom.tcl]
 set ecells [expr {[info exists env(ZU_CELLS)] ? $env(ZU_CELLS) : [zu::cells]}]
 set corner tt
 
-proc results_path {corner} { return [file join $zu::root build char $corner results.tcl] }
+proc results_path {corner} { return [zu::char::results_path $corner] }
 proc char_results {path} {
     if {![file exists $path]} { error "no characterization results $path: run `make test` (or zu::char tt) first" }
     set f [open $path]; set d [read $f]; close $f
     return $d
 }
-# WL capacitance from the bench, pF: mean of the rise's and the fall's charge.
+# The enable's capacitance from the cell's own bench (its definition's
+# enable_cap), pF: the rise's and the fall's whole settled charge.  Kept
+# per cell.
 proc wl_cap {cell} {
     global wl_cap_cache corner
-    if {![info exists wl_cap_cache]} {
+    if {![info exists wl_cap_cache($cell)]} {
         set dir [zu::indep::folder $corner $cell]
-        set r [dict get [zu::indep::run $dir energy_wl_cap.sp] -]
+        set r [dict get [zu::indep::run $dir [dict get [zu::cell::bench $cell independent] enable_cap]] -]
         set V [zu::spec::corner $corner vdd]
-        if {[dict get $r q_max] > 0.1 * $V} { error "energy_wl_cap.sp: Q moved ([dict get $r q_max] V): not the idle state" }
-        set wl_cap_cache [list [expr {-[dict get $r wl_charge_rise] / $V * 1e12}] [expr {[dict get $r wl_charge_fall] / $V * 1e12}]]
+        if {[dict get $r q_max] > 0.1 * $V} { error "[dict get [zu::cell::bench $cell independent] enable_cap]: Q moved ([dict get $r q_max] V): not the idle state" }
+        set wl_cap_cache($cell) [list [expr {-[dict get $r wl_charge_rise] / $V * 1e12}] [expr {[dict get $r wl_charge_fall] / $V * 1e12}]]
     }
-    return $wl_cap_cache
+    return $wl_cap_cache($cell)
 }
 
-# The check: mean of the source's share on the idle WL rise and (taken back)
-# on the idle WL fall, from a results file, against 1/2 C V^2 of the bench's C.
+# The check: mean of the source's share on the idle enable rise and (taken
+# back) on the idle enable fall, from a results file, against 1/2 C V^2 of
+# the bench's C.
 proc source_share {path cell} {
     global corner
-    set e [dict get [char_results $path] cells $cell lib energy]
+    set e [dict get [char_results $path] cells [zu::full_name $cell] lib energy]
+    set en [zu::cell::role $cell EN]
     set V [zu::spec::corner $corner vdd]
     lassign [wl_cap $cell] cr cf
     set C [expr {($cr + $cf) / 2.0}]
@@ -46,31 +51,42 @@ proc source_share {path cell} {
     set rise [dict get $e en_rise_idle source]
     set fall [expr {-[dict get $e en_fall_idle source]}]
     set share [expr {($rise + $fall) / 2.0}]
-    set text [format "%s WL pin %.3f fF (bench: rise %.3f, fall %.3f) -> 1/2 C V^2 %.3f fJ; WL source put in %.3f fJ on the rise, took back %.3f fJ on the fall: share %.3f fJ (%+.1f %%), burnt in the cell %.3f fJ" \
-        $cell [expr {1000*$C}] [expr {1000*$cr}] [expr {1000*$cf}] [expr {1000*$half}] [expr {1000*$rise}] [expr {1000*$fall}] \
+    set text [format "%s %s pin %.3f fF (bench: rise %.3f, fall %.3f) -> 1/2 C V^2 %.3f fJ; %s source put in %.3f fJ on the rise, took back %.3f fJ on the fall: share %.3f fJ (%+.1f %%), burnt in the cell %.3f fJ" \
+        $cell $en [expr {1000*$C}] [expr {1000*$cr}] [expr {1000*$cf}] [expr {1000*$half}] $en [expr {1000*$rise}] [expr {1000*$fall}] \
         [expr {1000*$share}] [expr {$half ? 100*($share-$half)/$half : 0}] [expr {1000*($rise-$fall)}]]
     return [list [zu::indep::source_share_agrees $share $half] $text]
 }
 
+# The enable-edge energy gates apply to a cell whose definition names an
+# enable-capacitance bench: the latches (a combinational cell's edge energy
+# is checked against its own bench in tests/cell_independent.test).
 foreach c $ecells {
-    test energy-$c-edge-parts "$c: energy per WL edge is the supply's plus the WL source's plus the other inputs' sources' (rise: WL source > 0; fall: < 0)" -body {
-        set e [dict get [char_results [results_path $corner]] cells $c lib energy]
-        set out {}
-        foreach k {en_rise_write en_fall_hold en_rise_idle en_fall_idle} {
-            set p [dict get $e $k]
-            set sum [expr {[dict get $p supply] + [dict get $p source] + [dict get $p others]}]
-            lappend out [expr {abs([dict get $p total] - $sum) <= 1e-12 * max(1.0, abs($sum))}]
+    if {![dict exists [zu::cell::bench $c independent {}] enable_cap]} continue
+    set en [zu::cell::role $c EN]
+    # Each part of the writing enable edge (the supply's, the enable
+    # source's, the other inputs' sources') against the same parts
+    # integrated by the hand-written write bench over the same edge.
+    test energy-$c-edge-parts "$c: each part of the $en rise writing a 1 (supply, $en source, the other sources) and their sum agree with the write bench's integrals" -body {
+        set r [dict get [zu::indep::run [zu::indep::folder $corner $c] [dict get [zu::cell::bench $c independent] write_energy]] -]
+        set e [dict get [char_results [results_path $corner]] cells [zu::full_name $c] lib energy en_rise_write]
+        set bench [dict create supply [expr {[dict get $r e_wr1_supply] * 1e12}] source [expr {[dict get $r e_wr1_wl] * 1e12}] \
+            others [expr {[dict get $r e_wr1_d] * 1e12}]]
+        dict set bench total [expr {[dict get $bench supply] + [dict get $bench source] + [dict get $bench others]}]
+        set bad {}
+        foreach part {supply source others total} {
+            set ok [zu::indep::agrees energy [dict get $e $part] [dict get $bench $part]]
+            puts [format "cell_energy: %s %s rise writing 1, %s: characterizer %.2f fJ, bench %.2f fJ%s" $c $en $part \
+                [expr {1000 * [dict get $e $part]}] [expr {1000 * [dict get $bench $part]}] [expr {$ok ? "" : "  DISAGREES"}]]
+            if {!$ok} { lappend bad $part }
         }
-        lappend out [expr {[dict get $e en_rise_write source] > 0}] [expr {[dict get $e en_fall_hold source] < 0}]
-        puts [format "cell_energy: %s at slew %.4f ns, load %.4f pF (fJ): WL rise writing %.2f%+.2f%+.2f=%.2f, WL fall holding %.2f%+.2f%+.2f=%.2f, write %.2f" \
-            $c [dict get $e slew_ns] [dict get $e load_pf] \
-            [expr {1000*[dict get $e en_rise_write supply]}] [expr {1000*[dict get $e en_rise_write source]}] [expr {1000*[dict get $e en_rise_write others]}] [expr {1000*[dict get $e en_rise_write total]}] \
-            [expr {1000*[dict get $e en_fall_hold supply]}] [expr {1000*[dict get $e en_fall_hold source]}] [expr {1000*[dict get $e en_fall_hold others]}] [expr {1000*[dict get $e en_fall_hold total]}] \
-            [expr {1000*[dict get $e write]}]]
-        set out
-    } -result {1 1 1 1 1 1}
+        # the rise's source share is positive (the pin takes charge), the
+        # closing fall's negative (it gives part back)
+        set eh [dict get [char_results [results_path $corner]] cells [zu::full_name $c] lib energy en_fall_hold]
+        if {!([dict get $e source] > 0 && [dict get $eh source] < 0)} { lappend bad "source signs" }
+        set bad
+    } -result {}
 
-    test energy-$c-source-share "$c: the WL source's share of an edge pair is 1/2 C V^2 of the WL pin capacitance measured on its own (energy_rel)" -body {
+    test energy-$c-source-share "$c: the $en source's share of an edge pair is 1/2 C V^2 of the $en pin capacitance measured on its own (energy_rel)" -body {
         lassign [source_share [results_path $corner] $c] ok text
         puts "cell_energy: $text"
         set ok
@@ -78,9 +94,10 @@ foreach c $ecells {
 
     test energy-$c-damage-supply-only "$c: a copy of the results whose edge energies forgot the source (supply only) fails the same check" -body {
         set d [char_results [results_path $corner]]
+        set full [zu::full_name $c]
         foreach k {en_rise_write en_fall_hold en_rise_idle en_fall_idle} {
-            dict set d cells $c lib energy $k source 0.0
-            dict set d cells $c lib energy $k total [dict get $d cells $c lib energy $k supply]
+            dict set d cells $full lib energy $k source 0.0
+            dict set d cells $full lib energy $k total [dict get $d cells $full lib energy $k supply]
         }
         set copy [file join [zu::build_dir damage energy] results.tcl]
         set f [open $copy w]; puts $f $d; close $f
@@ -91,15 +108,15 @@ foreach c $ecells {
 
     # The datasheet's energy per write against a hand-written bench that
     # writes a 1 and a 0 and integrates what every source delivered
-    # (tests/cases/indep_write_energy.sp), within the independent energy
+    # (its definition's write_energy bench), within the independent energy
     # tolerance.  A write energy that counts only the supply and the edge's
     # own source (the bit line's share forgotten) must fail it.
-    test energy-$c-write-independent "$c: energy per write (all ports) agrees with indep_write_energy.sp" -body {
-        set r [dict get [zu::indep::run [zu::indep::folder $corner $c] indep_write_energy.sp] -]
+    test energy-$c-write-independent "$c: energy per write (all ports) agrees with its write bench" -body {
+        set r [dict get [zu::indep::run [zu::indep::folder $corner $c] [dict get [zu::cell::bench $c independent] write_energy]] -]
         set V [zu::spec::corner $corner vdd]
-        if {[dict get $r q_after1] < 0.9 * $V || [dict get $r q_after0] > 0.1 * $V} { error "indep_write_energy.sp: the writes did not take" }
+        if {[dict get $r q_after1] < 0.9 * $V || [dict get $r q_after0] > 0.1 * $V} { error "the write bench: the writes did not take" }
         set bench [expr {([dict get $r e_write1] + [dict get $r e_write0]) / 2.0 * 1e12}]
-        set e [dict get [char_results [results_path $corner]] cells $c lib energy]
+        set e [dict get [char_results [results_path $corner]] cells [zu::full_name $c] lib energy]
         set lib [dict get $e write]
         set partial 0.0
         foreach {k k0} {d_rise_idle d_fall_idle en_rise_write en_rise_write0 en_fall_hold en_fall_idle} {
@@ -112,6 +129,29 @@ foreach c $ecells {
             $c [expr {1000*$lib}] [expr {1000*$bench}] [expr {1000*$partial}]]
         list [zu::indep::agrees energy $lib $bench] [zu::indep::agrees energy $partial $bench]
     } -result {1 0}
+}
+
+# A combinational cell: the same honesty on each input's edge pair, the
+# input's settled charge measured by its entries bench (qset_<pin>_rise,
+# _fall): the characterizer's source share of the pair against 1/2 C V^2.
+foreach c $ecells {
+    if {[zu::cell::kind $c] ne "combinational"} continue
+    foreach pin [zu::cell::inputs $c] {
+        test energy-$c-$pin-source-share "$c: the $pin source's share of an edge pair is 1/2 C V^2 of $pin's settled charge in its entries bench (energy_rel)" -body {
+            set r [dict get [zu::indep::run [zu::indep::folder $corner $c] [dict get [zu::cell::bench $c independent] entries]] -]
+            set V [zu::spec::corner $corner vdd]
+            set lp [string tolower $pin]
+            set C [expr {(abs([dict get $r qset_${lp}_rise]) + abs([dict get $r qset_${lp}_fall])) / 2.0 / $V * 1e12}]
+            set half [expr {0.5 * $C * $V * $V}]
+            set e [dict get [char_results [results_path $corner]] cells [zu::full_name $c] lib energy $pin]
+            set share [expr {([dict get $e rise source] - [dict get $e fall source]) / 2.0}]
+            set supply_only 0.0
+            puts [format "cell_energy: %s %s: settled C %.3f fF -> 1/2 C V^2 %.3f fJ; source share %.3f fJ (%+.1f %%)" $c $pin \
+                [expr {1000*$C}] [expr {1000*$half}] [expr {1000*$share}] [expr {100*($share-$half)/$half}]]
+            # the share that forgets the source (0) must fail the same check
+            list [zu::indep::source_share_agrees $share $half] [zu::indep::source_share_agrees $supply_only $half]
+        } -result {1 0}
+    }
 }
 
 test energy-limits "energy_rel: just past fails, just inside passes, over and under" -body {

@@ -1,4 +1,4 @@
-# Per-cell LEF gate (zu/signoff.tcl): in the cell's LEF (build/) and in the
+# Per-cell LEF gate (zu/signoff/lef.tcl): in the cell's LEF (build/) and in the
 # library's views/zuloom.lef, every PIN RECT lies on layout paint of its own
 # net and layer (li1 pins on the li1 carrying the pin's label, rails on met1
 # across the cell, pwell ports off nwell), SIZE equals the cell boundary,

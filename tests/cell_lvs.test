@@ -1,8 +1,9 @@
-# Per-cell LVS gate (zu/signoff.tcl): Magic extraction of the GDS (devices
+# Per-cell LVS gate (zu/signoff/lvs.tcl): Magic extraction of the GDS (devices
 # only) against the hand schematic cells/<cell>/zuloom__<cell>.spice, by
 # netgen with the kit's set-up.  It passes only on "Circuits match uniquely",
 # no property errors, and the same pins.  Damaged copies under build/damage/
-# must fail: the only contact of a node removed, the D and WL labels swapped,
+# must fail: the only contact of a node removed (trying the pins its
+# definition names), the labels of the pin pair its definition names swapped,
 # an inner node cut, and (schematic side) one device width changed.  A plain
 # round-trip copy, made the same way as the damaged ones, must pass.
 # Test bodies call procs (lvs_*): tests run in the global scope that
@@ -10,16 +11,6 @@
 package require tcltest 2
 namespace import -force ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. zuloom.tcl]
-
-# The signal pins of a cell (the schematic's ports less supplies and wells).
-proc lvs_signals {cell} {
-    set files [zu::signoff_files $cell]
-    set out {}
-    foreach p [zu::spice_ports [dict get $files schematic] [zu::full_name $cell]] {
-        if {$p ni {VGND VNB VPB VPWR}} { lappend out $p }
-    }
-    return $out
-}
 
 proc lvs_plain {cell} {
     set files [zu::signoff_files $cell]
@@ -46,14 +37,14 @@ proc lvs_control {cell} {
 }
 
 proc lvs_contact {cell} {
-    set d [lvs_damaged $cell contact {*}[lvs_signals $cell]]
+    set d [lvs_damaged $cell contact {*}[zu::cell::bench $cell contact]]
     puts "  $cell lvs, [lindex [dict get $d contact] 0] of [dict get $d pin] removed at {[lrange [dict get $d contact] 1 end]}: [dict get $d lvs result]"
     list [dict get $d contacts_after] [dict get $d lvs pass]
 }
 
 proc lvs_swap {cell} {
-    set sig [lvs_signals $cell]
-    set pair [expr {"D" in $sig && "WL" in $sig ? {D WL} : [lrange $sig 0 1]}]
+    # the pair the definition names (benches function_swap)
+    set pair [zu::cell::bench $cell function_swap]
     set d [lvs_damaged $cell swap {*}$pair]
     puts "  $cell lvs, labels [join $pair { and }] swapped (labels each: [dict get $d swapped]): [dict get $d lvs result]"
     dict get $d lvs pass
@@ -102,7 +93,7 @@ foreach lvs_cell $lvs_cells {
         lvs_contact $lvs_cell
     } -result {0 0}
 
-    test lvs-damage-swap-$lvs_cell "$lvs_cell: D and WL labels swapped fails LVS" -body {
+    test lvs-damage-swap-$lvs_cell "$lvs_cell: the labels of [join [zu::cell::bench $lvs_cell function_swap] { and }] swapped fails LVS" -body {
         lvs_swap $lvs_cell
     } -result 0
 

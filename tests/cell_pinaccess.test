@@ -1,6 +1,6 @@
-# Per-cell router pin access gate (zu::pin_access, zu/signoff.tcl): in the
-# cell's LEF (build/) and in views/zuloom.lef, every signal pin has at least
-# min_points access points: an li1->met1 router via centred on a track
+# Per-cell router pin access gate (zu::pin_access, zu/signoff/pinaccess.tcl):
+# in the cell's LEF (build/) and in views/zuloom.lef, every signal pin has at
+# least min_points access points: an li1->met1 router via centred on a track
 # crossing (x 0.23 + 0.46k, y 0.17 + 0.34j) whose mcon lies on the pin's li1
 # and whose met1 pad, one way round or the other, keeps the met1 spacing
 # from every met1 shape not the pin's own (OBS, rails, other pins).  Without

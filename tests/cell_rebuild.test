@@ -40,12 +40,18 @@ test rebuild-verilog "committed views/zuloom.v equals the regenerated one" -body
     first_difference $committed/zuloom.v $rebuilt/zuloom.v
 } -result ""
 
-# Damage: a regenerated LEF with one pin rectangle moved must not pass.
-test rebuild-lef-damage "a LEF copy with a pin moved differs" -body {
-    set text [slurp $committed/zuloom.lef]
-    set moved [regsub {(RECT\s+)([0-9.]+)} $text {\1 9.999} ]
-    set d [zu::build_dir damage rebuild]
-    set f [open $d/zuloom.lef w]; puts -nonewline $f $moved; close $f
-    expr {[first_difference $committed/zuloom.lef $d/zuloom.lef] ne ""}
-} -result 1
+# Damage: a LEF with one pin rectangle moved, made by the sign-off damage
+# proc (one li1 track, spec lef_shift) on a copy of the committed file, must
+# fail the same comparison, naming the moved rectangle's line; every cell.
+foreach c [zu::cells] {
+    set pin [lindex [zu::cell::inputs $c] 0]
+    test rebuild-lef-damage-$c "$c: a LEF copy with pin $pin moved fails the rebuild comparison at that rectangle" -body {
+        set d [zu::build_dir damage rebuild]
+        set copy [zu::signoff_damage_lef $committed/zuloom.lef [zu::full_name $c] $pin \
+            [dict get $zu::spec::signoff lef_shift] $d/zuloom_$c.lef]
+        set diff [first_difference $committed/zuloom.lef $copy]
+        puts "cell_rebuild: $c: $diff"
+        regexp {^line \d+: '\s*RECT [^']*' vs '\s*RECT [^']*'$} $diff
+    } -result 1
+}
 cleanupTests

@@ -2,7 +2,7 @@
 # into build/views; the committed views/*.lib must hold the same cells, pins,
 # arcs and tables, every number within rebuild_rel (1 %) or the floor of its
 # kind (time rebuild_abs_ps 0.5 ps; capacitance, energy, leakage floors in
-# spec limits, reasons there), whichever is larger (zu/libcompare.tcl).
+# spec limits, reasons there), whichever is larger (zu/views/libcompare.tcl).
 # Limits cases run the same comparison on figures moved just past and just
 # inside each tolerance, both ways; damage cases compare copies with a delay
 # table halved and an arc removed.
@@ -89,7 +89,9 @@ test rebuild-lib-limit-kinds "capacitance, energy and leakage: just past their f
 } -result {capacitance 0 1 0 1 energy 0 1 0 1 leakage 0 1 0 1}
 
 test rebuild-lib-limit-cap-rel "a pin capacitance moved just past 1 % fails, over and under" -body {
-    set k [lindex [lsearch -all -inline -glob [dict keys $base] {*/pin(D).rise_capacitance}] 0]
+    set c [lindex [zu::cells] 0]
+    set pin [lindex [zu::cell::inputs $c] 0]
+    set k [lindex [lsearch -all -inline -glob [dict keys $base] "*cell([zu::full_name $c])/pin($pin).rise_capacitance"] 0]
     set v [dict get $base $k]
     list [verdict $base $k [expr {$v * (1 + $rel * 1.01)}]] [verdict $base $k [expr {$v * (1 + $rel * 0.99)}]] \
          [verdict $base $k [expr {$v * (1 - $rel * 1.01)}]] [verdict $base $k [expr {$v * (1 - $rel * 0.99)}]]
@@ -98,32 +100,55 @@ test rebuild-lib-limit-cap-rel "a pin capacitance moved just past 1 % fails, ove
 # ---- damage: copies under build/ ------------------------------------------------------
 set ddir [zu::build_dir damage rebuild_lib]
 
-test rebuild-lib-damage-halved "a copy with the WL->Q cell_rise table halved fails, naming its 49 entries" -body {
-    set text [slurp $committed/$tt]
-    # the Q pin's timing groups come D, WL, RESET_B: the second cell_rise table
-    set at [lindex [regexp -all -indices -inline {cell_rise \("del_1_7_7"\) \{} $text] 1 0]
-    set end [string first "\}" $text $at]
-    set body [string range $text $at $end]
-    set vstart [string first "values(" $body]
-    set head [string range $body 0 [expr {$vstart - 1}]]
-    set vals [string range $body $vstart end]
-    set halved [regsub -all {[-0-9.]+(?:[eE][-+]?[0-9]+)?} $vals {[expr {\0 / 2.0}]}]
-    set halved [subst -nobackslashes -novariables $halved]
-    set copy [spit $ddir/halved.lib [string replace $text $at $end "$head$halved"]]
-    set diff [zu::libcmp::compare_files $committed/$tt $copy]
-    set named [llength [lsearch -all $diff "*related_pin=WL*cell_rise*values*"]]
-    puts "cell_rebuild_lib: halved copy: [llength $diff] differences, $named in the WL cell_rise table, e.g. [lindex $diff 0]"
-    list [llength $diff] $named
-} -result {49 49}
+# The text span {open close} of one cell's timing group (pin, related pin,
+# timing type) in a Liberty text, found by its attributes and braces, never
+# by its place in the file.
+proc timing_span {text full pin rel type} {
+    set c [string first "cell (\"$full\")" $text]
+    if {$c < 0} { error "no cell $full" }
+    set cend [zu::lib::brace_end $text [string first "\{" $text $c]]
+    set p [string first "pin (\"$pin\")" $text $c]
+    if {$p < 0 || $p > $cend} { error "no pin $pin in $full" }
+    set pend [zu::lib::brace_end $text [string first "\{" $text $p]]
+    set at $p
+    while {[set t [string first "timing () \{" $text $at]] >= 0 && $t < $pend} {
+        set tend [zu::lib::brace_end $text [expr {$t + 10}]]
+        set body [string range $text $t $tend]
+        if {[string match "*related_pin : \"$rel\";*" $body] && [string match "*timing_type : \"$type\";*" $body]} { return [list $t $tend] }
+        set at $tend
+    }
+    error "no timing $rel $type in pin $pin of $full"
+}
 
-test rebuild-lib-damage-arc "a copy without the removal_falling arc fails: the sets of arcs differ" -body {
-    set text [slurp $committed/$tt]
-    set at [string first {timing_type : "removal_falling";} $text]
-    set open [string last "timing () \{" $text $at]
-    set close [string first "\}" $text $at]
-    set copy [spit $ddir/noremoval.lib [string replace $text $open $close ""]]
-    set diff [zu::libcmp::compare_files $committed/$tt $copy]
-    expr {[llength $diff] > 0 && [llength [lsearch -all $diff "only in the first:*removal_falling*"]] == [llength $diff]}
-} -result 1
+foreach c [zu::cells] {
+    set full [zu::full_name $c]
+    lassign [lindex [zu::libcheck::arcs $c] 0] dpin drel dtype
+    test rebuild-lib-damage-halved-$c "$c: a copy with its $drel->$dpin cell_rise table halved fails, naming every entry of that table" -body {
+        set text [slurp $committed/$tt]
+        lassign [timing_span $text $full $dpin $drel $dtype] t tend
+        set at [string first "cell_rise (" $text $t]
+        set end [zu::lib::brace_end $text [string first "\{" $text $at]]
+        set body [string range $text $at $end]
+        set vstart [string first "values(" $body]
+        set head [string range $body 0 [expr {$vstart - 1}]]
+        set vals [string range $body $vstart end]
+        set n [llength [regexp -all -inline {[-0-9.]+(?:[eE][-+]?[0-9]+)?} $vals]]
+        set halved [regsub -all {[-0-9.]+(?:[eE][-+]?[0-9]+)?} $vals {[expr {\0 / 2.0}]}]
+        set halved [subst -nobackslashes -novariables $halved]
+        set copy [spit $ddir/halved_$c.lib [string replace $text $at $end "$head$halved"]]
+        set diff [zu::libcmp::compare_files $committed/$tt $copy]
+        set named [llength [lsearch -all $diff "*cell($full)/pin($dpin)/timing\{related_pin=$drel,timing_type=$dtype*cell_rise*values*"]]
+        puts "cell_rebuild_lib: $c halved copy: [llength $diff] differences, $named in its $drel->$dpin cell_rise table of $n entries, e.g. [lindex $diff 0]"
+        expr {[llength $diff] == $n && $named == $n && $n > 0}
+    } -result 1
+
+    test rebuild-lib-damage-arc-$c "$c: a copy without its $drel->$dpin timing group fails: the sets of arcs differ" -body {
+        set text [slurp $committed/$tt]
+        lassign [timing_span $text $full $dpin $drel $dtype] open close
+        set copy [spit $ddir/noarc_$c.lib [string replace $text $open $close ""]]
+        set diff [zu::libcmp::compare_files $committed/$tt $copy]
+        expr {[llength $diff] > 0 && [llength [lsearch -all $diff "only in the first:*cell($full)/pin($dpin)/timing\{related_pin=$drel,timing_type=$dtype*"]] == [llength $diff]}
+    } -result 1
+}
 
 cleanupTests

@@ -1,4 +1,6 @@
-# Gate 5: retention in run mode.  WL low, RESET_B high, D a square wave of
+# Gate 5: retention in run mode, for every cell that stores (its definition):
+# its enable (a latch's EN: cfglat_1's WL) low, its clear released, its data
+# input a square wave of
 # runmode_period_ns (10 ns: one rise and one fall a cycle) for
 # runmode_cycles (100) cycles, one instance holding 0 and one holding 1, on
 # the extracted R+C netlist at every spec.tcl corner: every piece of the
@@ -11,12 +13,24 @@ source [file join [file dirname [file normalize [info script]]] .. zuloom.tcl]
 set rcells [expr {[info exists env(ZU_CELLS)] ? $env(ZU_CELLS) : [zu::cells]}]
 
 foreach c $rcells {
+    # A cell that holds no state has nothing to retain: its definition says
+    # why, and the gate reports that instead of a run (not a skip: the test
+    # checks the definition says so).
+    if {![zu::cell::stores $c]} {
+        test runmode-$c-stores-nothing "$c stores nothing: run-mode retention does not apply" -body {
+            set why [zu::cell::stores_why $c]
+            puts "cell_runmode: $c: $why"
+            expr {[string length $why] > 0}
+        } -result 1
+        continue
+    }
+    set P [zu::cell::roles $c]
     foreach corner [dict keys $zu::spec::corners] {
-        test runmode-$c-$corner "$c at $corner: storage nodes stay within runmode_rail_frac of their rails while D toggles" -body {
+        test runmode-$c-$corner "$c at $corner: storage nodes stay within runmode_rail_frac of their rails while [dict get $P D] toggles" -body {
             set net [zu::bench::read_netlist [zu::bench::extracted $c rc] [zu::full_name $c]]
-            set report [zu::runmode::run $net $corner [zu::build_dir tests runmode $c]]
+            set report [zu::runmode::run $net $corner [zu::build_dir tests runmode $c] $P]
             lassign [zu::runmode::window] w0 w1
-            puts "cell_runmode: $c at $corner ([zu::spec::corner $corner vdd] V), D period [zu::bench::bench_value runmode_period_ns] ns x [zu::bench::bench_value runmode_cycles] cycles, window ${w0}-${w1} ns:\n$report"
+            puts "cell_runmode: $c at $corner ([zu::spec::corner $corner vdd] V), [dict get $P D] period [zu::bench::bench_value runmode_period_ns] ns x [zu::bench::bench_value runmode_cycles] cycles, window ${w0}-${w1} ns:\n$report"
             regexp -all {holds} $report
         } -match regexp -result {^[1-9][0-9]*$}
     }
@@ -24,9 +38,9 @@ foreach c $rcells {
     test runmode-$c-damage "$c: a copy of the extracted netlist without its feedback transmission gate (A to Q) fails at tt" -body {
         set dir [zu::build_dir tests runmode $c damaged]
         lassign [zu::bench::drop_channel_copy [zu::bench::extracted $c rc] \
-            [file join $dir [zu::full_name $c].nofeedback.spice] [zu::full_name $c] A Q] copy dropped
+            [file join $dir [zu::full_name $c].nofeedback.spice] [zu::full_name $c] A Q $P] copy dropped
         puts "cell_runmode: damaged copy without devices $dropped"
-        if {[catch {zu::runmode::run [zu::bench::read_netlist $copy [zu::full_name $c]] tt $dir} m]} {
+        if {[catch {zu::runmode::run [zu::bench::read_netlist $copy [zu::full_name $c]] tt $dir $P} m]} {
             puts "cell_runmode: the damaged copy fails, as it must:\n$m"
             error $m
         }

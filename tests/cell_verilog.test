@@ -2,7 +2,7 @@
 # model with specify numbers read from the tt Liberty at spec.tcl's
 # verilog_point; they must agree with views/<tt Liberty> within specify_rel,
 # the file must be what zu::write_verilog writes now, iverilog must compile
-# it, and its specify paths must delay Q by the numbers it states.
+# it, and its specify paths must delay each output by the numbers it states.
 package require tcltest 2
 namespace import -force ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. zuloom.tcl]
@@ -28,7 +28,11 @@ test verilog-1 "every specify number in views/zuloom.v agrees with the tt Libert
     set report [zu::verilog::check $vfile $vlib]
     puts "cell_verilog: specify numbers against [file tail $vlib]:\n$report"
     set report
-} -match regexp -result {tpd_D_Q_rise = .*tremoval_RESET_B = }
+    # one line a tagged number of every cell
+    set want 0
+    foreach c [zu::cells] { incr want [llength [zu::verilog::tags [zu::verilog::read_text [zu::verilog::model_file $c]]]] }
+    expr {[llength [split $report \n]] == $want && $want > 0}
+} -result 1
 
 test verilog-2 "views/zuloom.v is exactly what zu::write_verilog writes from views/ now (no hand edit, not stale)" -body {
     set now [zu::verilog::library_text $vlib]
@@ -66,15 +70,26 @@ test verilog-limit-1 "specify_rel: just past the limit over and under fails, jus
     lappend out [zu::verilog::agrees 0.0 0.0] [zu::verilog::agrees 1e-6 0.0]
 } -result {0 0 1 1 0 0 1 1 1 0}
 
+# The first tagged number of a kind (delay, constraint) in the library file:
+# the one the limits cases move.
+proc verilog_first_tag {vfile kind} {
+    foreach t [zu::verilog::tags [zu::verilog::read_text $vfile]] {
+        if {[dict get $t kind] eq $kind} { return [dict get $t name] }
+    }
+    error "no tagged $kind in $vfile"
+}
+
 test verilog-limit-2 "a copy of views/zuloom.v with one delay 1.02x (over) fails, naming it" -body {
-    set bad [verilog_scaled_copy $vfile [file join $vdir zuloom_over.v] tpd_WL_Q_rise 1.02]
-    zu::verilog::check $bad $vlib
-} -returnCodes error -match glob -result {*tpd_WL_Q_rise*disagrees beyond specify_rel*}
+    set name [verilog_first_tag $vfile delay]
+    set bad [verilog_scaled_copy $vfile [file join $vdir zuloom_over.v] $name 1.02]
+    list [catch {zu::verilog::check $bad $vlib} m] [string match "*$name*disagrees beyond specify_rel*" $m]
+} -result {1 1}
 
 test verilog-limit-3 "a copy with one constraint 0.98x (under) fails; one 1.005x (inside) passes" -body {
-    set bad [verilog_scaled_copy $vfile [file join $vdir zuloom_under.v] tsetup_D_rise 0.98]
-    set ok  [verilog_scaled_copy $vfile [file join $vdir zuloom_inside.v] tsetup_D_rise 1.005]
-    list [catch {zu::verilog::check $bad $vlib} m] [string match *tsetup_D_rise*disagrees* $m] \
+    set name [verilog_first_tag $vfile constraint]
+    set bad [verilog_scaled_copy $vfile [file join $vdir zuloom_under.v] $name 0.98]
+    set ok  [verilog_scaled_copy $vfile [file join $vdir zuloom_inside.v] $name 1.005]
+    list [catch {zu::verilog::check $bad $vlib} m] [string match "*$name*disagrees*" $m] \
          [catch {zu::verilog::check $ok $vlib}]
 } -result {1 1 0}
 
@@ -87,59 +102,99 @@ foreach {vn defs} {plain {} power {-DUSE_POWER_PINS}} {
     } -result 1
 }
 
-# Each specify path delays Q in simulation by the number the file states
-# (to the 1 ps precision of its timescale).  The testbench runs in ps: iverilog
-# truncates path delays to the driving module's time unit.
-proc verilog_delay_tb {power} {
-    set conn ".D(D), .RESET_B(RESET_B), .WL(WL), .Q(Q)"
-    if {$power} { set conn ".D(D), .RESET_B(RESET_B), .WL(WL), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Q(Q)" }
-    return [string map [list @CONN@ $conn] {`timescale 1ps/1ps
-module zu_delay_tb;
-    reg D, RESET_B, WL, VPWR, VGND;
-    wire Q;
-    time t0;
-    zuloom__cfglat_1 dut (@CONN@);
-    initial begin
-        VPWR = 1; VGND = 0;
-        D = 0; RESET_B = 0; WL = 1; #10000;
-        RESET_B = 1; #10000;
-        D = 1; t0 = $time; @(Q); $display("tpd_D_Q_rise %0d %b", $time - t0, Q); #10000;
-        D = 0; t0 = $time; @(Q); $display("tpd_D_Q_fall %0d %b", $time - t0, Q); #10000;
-        WL = 0; #10000; D = 1; #10000;
-        WL = 1; t0 = $time; @(Q); $display("tpd_WL_Q_rise %0d %b", $time - t0, Q); #10000;
-        WL = 0; #10000; D = 0; #10000;
-        WL = 1; t0 = $time; @(Q); $display("tpd_WL_Q_fall %0d %b", $time - t0, Q); #10000;
-        D = 1; #10000; WL = 0; #10000;
-        RESET_B = 0; t0 = $time; @(Q); $display("tpd_RESET_B_Q_fall %0d %b", $time - t0, Q); #10000;
-        RESET_B = 1; #10000;
-        VPWR = 0; #10000; $display("unpowered %b", Q);
-        $finish;
-    end
-endmodule
-}]
+# Each specify path delays its output in simulation by the number the file
+# states (to the 1 ps precision of its timescale).  The testbench runs in
+# ps: iverilog truncates path delays to the driving module's time unit.
+# What each tagged delay needs, from the cell's definition: the steps that
+# set the state up ({pin value} each, 10 ns apart), the edge that fires the
+# path, the output and the level it must reach.
+proc verilog_delay_plan {cell vtext} {
+    set plan {}
+    foreach t [zu::verilog::tags [zu::verilog::module_text $vtext [zu::full_name $cell]]] {
+        if {[dict get $t kind] ne "delay"} continue
+        set out [dict get $t pin]; set rel [dict get $t related]; set type [dict get $t type]
+        set level [expr {[dict get $t table] eq "cell_rise"}]
+        if {[zu::cell::kind $cell] eq "combinational"} {
+            set arc [lsearch -inline -index 0 [zu::cell::comb_arcs $cell $out] $rel]
+            lassign $arc - sense side
+            set v [expr {$sense eq "positive_unate" ? $level : !$level}]
+            set setup [concat [lmap {p x} $side {list $p $x}] [list [list $rel [expr {!$v}]]]]
+            lappend plan [list [dict get $t name] $setup [list $rel $v] $out $level]
+            continue
+        }
+        set P [zu::cell::roles $cell]
+        set D [dict get $P D]; set EN [dict get $P EN]; set RB [dict get $P RB]
+        switch -- $type {
+            combinational { set setup [list [list $RB 1] [list $EN 1] [list $D [expr {!$level}]]]; set fire [list $D $level] }
+            rising_edge   { set setup [list [list $RB 1] [list $D [expr {!$level}]] [list $EN 1] [list $EN 0] [list $D $level]]; set fire [list $EN 1] }
+            clear         { set setup [list [list $RB 1] [list $D 1] [list $EN 1] [list $EN 0]]; set fire [list $RB 0] }
+            default       { error "no plan for a $type delay" }
+        }
+        lappend plan [list [dict get $t name] $setup $fire $out $level]
+    }
+    return $plan
 }
 
-foreach {vn power} {plain 0 power 1} {
-    test verilog-delays-$vn "every specify path delays Q by its stated number in iverilog ($vn pins)" -body {
-        set tb [file join $vdir delay_tb_$vn.v]
-        set f [open $tb w]; puts $f [verilog_delay_tb $power]; close $f
-        set defs [expr {$power ? "-DUSE_POWER_PINS" : ""}]
-        exec iverilog -gspecify {*}$defs -o [file join $vdir delay_$vn.vvp] $tb $vfile 2>@1
-        set out [exec vvp -n [file join $vdir delay_$vn.vvp]]
-        set stated {}
-        foreach t [zu::verilog::tags [zu::verilog::module_text [zu::verilog::read_text $vfile] zuloom__cfglat_1]] {
-            dict set stated [dict get $t name] [dict get $t value]
-        }
-        set res {}
-        foreach {name level} {tpd_D_Q_rise 1 tpd_D_Q_fall 0 tpd_WL_Q_rise 1 tpd_WL_Q_fall 0 tpd_RESET_B_Q_fall 0} {
-            if {![regexp -line "^$name (\\d+) (\\S)\$" $out -> ps q]} { error "no $name in:\n$out" }
-            set want [expr {round([dict get $stated $name] * 1000)}]
-            lappend res $name [expr {abs($ps - $want) <= 1 && $q eq $level}]
-            puts [format "cell_verilog: %s simulated %d ps, stated %d ps, Q=%s" $name $ps $want $q]
-        }
-        regexp -line {^unpowered (\S)$} $out -> unpowered
-        lappend res unpowered $unpowered
-    } -result [list tpd_D_Q_rise 1 tpd_D_Q_fall 1 tpd_WL_Q_rise 1 tpd_WL_Q_fall 1 tpd_RESET_B_Q_fall 1 unpowered [expr {$power ? "x" : "0"}]]
+# The testbench of a plan; with power pins it ends by taking VPWR away and
+# printing the output, which must go unknown.
+proc verilog_delay_tb {cell plan power} {
+    set ins [zu::cell::inputs $cell]; set outs [zu::cell::outputs $cell]
+    set conn [lmap p [concat $ins $outs] {format ".%s(%s)" $p $p}]
+    if {$power} { lappend conn .VGND(VGND) .VNB(VGND) .VPB(VPWR) .VPWR(VPWR) }
+    set t "`timescale 1ps/1ps\nmodule zu_delay_tb;\n    reg [join $ins {, }], VPWR, VGND;\n    wire [join $outs {, }];\n    time t0;\n"
+    append t "    [zu::full_name $cell] dut ([join $conn {, }]);\n    initial begin\n        VPWR = 1; VGND = 0;\n"
+    append t "        [join [lmap p $ins {format "%s = 0;" $p}] { }] #10000;\n"
+    foreach step $plan {
+        lassign $step name setup fire out level
+        foreach s $setup { append t "        [lindex $s 0] = [lindex $s 1]; #10000;\n" }
+        append t "        [lindex $fire 0] = [lindex $fire 1]; t0 = \$time; @($out); \$display(\"$name %0d %b\", \$time - t0, $out); #10000;\n"
+    }
+    if {$power} { append t "        VPWR = 0; #10000; \$display(\"unpowered %b\", [lindex $outs 0]);\n" }
+    append t "        \$finish;\n    end\nendmodule\n"
+    return $t
+}
+
+foreach c $vcells {
+    foreach {vn power} {plain 0 power 1} {
+        test verilog-delays-$c-$vn "$c: every specify path delays its output by its stated number in iverilog ($vn pins)" -body {
+            set vtext [zu::verilog::read_text $vfile]
+            set plan [verilog_delay_plan $c $vtext]
+            set tb [file join $vdir delay_tb_${c}_$vn.v]
+            set f [open $tb w]; puts $f [verilog_delay_tb $c $plan $power]; close $f
+            set defs [expr {$power ? "-DUSE_POWER_PINS" : ""}]
+            exec iverilog -gspecify {*}$defs -o [file join $vdir delay_${c}_$vn.vvp] $tb $vfile 2>@1
+            set out [exec vvp -n [file join $vdir delay_${c}_$vn.vvp]]
+            set stated {}
+            foreach t [zu::verilog::tags [zu::verilog::module_text $vtext [zu::full_name $c]]] {
+                dict set stated [dict get $t name] [dict get $t value]
+            }
+            set bad {}
+            foreach step $plan {
+                lassign $step name setup fire o level
+                if {![regexp -line "^$name (\\d+) (\\S)\$" $out -> ps q]} { error "no $name in:\n$out" }
+                set want [expr {round([dict get $stated $name] * 1000)}]
+                puts [format "cell_verilog: %s %s simulated %d ps, stated %d ps, %s=%s" $c $name $ps $want $o $q]
+                if {abs($ps - $want) > 1 || $q ne $level} { lappend bad "$name: $ps ps to $o=$q, stated $want ps to $level" }
+            }
+            if {![llength $plan]} { lappend bad "no tagged delay" }
+            if {$power} {
+                regexp -line {^unpowered (\S)$} $out -> unpowered
+                if {$unpowered ne "x"} { lappend bad "unpowered output '$unpowered', not x" }
+            }
+            join $bad \n
+        } -result ""
+    }
+
+    # Without USE_POWER_PINS the model has no power ports (the kit's plain
+    # form): a testbench that connects VPWR must not compile.
+    test verilog-plain-ports-$c "$c: the plain model has no power ports" -body {
+        set tb [file join $vdir plainports_$c.v]
+        set f [open $tb w]
+        puts $f "module zu_ports_tb; reg VPWR; wire [join [zu::cell::outputs $c] {, }]; [zu::full_name $c] dut (.VPWR(VPWR)); endmodule"
+        close $f
+        catch {exec iverilog -gspecify -o [file join $vdir plainports_$c.vvp] $tb $vfile 2>@1} msg
+        string match "*port*VPWR*" $msg
+    } -result 1
 }
 
 cleanupTests

@@ -72,6 +72,38 @@ proc badinput_script {name text} {
     return $p
 }
 
+# A cell folder without its definition, or with an incomplete one, stops
+# every step that reads it with an error naming the cell; views/ untouched.
+# The folder lives under cells/ only for the length of the test.
+proc badinput_with_folder {name files script} {
+    set dir [file join $::bi_root cells $name]
+    if {[file exists $dir]} { error "cells/$name exists already" }
+    file mkdir $dir
+    try {
+        dict for {f text} $files { set h [open [file join $dir $f] w]; puts $h $text; close $h }
+        return [uplevel 1 $script]
+    } finally {
+        file delete -force $dir
+        dict unset zu::cell::cache $name
+    }
+}
+test badinput-definition-missing "a cell folder without definition.tcl: make leaf and zu::char stop naming the cell, views/ untouched" -body {
+    badinput_with_folder zz_nodef {} {
+        list [badinput_stops {cell zz_nodef: no definition} {} make --no-print-directory leaf CELL=zz_nodef] \
+             [badinput_stops {cell zz_nodef: no definition} {} $::bi_tclsh zu/cli.tcl char tt views zz_nodef]
+    }
+} -result {stops stops}
+test badinput-definition-incomplete "a definition without its peer, or with an output lacking a function, is refused by name" -body {
+    set d {summary x kind combinational pins {A {direction input use signal} X {direction output use signal}} stores {no none} figures {} benches {}}
+    list [catch {zu::cell::validate zz_part $d} m1] $m1 \
+         [catch {zu::cell::validate zz_part [dict set d peer {cell k pins {A A X X}}]} m2] $m2
+} -result {1 {cell zz_part: definition incomplete: no 'peer'} 1 {cell zz_part: definition: output X: no function}}
+test badinput-definition-garbled "a definition that is not a dict stops with its cell named" -body {
+    badinput_with_folder zz_garbled {definition.tcl "kind latch pins"} {
+        list [catch {zu::cell::get zz_garbled} m] $m
+    }
+} -match glob -result {1 {cell zz_garbled: definition.tcl is not a dict*}}
+
 test badinput-cell-make "make leaf CELL=nosuch: unknown cell, views/ untouched" -body {
     badinput_stops {unknown cell 'nosuch'} {} make --no-print-directory leaf CELL=nosuch
 } -result stops

@@ -7,9 +7,11 @@ source [file join [file dirname [file normalize [info script]]] .. zuloom.tcl]
 
 set ul_dir [zu::build_dir tests unit_leaf]
 
-test leaf-pins-1 "schematic pin order of cfglat_1" -body {
-    zu::schematic_pins cfglat_1
-} -result {D RESET_B WL VGND VNB VPB VPWR Q}
+foreach cell [zu::cells] {
+    test leaf-pins-$cell "$cell: the hand schematic's pins are the definition's and the four supplies" -body {
+        lsort [zu::schematic_pins $cell]
+    } -result [lsort [concat [zu::cell::pins $cell] {VGND VNB VPB VPWR}]]
+}
 
 test leaf-pins-2 "an unknown cell has no schematic" -body {
     zu::schematic_pins nosuch
@@ -39,8 +41,8 @@ foreach cell [expr {[info exists env(ZU_CELLS)] ? $env(ZU_CELLS) : [zu::cells]}]
         set t [zu::pin_tracks $mag]
         puts "  $cell pins on tracks: $t"
         lsort [dict keys $t]
-    } -result [lsort [lmap p [zu::schematic_pins $cell] {
-        if {[lindex [zu::pin_kind $p] 1] ne "signal"} continue; set p }]]
+    } -result [lsort [lmap p [zu::cell::pins $cell] {
+        if {[zu::cell::pin $cell $p use] ne "signal"} continue; set p }]]
     # Just past the limit (exact): one grid step off in x, then in y, fails.
     foreach {dx dy} {1 0 -1 0 0 1 0 -1} {
         test leaf-tracks-off-$cell-$dx-$dy "$cell: a pin ${dx},${dy} grid steps off its track is caught" -body {

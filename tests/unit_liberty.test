@@ -1,4 +1,4 @@
-# The Liberty reader (zu/liberty.tcl), on the kit's own dlrtp_1 entry read
+# The Liberty reader (zu/views/liberty.tcl), on the kit's own dlrtp_1 entry read
 # from $PDK_ROOT at run time, and on a small text written here.
 package require tcltest 2
 namespace import -force ::tcltest::*

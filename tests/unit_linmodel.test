@@ -1,4 +1,4 @@
-# The linear delay model written beside every delay table (zu/linmodel.tcl):
+# The linear delay model written beside every delay table (zu/views/linmodel.tcl):
 # delay = intrinsic + R * Cload + slope * input_transition, least squares.
 # Units as in the Liberty: ns, pF, kOhm (kOhm * fF = ps).
 package require tcltest 2

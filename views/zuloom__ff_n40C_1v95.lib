@@ -1,11 +1,13 @@
 /* zuloom__ff_n40C_1v95 -- zuloom, corner ff (model ff, -40 C, 1.95 V).
-   Written by zu::char (zu/char.tcl, zu/liberty.tcl); do not edit.  Cells extracted from their
+   Written by zu::char (zu/char, zu/views/liberty.tcl); do not edit.  Cells extracted from their
    layouts with capacitance (Magic), devices given sa/sb/sd of the kit's CDL, simulated in ngspice
    with the kit's conventions: ideal ramp inputs, delay at 50 %, slew
-   20-80 %, the index grid of sky130_fd_sc_hd__dlrtp_1 at this corner.
-   Constraints: bisection (14 steps), violation when the delay to Q
-   degrades by 10 % (setup, recovery, pulse width) or Q moves by more than
-   10 % of the supply (hold, removal); constraint load 0.0005 pF. */
+   20-80 %, each cell on the index grid of its kit peer at this corner
+   (zuloom__buf_4: buf_4, zuloom__cfglat_1: cfglat_1; peers: sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__dlrtp_1).
+   Constraints: bisection (14 steps), violation when the delay to the output
+   degrades by the peer's violation_delay_degrade_pct (10.000000000 %) (setup, recovery, pulse width) or
+   the output moves by more than 10 % of the supply (hold, removal), at the grid's smallest load.
+*/
 library ("zuloom__ff_n40C_1v95") {
     define(violation_delay_degrade_pct,timing,string);
     technology("cmos");
@@ -42,15 +44,15 @@ library ("zuloom__ff_n40C_1v95") {
         index_1("1, 2, 3, 4, 5, 6, 7");
         index_2("1, 2, 3, 4, 5, 6, 7");
     }
-    lu_table_template ("constraint_3_0_1") {
-        variable_1 : "related_pin_transition";
-        index_1("1, 2, 3");
-    }
     lu_table_template ("del_1_7_7") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
         index_1("1, 2, 3, 4, 5, 6, 7");
         index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("constraint_3_0_1") {
+        variable_1 : "related_pin_transition";
+        index_1("1, 2, 3");
     }
     lu_table_template ("vio_3_3_1") {
         variable_1 : "related_pin_transition";
@@ -75,6 +77,134 @@ library ("zuloom__ff_n40C_1v95") {
     nom_temperature : -40;
     nom_voltage : 1.95;
     slew_derate_from_library : 1.0000000000;
+    cell ("zuloom__buf_4") {
+        leakage_power () {
+            value : 0.038974747;
+            when : "!A";
+        }
+        leakage_power () {
+            value : 0.0094717603;
+            when : "A";
+        }
+        area : 7.507200;
+        cell_footprint : "zuloom__buf";
+        cell_leakage_power : 0.024223254;
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("A") {
+            capacitance : 0.0022402589;
+            clock : "false";
+            direction : "input";
+            fall_capacitance : 0.0021545692;
+            max_transition : 1.5;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.0023259487;
+        }
+        pin ("X") {
+            direction : "output";
+            function : "(A)";
+            internal_power () {
+                fall_power ("power_outputs_1") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.0016885, 0.00570209, 0.019256, 0.0650276, 0.219599, 0.741587");
+                    values("0.034824465, 0.032475714, 0.024971821, 0.000292305, -0.085205659, -0.37825149, -1.3703824", \
+                        "0.034561605, 0.032191014, 0.024702721, 8.58e-06, -0.085493869, -0.37852859, -1.370648", \
+                        "0.034267155, 0.031899294, 0.024392866, -0.00036855, -0.085895959, -0.3788829, -1.3709688", \
+                        "0.03414138, 0.031735299, 0.024128641, -0.000815295, -0.086361229, -0.37918086, -1.3711455", \
+                        "0.03554811, 0.032925189, 0.024822841, -0.000708825, -0.086472185, -0.37907537, -1.3708797", \
+                        "0.03991494, 0.036992304, 0.027965656, 0.0012363, -0.085192789, -0.37779617, -1.3694121", \
+                        "0.04959591, 0.046392864, 0.036444646, 0.00761514, -0.080214049, -0.37325813, -1.3647772");
+                }
+                rise_power ("power_outputs_1") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.0016885, 0.00570209, 0.019256, 0.0650276, 0.219599, 0.741587");
+                    values("0.02614326, 0.028520919, 0.036579976, 0.06350682, 0.15220158, 0.4468561, 1.4398462", \
+                        "0.02598531, 0.028369014, 0.036416761, 0.0633009, 0.15197538, 0.44658505, 1.4396512", \
+                        "0.025815465, 0.028121169, 0.036102616, 0.06278766, 0.15135723, 0.4460995, 1.4393002", \
+                        "0.02572089, 0.028010214, 0.035789446, 0.062140845, 0.15046998, 0.44553595, 1.4389297", \
+                        "0.02634918, 0.028559919, 0.036135181, 0.062091315, 0.15000393, 0.44500945, 1.4387542", \
+                        "0.028879695, 0.030902064, 0.038187166, 0.063661455, 0.15095553, 0.44558275, 1.4395732", \
+                        "0.03665688, 0.038289444, 0.044895166, 0.069626895, 0.15600603, 0.45002095, 1.4438047");
+                }
+                related_pin : "A";
+            }
+            max_capacitance : 0.741587;
+            max_transition : 1.596028;
+            power_down_function : "(!VPWR + VGND)";
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            timing () {
+                /* linear model: delay = 0.1050 ns + 0.660 kOhm * Cload + 0.225 * input_transition; fit error rms 22.7 ps, max 52.5 ps over 49 points */
+                cell_fall ("del_1_7_7") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.0016885, 0.00570209, 0.019256, 0.0650276, 0.219599, 0.741587");
+                    values("0.08414629, 0.08675287, 0.09398009, 0.1107935, 0.1477387, 0.2467335, 0.5698936", \
+                        "0.0884551, 0.09108293, 0.09829913, 0.1150755, 0.1520336, 0.2510322, 0.574225", \
+                        "0.09940603, 0.1020151, 0.1092079, 0.1260105, 0.1629151, 0.2619212, 0.5851214", \
+                        "0.1263458, 0.1289307, 0.1361264, 0.1528727, 0.1897821, 0.2888671, 0.6120597", \
+                        "0.1807025, 0.183586, 0.1915896, 0.2101776, 0.2487592, 0.3481294, 0.6712106", \
+                        "0.263758, 0.267192, 0.2767769, 0.2996242, 0.3454299, 0.4485565, 0.7713327", \
+                        "0.393274, 0.3972788, 0.4086968, 0.4363119, 0.4936667, 0.6070531, 0.9297761");
+                }
+                /* linear model: delay = 0.0701 ns + 1.511 kOhm * Cload + 0.064 * input_transition; fit error rms 19.4 ps, max 36.6 ps over 49 points */
+                cell_rise ("del_1_7_7") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.0016885, 0.00570209, 0.019256, 0.0650276, 0.219599, 0.741587");
+                    values("0.04998967, 0.05263183, 0.06028027, 0.08234557, 0.1523669, 0.3851056, 1.167824", \
+                        "0.05431329, 0.05694481, 0.06459329, 0.08663191, 0.1566873, 0.3893743, 1.172141", \
+                        "0.0645773, 0.06720683, 0.07480571, 0.0967232, 0.1666802, 0.3995362, 1.182347", \
+                        "0.08451377, 0.08748165, 0.09549391, 0.1174614, 0.1870472, 0.4197966, 1.202991", \
+                        "0.1082798, 0.1119811, 0.1217914, 0.1454078, 0.2147414, 0.4472551, 1.230572", \
+                        "0.1290122, 0.1335651, 0.1459743, 0.1744177, 0.2444871, 0.4765885, 1.259515", \
+                        "0.1302804, 0.135423, 0.1507277, 0.1871328, 0.2645332, 0.4948529, 1.277259");
+                }
+                fall_transition ("del_1_7_7") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.0016885, 0.00570209, 0.019256, 0.0650276, 0.219599, 0.741587");
+                    values("0.01813806, 0.0197715, 0.02453411, 0.03612936, 0.06971879, 0.1886926, 0.6120127", \
+                        "0.01812929, 0.01978742, 0.02448487, 0.0361385, 0.06981086, 0.1886358, 0.6116988", \
+                        "0.01811558, 0.01976657, 0.02450316, 0.03614091, 0.06964757, 0.1886305, 0.6118367", \
+                        "0.01818656, 0.01980743, 0.02458862, 0.03627187, 0.06977963, 0.1887218, 0.6118969", \
+                        "0.02363411, 0.02525243, 0.03001276, 0.04141699, 0.07262683, 0.1892213, 0.6118437", \
+                        "0.0348669, 0.03645282, 0.04175616, 0.05520226, 0.08561039, 0.1944148, 0.6124897", \
+                        "0.05183641, 0.05353659, 0.05915142, 0.07527916, 0.1097884, 0.2080124, 0.6146439");
+                }
+                rise_transition ("del_1_7_7") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.0016885, 0.00570209, 0.019256, 0.0650276, 0.219599, 0.741587");
+                    values("0.01432288, 0.0166187, 0.02425199, 0.05122648, 0.1483809, 0.4794179, 1.595473", \
+                        "0.01430933, 0.01661767, 0.02418236, 0.05123367, 0.1482221, 0.4792843, 1.595325", \
+                        "0.01432844, 0.01661634, 0.02429743, 0.05128122, 0.1483586, 0.4794889, 1.595359", \
+                        "0.01716192, 0.01935465, 0.02623321, 0.05192506, 0.1484676, 0.4792844, 1.595418", \
+                        "0.02314745, 0.0257468, 0.03278014, 0.05566697, 0.1490212, 0.4794388, 1.59551", \
+                        "0.03176291, 0.03493959, 0.04364299, 0.06533326, 0.1513201, 0.4796938, 1.595424", \
+                        "0.04548218, 0.04910753, 0.06038402, 0.08591728, 0.1614475, 0.4806335, 1.596028");
+                }
+                related_pin : "A";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+            }
+        }
+    }
     cell ("zuloom__cfglat_1") {
         leakage_power () {
             value : 0.02514913;

@@ -1,11 +1,13 @@
 /* zuloom__ss_100C_1v60 -- zuloom, corner ss (model ss, 100 C, 1.60 V).
-   Written by zu::char (zu/char.tcl, zu/liberty.tcl); do not edit.  Cells extracted from their
+   Written by zu::char (zu/char, zu/views/liberty.tcl); do not edit.  Cells extracted from their
    layouts with capacitance (Magic), devices given sa/sb/sd of the kit's CDL, simulated in ngspice
    with the kit's conventions: ideal ramp inputs, delay at 50 %, slew
-   20-80 %, the index grid of sky130_fd_sc_hd__dlrtp_1 at this corner.
-   Constraints: bisection (14 steps), violation when the delay to Q
-   degrades by 10 % (setup, recovery, pulse width) or Q moves by more than
-   10 % of the supply (hold, removal); constraint load 0.0005 pF. */
+   20-80 %, each cell on the index grid of its kit peer at this corner
+   (zuloom__buf_4: buf_4, zuloom__cfglat_1: cfglat_1; peers: sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__dlrtp_1).
+   Constraints: bisection (14 steps), violation when the delay to the output
+   degrades by the peer's violation_delay_degrade_pct (10.000000000 %) (setup, recovery, pulse width) or
+   the output moves by more than 10 % of the supply (hold, removal), at the grid's smallest load.
+*/
 library ("zuloom__ss_100C_1v60") {
     define(violation_delay_degrade_pct,timing,string);
     technology("cmos");
@@ -42,15 +44,15 @@ library ("zuloom__ss_100C_1v60") {
         index_1("1, 2, 3, 4, 5, 6, 7");
         index_2("1, 2, 3, 4, 5, 6, 7");
     }
-    lu_table_template ("constraint_3_0_1") {
-        variable_1 : "related_pin_transition";
-        index_1("1, 2, 3");
-    }
     lu_table_template ("del_1_7_7") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
         index_1("1, 2, 3, 4, 5, 6, 7");
         index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("constraint_3_0_1") {
+        variable_1 : "related_pin_transition";
+        index_1("1, 2, 3");
     }
     lu_table_template ("vio_3_3_1") {
         variable_1 : "related_pin_transition";
@@ -75,6 +77,134 @@ library ("zuloom__ss_100C_1v60") {
     nom_temperature : 100;
     nom_voltage : 1.60;
     slew_derate_from_library : 1.0000000000;
+    cell ("zuloom__buf_4") {
+        leakage_power () {
+            value : 0.028414448;
+            when : "!A";
+        }
+        leakage_power () {
+            value : 0.019511664;
+            when : "A";
+        }
+        area : 7.507200;
+        cell_footprint : "zuloom__buf";
+        cell_leakage_power : 0.023963056;
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("A") {
+            capacitance : 0.0021087125;
+            clock : "false";
+            direction : "input";
+            fall_capacitance : 0.0020465875;
+            max_transition : 5;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.0021708375;
+        }
+        pin ("X") {
+            direction : "output";
+            function : "(A)";
+            internal_power () {
+                fall_power ("power_outputs_1") {
+                    index_1("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
+                    index_2("0.0005, 0.00182761, 0.00668032, 0.0244181, 0.0892535, 0.326241, 1.19248");
+                    values("0.02278288, 0.021246899, 0.01555879, -0.005987328, -0.08799296, -0.39092608, -1.499591", \
+                        "0.02267152, 0.021132659, 0.01544535, -0.006061088, -0.08808448, -0.3910328, -1.4997003", \
+                        "0.02247056, 0.020923379, 0.01522519, -0.006365248, -0.08831456, -0.39124768, -1.4999034", \
+                        "0.02222896, 0.020654579, 0.01487367, -0.006877248, -0.08877376, -0.39154624, -1.5001459", \
+                        "0.02221872, 0.020563699, 0.01457639, -0.007475168, -0.08934144, -0.3918192, -1.5002485", \
+                        "0.02344784, 0.021642739, 0.01532279, -0.007169888, -0.08932, -0.3916256, -1.4998155", \
+                        "0.02791328, 0.025906259, 0.01905687, -0.004239808, -0.0870808, -0.38957152, -1.4975571");
+                }
+                rise_power ("power_outputs_1") {
+                    index_1("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
+                    index_2("0.0005, 0.00182761, 0.00668032, 0.0244181, 0.0892535, 0.326241, 1.19248");
+                    values("0.01851888, 0.020416179, 0.02702839, 0.050671232, 0.13452352, 0.43810912, 1.5470496", \
+                        "0.01841472, 0.020279539, 0.02693575, 0.050563872, 0.13435232, 0.43805792, 1.5469536", \
+                        "0.0182288, 0.020070579, 0.02671191, 0.050275552, 0.13408352, 0.43784992, 1.5467616", \
+                        "0.01789072, 0.019682899, 0.02619671, 0.049600192, 0.13352192, 0.43743712, 1.5464576", \
+                        "0.0178192, 0.019569299, 0.02593511, 0.049097312, 0.13285952, 0.43704032, 1.5462496", \
+                        "0.01876688, 0.020427699, 0.02662647, 0.049480992, 0.13296992, 0.43715872, 1.5466016", \
+                        "0.02274544, 0.024246899, 0.03017767, 0.052716992, 0.13572832, 0.43942752, 1.5490016");
+                }
+                related_pin : "A";
+            }
+            max_capacitance : 1.19248;
+            max_transition : 3.771271;
+            power_down_function : "(!VPWR + VGND)";
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            timing () {
+                /* linear model: delay = 0.2176 ns + 1.410 kOhm * Cload + 0.218 * input_transition; fit error rms 80.6 ps, max 184.5 ps over 49 points */
+                cell_fall ("del_1_7_7") {
+                    index_1("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
+                    index_2("0.0005, 0.00182761, 0.00668032, 0.0244181, 0.0892535, 0.326241, 1.19248");
+                    values("0.149285, 0.1545765, 0.1699669, 0.2083034, 0.3080878, 0.6341007, 1.817233", \
+                        "0.157238, 0.1625541, 0.1778023, 0.2163045, 0.316061, 0.6420458, 1.825187", \
+                        "0.1804419, 0.1857346, 0.2010546, 0.239416, 0.3392371, 0.6653128, 1.848352", \
+                        "0.2480501, 0.2532993, 0.268626, 0.3068626, 0.4067344, 0.7328915, 1.916077", \
+                        "0.4162369, 0.422595, 0.4399209, 0.4819002, 0.5844503, 0.910863, 2.094039", \
+                        "0.705425, 0.7145443, 0.7397563, 0.7962032, 0.9144441, 1.24587, 2.428183", \
+                        "1.156459, 1.169915, 1.206654, 1.28943, 1.447145, 1.796809, 2.977706");
+                }
+                /* linear model: delay = 0.1635 ns + 2.226 kOhm * Cload + 0.157 * input_transition; fit error rms 67.2 ps, max 140.1 ps over 49 points */
+                cell_rise ("del_1_7_7") {
+                    index_1("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
+                    index_2("0.0005, 0.00182761, 0.00668032, 0.0244181, 0.0892535, 0.326241, 1.19248");
+                    values("0.1060634, 0.1113031, 0.1270945, 0.1720324, 0.3175902, 0.8401561, 2.747938", \
+                        "0.1138363, 0.1190844, 0.1348269, 0.179785, 0.3254055, 0.8479923, 2.755737", \
+                        "0.1360297, 0.141265, 0.1569898, 0.2018378, 0.3472891, 0.8701626, 2.777906", \
+                        "0.1987451, 0.2040269, 0.2197632, 0.2644182, 0.4100372, 0.9331021, 2.841031", \
+                        "0.3234838, 0.3308093, 0.3502961, 0.399284, 0.5457716, 1.068917, 2.976965", \
+                        "0.5238105, 0.5348618, 0.5642645, 0.6279728, 0.7801404, 1.302792, 3.210237", \
+                        "0.8165804, 0.8327338, 0.8784802, 0.9765496, 1.160417, 1.682284, 3.588445");
+                }
+                fall_transition ("del_1_7_7") {
+                    index_1("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
+                    index_2("0.0005, 0.00182761, 0.00668032, 0.0244181, 0.0892535, 0.326241, 1.19248");
+                    values("0.02985576, 0.0331824, 0.04366197, 0.07568427, 0.1864304, 0.6104707, 2.18452", \
+                        "0.02985637, 0.0331801, 0.04389978, 0.07600894, 0.1861219, 0.6104924, 2.184489", \
+                        "0.02985394, 0.03319507, 0.04368047, 0.07575927, 0.1858893, 0.609857, 2.184557", \
+                        "0.02990206, 0.03327295, 0.04378699, 0.07600453, 0.1857519, 0.6104884, 2.184562", \
+                        "0.04038735, 0.04376211, 0.05376745, 0.08383401, 0.1894374, 0.6099337, 2.184515", \
+                        "0.07059447, 0.07469161, 0.08702499, 0.1167338, 0.2138824, 0.6169514, 2.185006", \
+                        "0.1261357, 0.1320745, 0.1485392, 0.1873134, 0.2767131, 0.6405027, 2.191846");
+                }
+                rise_transition ("del_1_7_7") {
+                    index_1("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
+                    index_2("0.0005, 0.00182761, 0.00668032, 0.0244181, 0.0892535, 0.326241, 1.19248");
+                    values("0.02708756, 0.03130123, 0.04616401, 0.0982664, 0.2994556, 1.044389, 3.768681", \
+                        "0.02697033, 0.03142036, 0.04615493, 0.09812824, 0.2993762, 1.04422, 3.768716", \
+                        "0.02713495, 0.03144582, 0.04618729, 0.09829346, 0.2995077, 1.044187, 3.768703", \
+                        "0.02829238, 0.03249632, 0.04673916, 0.09838779, 0.2994831, 1.044409, 3.768616", \
+                        "0.04220126, 0.04636029, 0.05945699, 0.1061473, 0.3006576, 1.044496, 3.768584", \
+                        "0.0707811, 0.07567163, 0.0906423, 0.1322951, 0.3093503, 1.046435, 3.768707", \
+                        "0.1208921, 0.130409, 0.1530855, 0.2029187, 0.3476393, 1.052351, 3.771271");
+                }
+                related_pin : "A";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+            }
+        }
+    }
     cell ("zuloom__cfglat_1") {
         leakage_power () {
             value : 0.013010486;

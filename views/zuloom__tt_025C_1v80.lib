@@ -1,11 +1,13 @@
 /* zuloom__tt_025C_1v80 -- zuloom, corner tt (model tt, 25 C, 1.80 V).
-   Written by zu::char (zu/char.tcl, zu/liberty.tcl); do not edit.  Cells extracted from their
+   Written by zu::char (zu/char, zu/views/liberty.tcl); do not edit.  Cells extracted from their
    layouts with capacitance (Magic), devices given sa/sb/sd of the kit's CDL, simulated in ngspice
    with the kit's conventions: ideal ramp inputs, delay at 50 %, slew
-   20-80 %, the index grid of sky130_fd_sc_hd__dlrtp_1 at this corner.
-   Constraints: bisection (14 steps), violation when the delay to Q
-   degrades by 10 % (setup, recovery, pulse width) or Q moves by more than
-   10 % of the supply (hold, removal); constraint load 0.0005 pF. */
+   20-80 %, each cell on the index grid of its kit peer at this corner
+   (zuloom__buf_4: buf_4, zuloom__cfglat_1: cfglat_1; peers: sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__dlrtp_1).
+   Constraints: bisection (14 steps), violation when the delay to the output
+   degrades by the peer's violation_delay_degrade_pct (10.000000000 %) (setup, recovery, pulse width) or
+   the output moves by more than 10 % of the supply (hold, removal), at the grid's smallest load.
+*/
 library ("zuloom__tt_025C_1v80") {
     define(violation_delay_degrade_pct,timing,string);
     technology("cmos");
@@ -42,15 +44,15 @@ library ("zuloom__tt_025C_1v80") {
         index_1("1, 2, 3, 4, 5, 6, 7");
         index_2("1, 2, 3, 4, 5, 6, 7");
     }
-    lu_table_template ("constraint_3_0_1") {
-        variable_1 : "related_pin_transition";
-        index_1("1, 2, 3");
-    }
     lu_table_template ("del_1_7_7") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
         index_1("1, 2, 3, 4, 5, 6, 7");
         index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("constraint_3_0_1") {
+        variable_1 : "related_pin_transition";
+        index_1("1, 2, 3");
     }
     lu_table_template ("vio_3_3_1") {
         variable_1 : "related_pin_transition";
@@ -75,6 +77,134 @@ library ("zuloom__tt_025C_1v80") {
     nom_temperature : 25;
     nom_voltage : 1.80;
     slew_derate_from_library : 1.0000000000;
+    cell ("zuloom__buf_4") {
+        leakage_power () {
+            value : 0.011263648;
+            when : "!A";
+        }
+        leakage_power () {
+            value : 0.0031183992;
+            when : "A";
+        }
+        area : 7.507200;
+        cell_footprint : "zuloom__buf";
+        cell_leakage_power : 0.0071910234;
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("A") {
+            capacitance : 0.0021567916;
+            clock : "false";
+            direction : "input";
+            fall_capacitance : 0.0020887889;
+            max_transition : 1.5;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.0022247944;
+        }
+        pin ("X") {
+            direction : "output";
+            function : "(A)";
+            internal_power () {
+                fall_power ("power_outputs_1") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.00161188, 0.00519629, 0.0167515, 0.0540028, 0.174092, 0.561228");
+                    values("0.0290232, 0.027334994, 0.02194909, 0.00432297, -0.054677376, -0.24846174, -0.8753418", \
+                        "0.0288486, 0.027169394, 0.02177305, 0.00413055, -0.054861876, -0.24863922, -0.87552234", \
+                        "0.02861118, 0.026923694, 0.02152519, 0.00384903, -0.055145556, -0.24890652, -0.87577488", \
+                        "0.028377, 0.026670614, 0.02122351, 0.00342513, -0.055618596, -0.24925032, -0.87603984", \
+                        "0.02838996, 0.026614454, 0.02099959, 0.00292725, -0.056189196, -0.24960186, -0.87619716", \
+                        "0.0294525, 0.027539294, 0.02161573, 0.00311643, -0.056306016, -0.24961644, -0.87598242", \
+                        "0.03272058, 0.030574094, 0.02415139, 0.00493407, -0.055055196, -0.24854292, -0.87473592");
+                }
+                rise_power ("power_outputs_1") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.00161188, 0.00519629, 0.0167515, 0.0540028, 0.174092, 0.561228");
+                    values("0.02282418, 0.024768914, 0.03098293, 0.05064579, 0.11226866, 0.30752496, 0.93500064", \
+                        "0.02271024, 0.024645614, 0.03085729, 0.05051493, 0.11214446, 0.30736836, 0.93487464", \
+                        "0.0225018, 0.024438254, 0.03059629, 0.05021037, 0.11177726, 0.30713436, 0.93465864", \
+                        "0.02221794, 0.024111374, 0.03020875, 0.04958451, 0.11106086, 0.30645576, 0.93429864", \
+                        "0.0221445, 0.023986814, 0.02993335, 0.04908987, 0.11036606, 0.30597516, 0.93393864", \
+                        "0.02278566, 0.024558494, 0.03036139, 0.04925097, 0.11021486, 0.30559536, 0.93390264", \
+                        "0.02515734, 0.026813714, 0.03239881, 0.05095179, 0.11148206, 0.30670776, 0.93492864");
+                }
+                related_pin : "A";
+            }
+            max_capacitance : 0.561228;
+            max_transition : 1.323254;
+            power_down_function : "(!VPWR + VGND)";
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            timing () {
+                /* linear model: delay = 0.1249 ns + 0.944 kOhm * Cload + 0.283 * input_transition; fit error rms 24.9 ps, max 58.1 ps over 49 points */
+                cell_fall ("del_1_7_7") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.00161188, 0.00519629, 0.0167515, 0.0540028, 0.174092, 0.561228");
+                    values("0.1029617, 0.1061362, 0.1145339, 0.1336152, 0.1760168, 0.2864988, 0.6299237", \
+                        "0.1081368, 0.1112946, 0.1196828, 0.1387654, 0.1811906, 0.2916849, 0.6350858", \
+                        "0.1206806, 0.1238584, 0.13223, 0.1512873, 0.1936853, 0.3042101, 0.6476218", \
+                        "0.1509071, 0.1540386, 0.1623976, 0.1813972, 0.2238178, 0.3343925, 0.6778762", \
+                        "0.2186837, 0.2219623, 0.2307673, 0.2504192, 0.2931846, 0.4039723, 0.7473784", \
+                        "0.3296773, 0.3339661, 0.3450992, 0.369642, 0.4180343, 0.5318332, 0.8749855", \
+                        "0.4962551, 0.5017104, 0.5161594, 0.5478892, 0.6085301, 0.7307961, 1.074733");
+                }
+                /* linear model: delay = 0.0906 ns + 1.643 kOhm * Cload + 0.157 * input_transition; fit error rms 22.8 ps, max 44.9 ps over 49 points */
+                cell_rise ("del_1_7_7") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.00161188, 0.00519629, 0.0167515, 0.0540028, 0.174092, 0.561228");
+                    values("0.06943968, 0.07245719, 0.08077947, 0.1026316, 0.1650375, 0.3607759, 0.9885601", \
+                        "0.07437809, 0.0774312, 0.08574538, 0.1075832, 0.1700142, 0.365849, 0.9934746", \
+                        "0.08601393, 0.08903411, 0.09733829, 0.1191181, 0.1814842, 0.3773328, 1.00512", \
+                        "0.112974, 0.1160109, 0.1242769, 0.1459544, 0.2081654, 0.4041253, 1.032102", \
+                        "0.1579294, 0.1616582, 0.1714075, 0.1943855, 0.2568154, 0.45276, 1.080867", \
+                        "0.2164403, 0.2214971, 0.2343001, 0.2618258, 0.3258427, 0.521556, 1.149431", \
+                        "0.2825636, 0.289313, 0.3065555, 0.3431254, 0.4146512, 0.6094383, 1.237129");
+                }
+                fall_transition ("del_1_7_7") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.00161188, 0.00519629, 0.0167515, 0.0540028, 0.174092, 0.561228");
+                    values("0.02121325, 0.02316938, 0.02851763, 0.04254052, 0.08269291, 0.215739, 0.6647472", \
+                        "0.0212089, 0.02316979, 0.02853693, 0.04247852, 0.08274573, 0.2156313, 0.6645904", \
+                        "0.02120143, 0.02317776, 0.02852915, 0.04259086, 0.08270734, 0.2157291, 0.6648617", \
+                        "0.02122746, 0.02320806, 0.02855398, 0.04258435, 0.08289909, 0.2157074, 0.6648642", \
+                        "0.02436699, 0.02632053, 0.03133344, 0.04465627, 0.08353881, 0.2159493, 0.6644522", \
+                        "0.03605304, 0.03831212, 0.04434339, 0.05795863, 0.09430476, 0.219843, 0.6645787", \
+                        "0.05562068, 0.05829651, 0.06546817, 0.0822148, 0.1181978, 0.2330856, 0.6677847");
+                }
+                rise_transition ("del_1_7_7") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.00161188, 0.00519629, 0.0167515, 0.0540028, 0.174092, 0.561228");
+                    values("0.01813472, 0.02062064, 0.02853261, 0.05330078, 0.1382495, 0.4187985, 1.322296", \
+                        "0.01811764, 0.02063728, 0.02851127, 0.05325362, 0.1383214, 0.4185777, 1.322199", \
+                        "0.018147, 0.02065415, 0.02854722, 0.05323375, 0.1383847, 0.4187457, 1.322369", \
+                        "0.01869985, 0.02117114, 0.02900525, 0.05352314, 0.1381918, 0.4189178, 1.322347", \
+                        "0.02514538, 0.02751634, 0.03457931, 0.05699642, 0.1391629, 0.4186128, 1.3225", \
+                        "0.03624905, 0.03899168, 0.04647041, 0.06695313, 0.142733, 0.4192292, 1.322255", \
+                        "0.05274846, 0.05668168, 0.06666282, 0.08859961, 0.1542555, 0.4211359, 1.323254");
+                }
+                related_pin : "A";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+            }
+        }
+    }
     cell ("zuloom__cfglat_1") {
         leakage_power () {
             value : 0.011331486;

@@ -72,6 +72,10 @@ proc zu::cell_dir {cell} {
 }
 
 proc zu::full_name {cell} { return zuloom__$cell }
+proc zu::short_name {full} {
+    if {![string match zuloom__* $full]} { error "'$full' is not a zuloom cell name" }
+    return [string range $full 8 end]
+}
 
 proc zu::build_dir {args} {
     set d [file join $zu::root build {*}$args]

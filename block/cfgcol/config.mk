@@ -1,5 +1,5 @@
 # block/cfgcol/config.mk -- OpenROAD-flow-scripts (sky130hd) set-up of the
-# configuration column.  Run through `make macro` (zu::macro in zu/block.tcl),
+# configuration column.  Run through `make macro` (zu::macro in zu/block/flow.tcl),
 # which first writes the SDC and flow.mk from spec.tcl into the build folder
 # and then runs the flow there, outside $FLOW_HOME:
 #   cd build/block/cfgcol && TMPDIR=/tmp make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/../../../block/cfgcol/config.mk

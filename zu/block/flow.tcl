@@ -1,0 +1,96 @@
+# zu/block/flow.tcl -- the routed spine block: the configuration column of
+# block/cfgcol/ (16 zuloom__cfglat_1, word lines from kit clock gates),
+# built by OpenROAD-flow-scripts (sky130hd) and signed off
+# (zu/block/signoff.tcl):
+#   timing  OpenSTA on the final netlist with the kit's and our Liberty and
+#           the flow's SPEF: setup, hold, each latch's closing-edge margin
+#           (time borrowing read, not hidden), no pin of our cell unclocked
+#           or unconstrained, no slew/cap/fanout/pulse-width violator
+#   DRC     Magic drc(full) on the flattened merged GDS; the kit's KLayout
+#           deck (feol, beol, offgrid) on it
+#   LVS     Magic's extraction of the merged GDS against the routed netlist
+#           (write_verilog -include_pwr_gnd) with the kit's and our SPICE
+# `make macro` runs zu::macro (here).  Everything it writes lands under
+# build/block/<design>/ but the short report reports/block_<design>.txt.
+# Numbers (SDC, derates, RC decks, limits) come from spec.tcl only.
+# This file runs the tools (zu::block_tool: openroad, sta), the flow, and
+# the whole run: inputs, flow, sign-off, report.  The design dict every
+# block proc takes is zu/block/design.tcl's.
+
+# ---------------------------------------------------------------- running tools
+
+# Run an OpenROAD-family tool (openroad or sta) on a script; the log goes to
+# log.  Errors when the tool fails or its output has no ZU-DONE line.
+proc zu::block_tool {tool script log} {
+    zu::need_tool $tool
+    set sfile [file rootname $log].tcl
+    zu::so_spit $sfile "$script\nputs ZU-DONE\n"
+    set rc [catch {exec $tool -no_splash -exit $sfile >& $log} err]
+    set out [zu::so_slurp $log]
+    if {![regexp -line {^ZU-DONE$} $out]} {
+        error "$tool failed on $sfile (see $log):\n[zu::tail $out 15]"
+    }
+    return $out
+}
+
+# The flow: clean the previous results, run ORFS in the work folder.
+proc zu::block_flow {d} {
+    global env
+    zu::need_tool openroad yosys klayout make
+    if {![info exists env(FLOW_HOME)] || ![file exists [file join $env(FLOW_HOME) Makefile]]} {
+        error "block: FLOW_HOME does not point at OpenROAD-flow-scripts' flow folder"
+    }
+    set p [zu::block_paths $d]
+    set w [dict get $p work]
+    foreach sub {results logs objects reports} { file delete -force [file join $w $sub] }
+    set cores [expr {[info exists env(NUM_CORES)] && $env(NUM_CORES) ne "" ? $env(NUM_CORES) : 2}]
+    set cmd [list env TMPDIR=/tmp ZU_BLOCK_BUILD=$w NUM_CORES=$cores \
+        make -f [file join $env(FLOW_HOME) Makefile] DESIGN_CONFIG=[file join [dict get $d src] config.mk]]
+    set here [pwd]
+    cd $w
+    set rc [catch {exec {*}$cmd >& [dict get $p flowlog]} err]
+    cd $here
+    foreach k {gds odb netlist spef} {
+        if {![file exists [dict get $p $k]]} {
+            set log [zu::so_slurp [dict get $p flowlog]]
+            set errs [lsort -unique [regexp -all -inline -line {\[ERROR [^\n]*} $log]]
+            error "block: the flow stopped before [file tail [dict get $p $k]]: [join $errs {; }] (see [dict get $p flowlog])\n[zu::tail $log 20]"
+        }
+    }
+    if {$rc} { error "block: the flow failed (see [dict get $p flowlog])" }
+    return [dict get $p flowlog]
+}
+
+# ---------------------------------------------------------------- make macro
+
+# `make macro`: inputs from spec.tcl, the flow, the sign-off, the report.
+# Errors (after writing everything) when a gate fails.
+proc zu::macro {} {
+    return [zu::block_run [zu::block_design]]
+}
+
+# The sign-off alone, on the flow's last results: `tclsh zu/cli.tcl macro_signoff`.
+proc zu::macro_signoff {} {
+    return [zu::block_run [zu::block_design] 0]
+}
+
+proc zu::block_run {d {flow 1}} {
+    # No sign-off of an earlier run may outlive this one.
+    file delete -force [dict get [zu::block_paths $d] signoff]
+    if {[catch {
+        zu::block_check_views $d
+        zu::block_write_inputs $d
+        if {$flow} { zu::block_flow $d }
+        set sum [zu::block_signoff $d]
+    } err]} {
+        zu::so_spit [dict get $d report] "Block [dict get $d name]: no result: [lindex [split $err \n] 0]\n"
+        error $err
+    }
+    set text [zu::block_report_text $d $sum]
+    zu::so_spit [dict get $d report] $text
+    zu::so_spit [file join [dict get [zu::block_paths $d] signoff] report.txt] $text
+    set failed {}
+    foreach g [zu::block_gates $d] { if {![dict get $sum $g pass]} { lappend failed $g } }
+    if {[llength $failed]} { error "block [dict get $d name]: gates failed: [join $failed {, }]\n$text" }
+    return $text
+}

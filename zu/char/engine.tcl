@@ -1,0 +1,630 @@
+# zu/char/engine.tcl -- characterization: every zuloom leaf beside its kit
+# peer (zu/char/netlist.tcl), simulated in ONE ngspice process a corner,
+# which loads the models once per group.  Each leaf and its peer form a
+# group with its own circuit in that process (ngspice `setcirc`): a group's
+# transients simulate only its two cells, side by side, so that a corner
+# costs the sum of what each cell needs (a buffer needs no bisection of
+# constraints), not the number of cells times the longest cell's needs.
+#
+#   zu::char corner outdir   -> outdir/<lib of corner> (zuloom cells only),
+#                               the figure report, build/char/<corner>/results.tcl
+#
+# How a group is characterized follows its leaf's kind (definition):
+# zu/char/latch.tcl, zu/char/combinational.tcl.  Conventions are the kit's (read from
+# its Liberty at run time): delay 50 %, slew 20-80 % (spec thresholds), ramp
+# inputs driven by ideal sources, the slew/load grid (and constraint grid)
+# of the peer at the same corner, constraints by delay degradation
+# (violation_delay_degrade_pct of the kit).  Times inside zu/char are in
+# seconds and farads; the Liberty writer converts to the kit's units.
+namespace eval zu::char {
+    variable nsim 0
+    # The corner being characterized (set by zu::char::characterize).
+    variable corner tt
+}
+
+proc zu::char::opt {key} { return [dict get $zu::spec::char $key] }
+proc zu::char::settle_base {} { return [dict get $zu::spec::char settle_base $zu::char::corner] }
+proc zu::char::th {key} { return [dict get $zu::spec::thresholds $key] }
+
+# Full 0-100 % ramp of a 20-80 % slew.
+proc zu::char::ramp {slew} {
+    return [expr {$slew / ([zu::char::th slew_upper] - [zu::char::th slew_lower])}]
+}
+
+# Event spacing: the input ramp, the slowest delay and a settled output
+# (settle_s_per_f * load, spec) after it.
+proc zu::char::spacing {slew load} {
+    return [expr {2.0 * [zu::char::ramp $slew] + [zu::char::settle_base] + [zu::char::opt settle_s_per_f] * $load}]
+}
+
+proc zu::char::range {n} { set o {}; for {set i 0} {$i < $n} {incr i} { lappend o $i }; return $o }
+
+proc zu::char::need {r key what} {
+    if {![dict exists $r $key]} { error "measurement failed: $what ($key)" }
+}
+
+# Eight significant digits, the way the numbers are written and compared.
+proc zu::char::fmt {x} { return [format %.8g $x] }
+
+# Roles of a group by direction.
+proc zu::char::inputs {group} {
+    set out {}
+    dict for {role r} [dict get $group roles] { if {[dict get $r dir] eq "input"} { lappend out $role } }
+    return $out
+}
+proc zu::char::outputs {group} {
+    set out {}
+    dict for {role r} [dict get $group roles] { if {[dict get $r dir] eq "output"} { lappend out $role } }
+    return $out
+}
+
+# ---- the deck: one circuit a group ---------------------------------------------
+# The combined library's `.lib <corner>` section includes
+# corners/<corner>.spice, which brings sky130_fd_pr__special_pfet_01v8_hvt
+# (and special_nfet_01v8) from libs.ref/sky130_fd_pr/spice/*__<corner>.pm3.spice:
+# one bin, W 0.36-0.42 um at L 0.15-0.18 um, which the W 0.36 keeper pfets of
+# some kit cells need (the plain pfet_01v8_hvt has no bin there).
+# Nodes of cell k: <role>_k for every role (an input driven by source
+# v<role>_k; a peer pin of the other sense by v<role>_n_k on <role>_n_k),
+# each output loaded by cl<role>_k; vdd_k its supply.
+proc zu::char::node {role} { return "[string tolower $role]_%k" }
+
+proc zu::char::deck {path corner group} {
+    set c [zu::spec::corner $corner]
+    set vdd [dict get $c vdd]
+    set t "* zuloom group [dict get $group name], corner $corner (written by zu/char/engine.tcl)\n"
+    append t [zu::spice::corner_lines $corner]
+    append t ".options reltol=[zu::char::opt reltol] chgtol=[zu::char::opt chgtol]\n"
+    set k 0
+    foreach d [dict get $group duts] {
+        append t ".include [dict get $d netlist]\n"
+        append t "* [dict get $d cell]\n"
+        append t "vdd_$k vdd_$k 0 $vdd\n"
+        foreach role [zu::char::inputs $group] {
+            set r [string tolower $role]
+            append t "v${r}_$k ${r}_$k 0 pwl(0 0 1 0)\n"
+            if {[lindex [dict get $d pins $role] 1]} { append t "v${r}_n_$k ${r}_n_$k 0 pwl(0 $vdd 1 $vdd)\n" }
+        }
+        foreach role [zu::char::outputs $group] { append t "cl[string tolower $role]_$k [string tolower $role]_$k 0 1f\n" }
+        set conn {}
+        foreach p [dict get $d ports] {
+            set node {}
+            dict for {role pi} [dict get $d pins] {
+                lassign $pi pin inv
+                if {$pin eq $p} { set node [string tolower $role][expr {$inv ? "_n" : ""}]_$k }
+            }
+            if {$node eq ""} {
+                switch -- $p {
+                    VPWR - VPB { set node vdd_$k }
+                    VGND - VNB { set node 0 }
+                    default { error "[dict get $d cell]: port $p has no role" }
+                }
+            }
+            lappend conn $node
+        }
+        append t "x_$k $conn [dict get $d cell]\n"
+        incr k
+    }
+    append t ".end\n"
+    set f [open $path w]; puts -nonewline $f $t; close $f
+    return $path
+}
+
+# Load every group's deck into one session and note each one's circuit
+# number (ngspice numbers the circuits it holds, the last loaded first: read
+# from `setcirc`'s list by the deck's title).
+proc zu::char::open_groups {dir corner groups} {
+    set S {}
+    set circ {}
+    foreach g $groups {
+        set deck [zu::char::deck [file join $dir group_[dict get $g name].cir] $corner $g]
+        if {$S eq ""} { set S [zu::spice::open_session $dir $deck] } else { zu::spice::load $S $deck }
+    }
+    set out [zu::spice::send $S setcirc]
+    foreach g $groups {
+        if {![regexp -line "^\\s*(?:Current)?\\s*(\\d+)\\s+\\* zuloom group [dict get $g name], " $out -> n]} {
+            zu::spice::close_session $S
+            error "ngspice holds no circuit of group [dict get $g name]:\n$out"
+        }
+        dict set circ [dict get $g name] $n
+    }
+    return [list $S $circ]
+}
+
+# Make group g's circuit the current one.
+proc zu::char::select {S circ g} {
+    zu::spice::send $S "setcirc [dict get $circ [dict get $g name]]"
+}
+
+# ---- one transient for every cell of a group ------------------------------------
+# stims: one per cell, a dict {init {role v ...} edges {{t50 role value ramp} ...}}
+# (values in volts); loads: one load (F) per cell on every output; meas: one
+# list of meas specs per cell (see zu::char::m_*), each {name text}; names
+# are suffixed with the cell index.  Returns one dict of measured values per
+# cell.
+proc zu::char::transient {S group stims loads tstop meas {tmax {}}} {
+    if {$tmax eq ""} { set tmax [zu::char::opt tmax] }
+    set vdd [zu::spec::corner $zu::char::corner vdd]
+    set ins [zu::char::inputs $group]
+    set cmds {}
+    set k 0
+    foreach st $stims load $loads d [dict get $group duts] {
+        foreach role $ins {
+            set v0 [dict get $st init $role]
+            set tr {}
+            foreach e [dict get $st edges] {
+                lassign $e t50 r v ramp
+                if {$r eq $role} { lappend tr [list $t50 $v $ramp] }
+            }
+            set tr [lsort -real -index 0 $tr]
+            set last $v0
+            foreach e $tr {
+                if {[lindex $e 1] == $last} { error "stimulus of $role: an edge at [lindex $e 0] s does not change the value (edges out of order)" }
+                set last [lindex $e 1]
+            }
+            set r [string tolower $role]
+            lappend cmds "alter @v${r}_$k\[pwl\] = \[ [zu::spice::pwl $v0 $tr] \]"
+            if {[lindex [dict get $d pins $role] 1]} {
+                set inv {}
+                foreach e $tr { lappend inv [list [lindex $e 0] [expr {$vdd - [lindex $e 1]}] [lindex $e 2]] }
+                lappend cmds "alter @v${r}_n_$k\[pwl\] = \[ [zu::spice::pwl [expr {$vdd - $v0}] $inv] \]"
+            }
+        }
+        foreach role [zu::char::outputs $group] { lappend cmds "alter cl[string tolower $role]_$k = $load" }
+        incr k
+    }
+    lappend cmds "tran [zu::char::opt tstep] $tstop 0 $tmax"
+    set k 0
+    foreach ms $meas d [dict get $group duts] {
+        foreach role $ins {
+            set r [string tolower $role]
+            # the power a role's source(s) put into the cell
+            set p "v(${r}_$k)*i(v${r}_$k)"
+            if {[lindex [dict get $d pins $role] 1]} { append p " + v(${r}_n_$k)*i(v${r}_n_$k)" }
+            lappend cmds "let p${r}_$k = $p"
+        }
+        foreach m $ms {
+            lassign $m name text
+            lappend cmds "meas tran ${name}_$k [string map [list %k $k] $text]"
+        }
+        incr k
+    }
+    lappend cmds "destroy all"
+    variable nsim
+    incr nsim
+    set got [zu::spice::measures [zu::spice::send $S {*}$cmds]]
+    set out {}
+    set k 0
+    foreach ms $meas {
+        set r {}
+        foreach m $ms {
+            set key "[lindex $m 0]_$k"
+            if {[dict exists $got $key]} { dict set r [lindex $m 0] [dict get $got $key] }
+        }
+        lappend out $r
+        incr k
+    }
+    return $out
+}
+
+# Measure specs.  Nodes: <role>_%k; sources v<role>_%k, vdd_%k.
+proc zu::char::dir_word {v} { return [expr {$v ? "rise" : "fall"}] }
+
+# 50 % input to 50 % output, counting crossings from time from.
+proc zu::char::m_delay {name in vin out vout from vdd} {
+    set h [expr {$vdd * [zu::char::th delay]}]
+    return [list $name "trig v([zu::char::node $in]) val=$h td=$from [zu::char::dir_word $vin]=1 targ v([zu::char::node $out]) val=$h td=$from [zu::char::dir_word $vout]=1"]
+}
+proc zu::char::m_slew {name out vout from vdd} {
+    set lo [expr {$vdd * [zu::char::th slew_lower]}]
+    set hi [expr {$vdd * [zu::char::th slew_upper]}]
+    if {$vout} { return [list $name "trig v([zu::char::node $out]) val=$lo td=$from rise=1 targ v([zu::char::node $out]) val=$hi td=$from rise=1"] }
+    return [list $name "trig v([zu::char::node $out]) val=$hi td=$from fall=1 targ v([zu::char::node $out]) val=$lo td=$from fall=1"]
+}
+# charge through a source over a window (negative: delivered by it)
+proc zu::char::m_charge {name src from to} { return [list $name "integ i(v[string tolower $src]_%k) from=$from to=$to"] }
+# energy a driving source delivered into the cell (negative: delivered)
+proc zu::char::m_srcenergy {name role from to} { return [list $name "integ p[string tolower $role]_%k from=$from to=$to"] }
+proc zu::char::m_at {name role t} { return [list $name "find v([zu::char::node $role]) at=$t"] }
+proc zu::char::m_max {name role from to} { return [list $name "max v([zu::char::node $role]) from=$from to=$to"] }
+proc zu::char::m_min {name role from to} { return [list $name "min v([zu::char::node $role]) from=$from to=$to"] }
+
+# Edge list in volts: {t50 role 0/1 ramp} -> {t50 role V ramp}
+proc zu::char::volts {edges vdd} {
+    set out {}
+    foreach e $edges {
+        lassign $e t role v r
+        lappend out [list $t $role [expr {$v ? $vdd : 0}] $r]
+    }
+    return $out
+}
+proc zu::char::volts_init {init vdd} {
+    set out {}
+    dict for {role v} $init { dict set out $role [expr {$v ? $vdd : 0}] }
+    return $out
+}
+
+# ---- one event sequence at one grid point ------------------------------------
+# A sequence is a list of events {tag edge before out}: edge {role value},
+# before the state of every role before it (inputs and the watched output
+# role), out the output's new value or "-" for an event that must leave it
+# alone.  One transient a (slew, load) point runs the sequence through every
+# cell of the group; each event is spaced P apart and measured in its own
+# window: delay and transition where the output moves, its largest
+# excursion where it must not, and the charge and energy every source puts
+# in (supply, the edge's own source during its ramp and over the window, the
+# other inputs' sources: a steady input that feeds a pass gate pays too).
+proc zu::char::run_sequence {S group sequence outrole slew load vdd} {
+    set P [zu::char::spacing $slew $load]
+    set r [zu::char::ramp $slew]
+    set ins [zu::char::inputs $group]
+    set edges {}
+    set ms {}
+    set n 0
+    foreach {tag edge before out} $sequence {
+        incr n
+        set t [expr {$n * $P}]
+        lassign $edge role v
+        lappend edges [list $t $role $v $r]
+        set from [expr {$t - $r / 2.0}]
+        set to [expr {$from + $P}]
+        set qnext [expr {$out eq "-" ? [dict get $before $outrole] : $out}]
+        lappend ms [zu::char::m_charge ${tag}_qs dd $from $to]
+        lappend ms [zu::char::m_charge ${tag}_qi $role $from $to]
+        lappend ms [zu::char::m_charge ${tag}_qr $role $from [expr {$t + $r / 2.0}]]
+        lappend ms [zu::char::m_srcenergy ${tag}_ei $role $from $to]
+        foreach other $ins {
+            if {$other ne $role} { lappend ms [zu::char::m_srcenergy ${tag}_eo[string tolower $other] $other $from $to] }
+        }
+        lappend ms [zu::char::m_at ${tag}_qend $outrole [expr {$to - 1e-12}]]
+        if {$out ne "-"} {
+            lappend ms [zu::char::m_delay ${tag}_d $role $v $outrole $out $from $vdd]
+            lappend ms [zu::char::m_slew ${tag}_t $outrole $out $from $vdd]
+        } else {
+            lappend ms [expr {$qnext ? [zu::char::m_min ${tag}_qx $outrole $from $to] : [zu::char::m_max ${tag}_qx $outrole $from $to]}]
+        }
+    }
+    # the state before the first event
+    set init {}
+    lassign [lrange $sequence 0 3] - - before0
+    foreach role $ins { dict set init $role [dict get $before0 $role] }
+    set stims {}; set loads {}; set meas {}
+    foreach d [dict get $group duts] {
+        lappend stims [dict create init [zu::char::volts_init $init $vdd] edges [zu::char::volts $edges $vdd]]
+        lappend loads $load
+        lappend meas $ms
+    }
+    set res [zu::char::transient $S $group $stims $loads [expr {($n + 1) * $P}] $meas]
+    # check every event did what the cell's function says, then convert
+    set out {}
+    foreach d [dict get $group duts] r $res {
+        set e {}
+        foreach {tag edge before o} $sequence {
+            set qnext [expr {$o eq "-" ? [dict get $before $outrole] : $o}]
+            zu::char::need $r ${tag}_qend "[dict get $d cell] $tag at slew $slew load $load"
+            set qend [dict get $r ${tag}_qend]
+            if {abs($qend - $qnext * $vdd) > [zu::char::opt settled_frac] * $vdd} {
+                error "[dict get $d cell] $tag (slew $slew load $load): $outrole ends at $qend V, expected [expr {$qnext * $vdd}] V settled: wrong function or window too short"
+            }
+            set others 0.0
+            foreach other $ins {
+                if {$other eq [lindex $edge 0]} continue
+                set m ${tag}_eo[string tolower $other]
+                zu::char::need $r $m "[dict get $d cell] $tag energy of the $other source"
+                set others [expr {$others - [dict get $r $m]}]
+            }
+            set rec [dict create \
+                supply [expr {-[dict get $r ${tag}_qs] * $vdd}] \
+                src_energy [expr {-[dict get $r ${tag}_ei]}] \
+                others_energy $others \
+                pin_cap [expr {abs([dict get $r ${tag}_qi]) / $vdd}] \
+                pin_cap_ramp [expr {abs([dict get $r ${tag}_qr]) / $vdd}]]
+            if {$o ne "-"} {
+                zu::char::need $r ${tag}_d "[dict get $d cell] $tag delay"
+                zu::char::need $r ${tag}_t "[dict get $d cell] $tag transition"
+                dict set rec delay [dict get $r ${tag}_d]
+                dict set rec slew [dict get $r ${tag}_t]
+            } else {
+                set dev [expr {abs([dict get $r ${tag}_qx] - $qnext * $vdd)}]
+                dict set rec q_disturb $dev
+                if {$dev > [zu::char::opt glitch_frac] * $vdd} {
+                    error "[dict get $d cell] $tag (slew $slew load $load): $outrole moves $dev V on an event that must leave it"
+                }
+            }
+            dict set e $tag $rec
+        }
+        lappend out $e
+    }
+    return $out
+}
+
+# Every (slew, load) point of the grid: one run of the sequence each.
+# Returns one list of per-point event dicts per cell (slew-major).
+proc zu::char::grid_runs {S group sequence outrole slews loads vdd} {
+    set per {}
+    foreach s $slews {
+        foreach l $loads {
+            set res [zu::char::run_sequence $S $group $sequence $outrole $s $l $vdd]
+            set k 0
+            foreach r $res { dict lappend per $k $r; incr k }
+        }
+    }
+    return [lmap k [zu::char::range [llength [dict get $group duts]]] {dict get $per $k}]
+}
+
+# ---- constraints: bisection, the cells of a group side by side --------------------
+# A test is a proc that, given the trial values (one per cell), builds the
+# stimuli and judges pass/fail per cell.  Bisection runs a fixed number of
+# steps (spec char bisect_steps) from a bracket whose ends are checked first.
+proc zu::char::bisect {duts test pass_at fail_at what} {
+    set lo {}; set hi {}
+    foreach d $duts { lappend lo $fail_at; lappend hi $pass_at }
+    set ok_pass [{*}$test $hi]
+    set ok_fail [{*}$test $lo]
+    foreach d $duts p $ok_pass f $ok_fail {
+        if {!$p} { error "[dict get $d cell] $what: fails even at the easy end ($pass_at s) of the bracket" }
+        if {$f} { error "[dict get $d cell] $what: passes even at the hard end ($fail_at s) of the bracket" }
+    }
+    for {set i 0} {$i < [zu::char::opt bisect_steps]} {incr i} {
+        set mid {}
+        foreach a $lo b $hi { lappend mid [expr {($a + $b) / 2.0}] }
+        set ok [{*}$test $mid]
+        set nlo {}; set nhi {}
+        foreach a $lo b $hi m $mid p $ok {
+            if {$p} { lappend nlo $a; lappend nhi $m } else { lappend nlo $m; lappend nhi $b }
+        }
+        set lo $nlo; set hi $nhi
+    }
+    # the passing end: the constraint that is known to hold
+    return $hi
+}
+
+# The kit's criterion: a delay no more than degrade (a fraction) above the
+# reference delay; a reference can be negative (output crossing 50 % before a
+# slow input does), so the allowance is taken from its magnitude.
+proc zu::char::within_degrade {d ref degrade} {
+    return [expr {$d <= $ref + $degrade * abs($ref)}]
+}
+
+# ---- leakage --------------------------------------------------------------------
+# A walk of states {set when ...}: set the inputs' values (role -> 0/1),
+# when the Liberty state it measures (or "-" for a step that only leads to
+# the next state).  Each state is held until the supply current has settled;
+# leakage = vdd * supply current averaged at the end of the hold.  Floating
+# stack nodes settle through off transistors over tens of microseconds, so
+# each state is held leak_hold (1 ms; the time step grows to leak_tmax once
+# the edges are past): 20 ns holds left the kit's dlrtp_1 100-500 times
+# above its settled value.  Returns per cell {when watts ...}.
+proc zu::char::leakage {S group walk init vdd slew0 load} {
+    set hold [zu::char::opt leak_hold]
+    set r0 [zu::char::ramp $slew0]
+    set state $init
+    set edges {}
+    set ms {}
+    set n 0
+    foreach {set when} $walk {
+        incr n
+        set t [expr {$n * $hold}]
+        dict for {role v} $set {
+            if {$v != [dict get $state $role]} {
+                lappend edges [list $t $role $v $r0]
+                set t [expr {$t + 4 * $r0}]
+            }
+        }
+        set state [dict merge $state $set]
+        if {$when ne "-"} {
+            set tend [expr {($n + 1) * $hold - 2 * $r0}]
+            lappend ms [list l$n "avg i(vdd_%k) from=[expr {$tend - [zu::char::opt leak_avg]}] to=$tend"]
+        }
+    }
+    set tstop [expr {($n + 1) * $hold}]
+    set stims {}; set loads {}; set meas {}
+    foreach d [dict get $group duts] {
+        lappend stims [dict create init [zu::char::volts_init $init $vdd] edges [zu::char::volts $edges $vdd]]
+        lappend loads $load
+        lappend meas $ms
+    }
+    # currents of a few pA: gmin and abstol far below them for this run only
+    zu::spice::send $S "option gmin=[zu::char::opt leak_gmin] abstol=[zu::char::opt leak_abstol]"
+    set res [zu::char::transient $S $group $stims $loads $tstop $meas [zu::char::opt leak_tmax]]
+    zu::spice::send $S "option gmin=1e-12 abstol=1e-12"
+    set out {}
+    foreach d [dict get $group duts] r $res {
+        set states {}
+        set n 0
+        foreach {set when} $walk {
+            incr n
+            if {$when eq "-"} continue
+            zu::char::need $r l$n "[dict get $d cell] leakage $when"
+            lappend states $when [expr {-[dict get $r l$n] * $vdd}]
+        }
+        lappend out $states
+    }
+    return $out
+}
+
+# ---- the grid, from the peer's own Liberty ------------------------------------------
+
+proc zu::char::kit_timing {kitlib peer pin related type} {
+    set out {}
+    foreach t [zu::lib::timing_groups $kitlib $peer $pin] {
+        if {[zu::lib::attr $t related_pin {}] eq $related && [zu::lib::attr $t timing_type {}] eq $type} { lappend out $t }
+    }
+    return $out
+}
+
+# The delay grid (slews, loads) of one of the peer's delay tables, and where
+# the group has them, the constraint grid and the violation criterion.
+proc zu::char::grid {kitlib peer delay_arc {constraint_arc {}}} {
+    set t [zu::lib::table $kitlib $peer {*}$delay_arc]
+    set slews {}; foreach x [dict get $t index_1] { lappend slews [expr {$x * 1e-9}] }
+    set loads {}; foreach x [dict get $t index_2] { lappend loads [expr {$x * 1e-12}] }
+    set g [dict create slews $slews loads $loads cslews {} degrade_pct {}]
+    if {[llength $constraint_arc]} {
+        set c [zu::lib::table $kitlib $peer {*}$constraint_arc]
+        set cslews {}; foreach x [dict get $c index_1] { lappend cslews [expr {$x * 1e-9}] }
+        set cslews2 {}; foreach x [dict get $c index_2] { lappend cslews2 [expr {$x * 1e-9}] }
+        if {$cslews ne $cslews2} { error "kit constraint grid of $peer is not square: $cslews / $cslews2" }
+        dict set g cslews $cslews
+        dict set g degrade_pct [zu::lib::attr [lindex [zu::char::kit_timing $kitlib $peer {*}[lrange $constraint_arc 0 2]] 0] violation_delay_degrade_pct]
+    }
+    return $g
+}
+
+# ---- the whole run -------------------------------------------------------------------
+
+# Characterize the groups at a corner in one ngspice process; returns
+# {corner .. groups {name {...}} cells {full {...}}} in SI units.
+proc zu::char::characterize {corner dir groups} {
+    variable nsim
+    set ::zu::char::corner $corner
+    set c [zu::spec::corner $corner]
+    set vdd [dict get $c vdd]
+    lassign [zu::char::open_groups $dir $corner $groups] S circ
+    set cells {}
+    set gdata {}
+    try {
+        foreach g $groups {
+            set nsim 0
+            set t0 [clock milliseconds]
+            zu::char::select $S $circ $g
+            set kitlib [zu::lib::kit_cell $corner [dict get [lindex [dict get $g duts] 1] cell]]
+            # A cell whose characterization fails stops the run by name;
+            # nothing of the corner is written (zu::char::finish), so every
+            # other cell's views stay as they were.
+            if {[catch {zu::char::[dict get $g kind]::characterize $S $g $kitlib $vdd} res]} {
+                error "characterization of [dict get $g name] at $corner failed: $res"
+            }
+            set gd [dict get $res group]
+            dict set gd transients $nsim
+            dict set gd seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
+            dict set gd kind [dict get $g kind]
+            dict set gd members [lmap d [dict get $g duts] {dict get $d cell}]
+            dict set gdata [dict get $g name] $gd
+            foreach d [dict get $g duts] r [dict get $res cells] {
+                dict set cells [dict get $d cell] [dict merge $r [dict create cell [dict get $d cell] \
+                    group [dict get $g name] kind [dict get $g kind] area [dict get $d area] kit [dict get $d kit] \
+                    source [dict get $d source] devices [dict get $d devices] pins [dict get $d pins]]]
+            }
+        }
+    } finally {
+        zu::spice::close_session $S
+    }
+    set total 0
+    dict for {n gd} $gdata { incr total [dict get $gd transients] }
+    return [dict create corner $corner vdd $vdd temp [dict get $c temp] model [dict get $c model] \
+        transients $total groups $gdata cells $cells]
+}
+
+# ---- entry -----------------------------------------------------------------------------
+
+# zu::char corner outdir ?cells?: extraction, simulation, Liberty, report.
+# cells: the leaves to characterize (every leaf by default).  Nothing in
+# outdir is written unless every cell was characterized.
+proc zu::char {corner outdir args} {
+    zu::spec::corner $corner
+    zu::need_tool ngspice magic
+    set cells [expr {[llength $args] ? $args : [zu::cells]}]
+    foreach cell $cells { zu::cell_dir $cell }
+    set dir [zu::build_dir char $corner]
+    set t0 [clock milliseconds]
+    set groups [zu::char::layout_groups $dir $cells]
+    set out [zu::char::finish $corner $outdir $dir $groups]
+    set data [zu::char::results $corner]
+    set lines [list $out [format "zu::char %s: %d transients in %.1f s in all" $corner [dict get $data transients] [expr {([clock milliseconds] - $t0) / 1000.0}]]]
+    dict for {n gd} [dict get $data groups] {
+        lappend lines [format "  group %-10s (%s, %s): %d transients, %.1f s" $n [dict get $gd kind] [join [dict get $gd members] { beside }] [dict get $gd transients] [dict get $gd seconds]]
+    }
+    return [join $lines \n]
+}
+
+proc zu::char::results_path {corner} { return [file join $zu::root build char $corner results.tcl] }
+proc zu::char::results {corner} {
+    set p [zu::char::results_path $corner]
+    if {![file exists $p]} { error "no characterization results $p: run `make char CORNER=$corner` first" }
+    set f [open $p]; set d [read $f]; close $f
+    return $d
+}
+
+proc zu::char::finish {corner outdir dir groups} {
+    set data [zu::char::characterize $corner $dir $groups]
+    dict for {full c} [dict get $data cells] {
+        dict set data cells $full lib [zu::char::[dict get $c kind]::derive $c [dict get $data groups [dict get $c group]] [dict get $data vdd]]
+    }
+    set f [open [file join $dir results.tcl] w]; puts $f $data; close $f
+    file mkdir $outdir
+    set lib [file join $outdir [zu::spec::corner $corner lib]]
+    zu::lib::write_file $lib $data
+    set rep [zu::char::report_path $corner $outdir]
+    zu::char::write_report $rep $data
+    return "$lib\n$rep"
+}
+
+# ---- shared by the kinds' derive ---------------------------------------------------
+
+proc zu::char::ns_list {xs} { return [lmap s $xs {zu::char::fmt [expr {$s * 1e9}]}] }
+proc zu::char::pf_list {xs} { return [lmap s $xs {zu::char::fmt [expr {$s * 1e12}]}] }
+
+# A 2-D table {index_1 ns index_2 pF values} of one figure of one event tag
+# over the grid: what (delay|slew) in ns, or the kit's internal energy
+# (supply energy less 1/2 C V^2 of the load) in pJ.
+proc zu::char::grid_table {grid slews loads tag what vdd} {
+    set nl [llength $loads]
+    set vals {}
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        set row {}
+        for {set j 0} {$j < $nl} {incr j} {
+            set rec [dict get [lindex $grid [expr {$i * $nl + $j}]] $tag]
+            switch -- $what {
+                delay - slew { lappend row [zu::char::fmt [expr {[dict get $rec $what] * 1e9}]] }
+                energy { lappend row [zu::char::fmt [expr {([dict get $rec supply] - 0.5 * [lindex $loads $j] * $vdd * $vdd) * 1e12}]] }
+            }
+        }
+        lappend vals $row
+    }
+    return [dict create index_1 [zu::char::ns_list $slews] index_2 [zu::char::pf_list $loads] values $vals]
+}
+
+# Pin capacitance the kit's way (its values are matched within a few %
+# this way, not by the settled charge, which makes rise = fall): the charge
+# the source delivers during its own ramp / vdd, at the slew index
+# pin_cap_slew_index and the smallest load; the largest over the given
+# events (switching the output or not).  pF.
+proc zu::char::pin_cap {grid nloads tags} {
+    set recs [lindex $grid [expr {[zu::char::opt pin_cap_slew_index] * $nloads}]]
+    set cmax 0.0
+    foreach tag $tags { set cmax [expr {max($cmax, [dict get $recs $tag pin_cap_ramp])}] }
+    return [zu::char::fmt [expr {$cmax * 1e12}]]
+}
+
+proc zu::char::max_transition {tables} {
+    set mx 0.0
+    dict for {key t} $tables {
+        if {[lindex $key 3] ni {rise_transition fall_transition}} continue
+        foreach row [dict get $t values] { foreach x $row { set mx [expr {max($mx, $x)}] } }
+    }
+    return [zu::char::fmt $mx]
+}
+
+# One edge's energies at a grid point, in pJ: the supply's, the edge's own
+# driving source's, the other inputs' sources', their total, and the pin
+# charge over the window as a capacitance (pF).
+proc zu::char::edge_energy {rec} {
+    set parts [dict create supply [expr {[dict get $rec supply] * 1e12}] \
+        source [expr {[dict get $rec src_energy] * 1e12}] \
+        others [expr {[dict get $rec others_energy] * 1e12}]]
+    dict set parts total [expr {[dict get $parts supply] + [dict get $parts source] + [dict get $parts others]}]
+    dict set parts pin_cap_pf [expr {[dict get $rec pin_cap] * 1e12}]
+    return $parts
+}
+
+# Leakage per state in nW, and the mean as the default.
+proc zu::char::leakage_lib {states} {
+    set leak {}; set sum 0.0
+    foreach {when w} $states {
+        set nw [expr {$w * 1e9}]
+        dict set leak $when [zu::char::fmt $nw]
+        set sum [expr {$sum + $nw}]
+    }
+    return [list $leak [zu::char::fmt [expr {$sum / [dict size $leak]}]]]
+}

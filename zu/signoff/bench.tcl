@@ -1,0 +1,239 @@
+# zu/signoff/bench.tcl -- transistor-level benches of a cell from its extracted
+# netlist: reading the netlist (ports, devices, the nets that parasitic
+# resistors split into pieces), finding the storage nets by topology, and
+# running ngspice (one thread, the kit's combined library at a spec.tcl
+# corner).  Used by the function and run-mode gates.
+
+namespace eval zu::bench {}
+
+# A SPICE netlist's subcircuit: dict with ports, devices (list of
+# {name nodes model}; MOS nodes d g s b), resistors (list of {a b}).
+proc zu::bench::read_netlist {path cell} {
+    if {![file exists $path]} { error "no netlist $path" }
+    set f [open $path]; set text [read $f]; close $f
+    # Join continuation lines first.
+    regsub -all {\n\+} $text { } text
+    set inside 0
+    set ports {}
+    set devices {}
+    set resistors {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        set words [regexp -all -inline {\S+} $line]
+        set head [string tolower [lindex $words 0]]
+        if {$head eq ".subckt"} {
+            if {[lindex $words 1] eq $cell} {
+                set inside 1
+                foreach w [lrange $words 2 end] { if {[string first = $w] < 0} { lappend ports $w } }
+            }
+            continue
+        }
+        if {!$inside} continue
+        if {$head eq ".ends"} { set inside 0; break }
+        switch -glob -- $head {
+            x* - m* {
+                set nodes {}
+                foreach w [lrange $words 1 end] { if {[string first = $w] >= 0} break; lappend nodes $w }
+                # The last word before the parameters is the model or subcircuit.
+                lappend devices [list [lindex $words 0] [lrange $nodes 0 end-1] [lindex $nodes end]]
+            }
+            r* { lappend resistors [lrange $words 1 2] }
+        }
+    }
+    if {![llength $ports]} { error "$path holds no subcircuit $cell" }
+    return [dict create path $path cell $cell ports $ports devices $devices resistors $resistors]
+}
+
+# Nets as the circuit sees them: the pieces extresist splits a net into
+# ("A.n1", "A.t0", ...) joined again through the parasitic resistors.  Returns
+# a dict piece -> net name (the piece without a suffix, if any, else the
+# shortest piece of the group).
+proc zu::bench::net_of {netlist} {
+    set parent {}
+    set find {{parent x} {
+        while {[dict get $parent $x] ne $x} { set x [dict get $parent $x] }
+        return $x
+    }}
+    foreach d [dict get $netlist devices] { foreach n [lindex $d 1] { dict set parent $n $n } }
+    foreach p [dict get $netlist ports] { dict set parent $p $p }
+    foreach r [dict get $netlist resistors] { foreach n $r { dict set parent $n $n } }
+    foreach r [dict get $netlist resistors] {
+        lassign $r a b
+        set ra [apply $find $parent $a]; set rb [apply $find $parent $b]
+        if {$ra ne $rb} { dict set parent $ra $rb }
+    }
+    set groups {}
+    foreach n [dict keys $parent] { dict lappend groups [apply $find $parent $n] $n }
+    set out {}
+    foreach {root members} $groups {
+        set name {}
+        foreach m $members { if {$m in [dict get $netlist ports]} { set name $m } }
+        if {$name eq ""} {
+            set name [lindex [lsort -command {apply {{a b} {expr {[string length $a] - [string length $b]}}}} $members] 0]
+            regsub {\.[a-z]+[0-9]+$} $name {} name
+        }
+        foreach m $members { dict set out $m $name }
+    }
+    return $out
+}
+
+# The storage nets of a latch, found by topology so that they need no
+# labels in the layout (P: the latch's roles, zu::cell::roles):
+#   Q  : the output port (role Q);
+#   XB : the gate of the output inverter, i.e. of a device between Q and a rail;
+#   A  : the other input, beside the clear (role RB), of the NAND that drives XB.
+# Returns a dict A|XB|Q -> list of the pieces of that net.
+proc zu::bench::storage_nets {netlist P} {
+    set net [zu::bench::net_of $netlist]
+    set q [dict get $P Q]; set rb [dict get $P RB]
+    set rails {VPWR VGND}
+    set gates_on {{net devices pred} {
+        set out {}
+        foreach d $devices {
+            lassign [lindex $d 1] dn gn sn
+            set dn [dict get $net $dn]; set gn [dict get $net $gn]; set sn [dict get $net $sn]
+            if {[apply $pred $dn $sn]} { lappend out $gn }
+        }
+        return [lsort -unique $out]
+    }}
+    set xb [apply $gates_on $net [dict get $netlist devices] [list {a b} \
+        "expr {(\$a eq {$q} && \$b in {$rails}) || (\$b eq {$q} && \$a in {$rails})}"]]
+    if {[llength $xb] != 1} { error "[dict get $netlist cell]: no single output-inverter gate net (found [list $xb])" }
+    set xb [lindex $xb 0]
+    set a [apply $gates_on $net [dict get $netlist devices] [list {a b} \
+        "expr {\$a eq {$xb} || \$b eq {$xb}}"]]
+    set a [lsearch -all -inline -not -exact $a $rb]
+    if {[llength $a] != 1} { error "[dict get $netlist cell]: no single storage net beside $rb at the NAND driving $xb (found [list $a])" }
+    set a [lindex $a 0]
+    set out [dict create A {} XB {} Q {}]
+    dict for {piece name} $net {
+        foreach {key want} [list A $a XB $xb Q $q] {
+            if {$name eq $want} { dict lappend out $key $piece }
+        }
+    }
+    return $out
+}
+
+
+proc zu::bench::bench_value {key} {
+    if {![dict exists $zu::spec::bench $key]} { error "spec.tcl bench has no '$key'" }
+    return [dict get $zu::spec::bench $key]
+}
+
+# Run one ngspice deck (text) in batch in folder dir, one thread.  Returns a
+# dict of the .meas results (name in lower case -> value); raises an error
+# naming the deck when ngspice fails or a wanted measurement is missing.
+proc zu::bench::ngspice {dir name deck want} {
+    file mkdir $dir
+    set f [open [file join $dir $name.sp] w]; puts $f $deck; close $f
+    set out [zu::spice::batch $dir $name.sp]
+    set sp [file join $dir $name.sp]
+    set res [zu::spice::measures $out]
+    set missing {}
+    foreach k $want { if {![dict exists $res [string tolower $k]]} { lappend missing $k } }
+    if {[llength $missing]} {
+        error "ngspice $sp: no result for [join [lrange $missing 0 5] {, }][expr {[llength $missing] > 6 ? " ..." : ""}]\n[zu::tail $out 25]"
+    }
+    return $res
+}
+
+# The instance line of a cell under test: every port tied to the top-level
+# node of the same name (lower case), except those remapped by map
+# (port -> node); the damage benches miswire a copy that way, and benches
+# with several instances give each its own nodes.
+proc zu::bench::instance {netlist {map {}} {name X1}} {
+    set nodes {}
+    foreach p [dict get $netlist ports] {
+        lappend nodes [expr {[dict exists $map $p] ? [dict get $map $p] : [string tolower $p]}]
+    }
+    return "$name [join $nodes] [dict get $netlist cell]"
+}
+
+# The ngspice name of a piece of net inside instance inst: a port piece is
+# the top-level node it is tied to, any other piece inst.<piece>.
+proc zu::bench::probe {netlist piece inst {map {}}} {
+    if {$piece in [dict get $netlist ports]} {
+        return [expr {[dict exists $map $piece] ? [dict get $map $piece] : [string tolower $piece]}]
+    }
+    return [string tolower $inst].$piece
+}
+
+# The extracted netlist of one of our cells (mode lvs, c or rc, see
+# zu::extract_cell), made from its GDS under build/cells once per process
+# into build/tests/extract/<cell>/.
+namespace eval zu::bench { variable extracted {} }
+proc zu::bench::extracted {cell mode} {
+    variable extracted
+    set full [zu::full_name $cell]
+    zu::cell_dir $cell
+    set gds [file join $zu::root build cells $cell $full.gds]
+    if {![file exists $gds]} { error "no layout $gds: run 'make leaf CELL=$cell' first" }
+    set dir [zu::build_dir tests extract $cell]
+    set net [file join $dir $full.$mode.spice]
+    if {![dict exists $extracted $cell $mode] || ![file exists $net]} {
+        file delete -force $net
+        zu::run_magic $dir [list zu::extract_cell $gds $full $dir $mode]
+        if {![file exists $net]} { error "extraction of $gds ($mode) wrote no $net" }
+        dict set extracted $cell $mode 1
+    }
+    return $net
+}
+
+# A copy of a netlist with two nets exchanged inside the subcircuit (every
+# piece of each: "D", "D.t0", ...), the ports' names left as they are: the
+# cell as if its layout had the two wired the other way round.
+proc zu::bench::swap_nets_copy {src dst cell a b} {
+    set f [open $src]; set text [read $f]; close $f
+    regsub -all {\n\+} $text { } text
+    set out {}
+    set inside 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set head [string tolower [lindex $words 0]]
+        if {$head eq ".subckt" && [lindex $words 1] eq $cell} { set inside 1; lappend out $line; continue }
+        if {$head eq ".ends"} { set inside 0 }
+        if {$inside && [regexp {^[xmrcXMRC]} $head]} {
+            set new {}
+            foreach w $words {
+                if {[regexp "^${a}(\\.\[a-z\]+\[0-9\]+)?\$" $w -> suf]} { set w $b$suf } \
+                elseif {[regexp "^${b}(\\.\[a-z\]+\[0-9\]+)?\$" $w -> suf]} { set w $a$suf }
+                lappend new $w
+            }
+            set line [join $new]
+        }
+        lappend out $line
+    }
+    file mkdir [file dirname $dst]
+    set f [open $dst w]; puts $f [join $out \n]; close $f
+    return $dst
+}
+
+# A copy of a netlist without the devices whose channel joins storage net a
+# to storage net b (roles of zu::bench::storage_nets: A, XB, Q): e.g. A and
+# Q, the latch's feedback transmission gate, which leaves the stored value on
+# a floating node.
+proc zu::bench::drop_channel_copy {src dst cell a b P} {
+    set netlist [zu::bench::read_netlist $src $cell]
+    set net [zu::bench::net_of $netlist]
+    set store [zu::bench::storage_nets $netlist $P]
+    set a [dict get $net [lindex [dict get $store $a] 0]]
+    set b [dict get $net [lindex [dict get $store $b] 0]]
+    set drop {}
+    foreach d [dict get $netlist devices] {
+        lassign [lindex $d 1] dn gn sn
+        set pair [lsort [list [dict get $net $dn] [dict get $net $sn]]]
+        if {$pair eq [lsort [list $a $b]]} { lappend drop [lindex $d 0] }
+    }
+    if {![llength $drop]} { error "no device of $cell joins $a and $b" }
+    set f [open $src]; set text [read $f]; close $f
+    regsub -all {\n\+} $text { } text
+    set out {}
+    foreach line [split $text \n] {
+        if {[lindex [regexp -all -inline {\S+} $line] 0] in $drop} continue
+        lappend out $line
+    }
+    file mkdir [file dirname $dst]
+    set f [open $dst w]; puts $f [join $out \n]; close $f
+    return [list $dst $drop]
+}

@@ -1,0 +1,214 @@
+# zu/signoff/function.tcl -- a cell's function after extraction: one vector file
+# drives both the transistor netlist in ngspice and the Verilog model in
+# iverilog, and the output read after every step must agree with the file's expected
+# column and between the two.
+#
+# Vector file (tests/cases/<cell>.vectors):
+#     inputs D RESET_B WL output Q        (first line: the columns)
+#     0 0 0  0   # note                   (one row a step: inputs, expected output)
+# Inputs move at the start of a step; the output is read sample_ns before its
+# end (spec.tcl bench).
+
+namespace eval zu::func {}
+
+proc zu::func::read_vectors {path cell} {
+    if {![file exists $path]} { error "no vector file $path" }
+    set f [open $path]; set text [read $f]; close $f
+    set inputs {}; set output {}; set rows {}
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        set note [string trim [join [lrange [split $line #] 1 end] #]]
+        set line [string trim [lindex [split $line #] 0]]
+        if {$line eq ""} continue
+        if {[lindex $line 0] eq "inputs"} {
+            set o [lsearch -exact $line output]
+            if {$o < 0 || $o != [llength $line] - 2} { error "$path:$n: header must read 'inputs <pins> output <pin>'" }
+            set inputs [lrange $line 1 end-2]
+            set output [lindex $line end]
+            continue
+        }
+        if {![llength $inputs]} { error "$path:$n: a row before the 'inputs ... output ...' header" }
+        if {[llength $line] != [llength $inputs] + 1} { error "$path:$n: [llength $line] values, want [expr {[llength $inputs] + 1}]" }
+        foreach v $line { if {$v ni {0 1}} { error "$path:$n: value '$v' is not 0 or 1" } }
+        lappend rows [list [lrange $line 0 end-1] [lindex $line end] $note $n]
+    }
+    if {![llength $rows]} { error "$path: no vectors" }
+    set vec [dict create path $path inputs $inputs output $output rows $rows]
+    if {[lsort [concat $inputs [list $output]]] ne [lsort [zu::cell::pins $cell]]} {
+        error "$path: columns {$inputs $output} are not the pins of $cell {[zu::cell::pins $cell]}"
+    }
+    if {[zu::cell::kind $cell] eq "latch"} { zu::func::check_races $vec [zu::cell::roles $cell] }
+    return $vec
+}
+
+# A step that closes a latch's enable while its data moves (a hold race) or
+# releases its clear while the enable closes (a removal race) has no defined
+# outcome: refuse it rather than compare two models on it.  P: the latch's
+# roles (zu::cell::roles).
+proc zu::func::check_races {vec P} {
+    set ins [dict get $vec inputs]
+    set en [dict get $P EN]; set dp [dict get $P D]; set rb [dict get $P RB]
+    set iw [lsearch -exact $ins $en]; set id [lsearch -exact $ins $dp]; set ir [lsearch -exact $ins $rb]
+    set prev {}
+    foreach row [dict get $vec rows] {
+        set v [lindex $row 0]
+        if {$prev ne ""} {
+            set wl_falls [expr {[lindex $prev $iw] == 1 && [lindex $v $iw] == 0}]
+            if {$wl_falls && $id >= 0 && [lindex $prev $id] != [lindex $v $id]} {
+                error "[dict get $vec path]:[lindex $row 3]: $en falls while $dp changes (hold race)"
+            }
+            if {$wl_falls && $ir >= 0 && [lindex $prev $ir] != [lindex $v $ir]} {
+                error "[dict get $vec path]:[lindex $row 3]: $en falls while $rb changes (removal race)"
+            }
+        }
+        set prev $v
+    }
+}
+
+# PWL text of one input: the row-0 value from t=0, each change a ramp of
+# edge_ns starting at its step's start.
+proc zu::func::pwl {vec pin vdd} {
+    set step [zu::bench::bench_value step_ns]
+    set edge [zu::bench::bench_value edge_ns]
+    set i [lsearch -exact [dict get $vec inputs] $pin]
+    set rows [dict get $vec rows]
+    set v0 [lindex $rows 0 0 $i]
+    set pts [list 0 [expr {$v0 * $vdd}]]
+    set prev $v0
+    set k 0
+    foreach row $rows {
+        set v [lindex $row 0 $i]
+        if {$v != $prev} {
+            set t [expr {$k * $step}]
+            lappend pts [format %.4fn $t] [expr {$prev * $vdd}] [format %.4fn [expr {$t + $edge}]] [expr {$v * $vdd}]
+        }
+        set prev $v
+        incr k
+    }
+    return "PWL([join $pts { }])"
+}
+
+proc zu::func::sample_times {vec} {
+    set step [zu::bench::bench_value step_ns]
+    set s [zu::bench::bench_value sample_ns]
+    set out {}
+    for {set k 1} {$k <= [llength [dict get $vec rows]]} {incr k} { lappend out [expr {$k * $step - $s}] }
+    return $out
+}
+
+# The ngspice deck of a vector run on an extracted netlist at a corner.
+proc zu::func::deck {vec netlist corner {swap {}}} {
+    set vdd [zu::spec::corner $corner vdd]
+    set step [zu::bench::bench_value step_ns]
+    set tstop [expr {[llength [dict get $vec rows]] * $step}]
+    set d "* function bench: [file tail [dict get $vec path]] on [file tail [dict get $netlist path]], corner $corner\n"
+    append d [zu::spice::corner_lines $corner]
+    append d ".include \"[file normalize [dict get $netlist path]]\"\n"
+    append d "VPWR vpwr 0 $vdd\nVPB vpb 0 $vdd\nVGND vgnd 0 0\nVNB vnb 0 0\n"
+    foreach pin [dict get $vec inputs] {
+        append d "V$pin [string tolower $pin] 0 [zu::func::pwl $vec $pin $vdd]\n"
+    }
+    set out [string tolower [dict get $vec output]]
+    append d "CL $out 0 [zu::bench::bench_value load_pf]p\n"
+    append d "[zu::bench::instance $netlist $swap]\n"
+    append d ".tran 1p ${tstop}n 0 [zu::bench::bench_value max_step_ns]n\n"
+    set k 0
+    foreach t [zu::func::sample_times $vec] {
+        append d ".meas tran q_$k find v($out) at=[format %.4f $t]n\n"
+        incr k
+    }
+    append d ".end\n"
+    return $d
+}
+
+# Logic value of a voltage: 1 above the upper threshold, 0 below the lower
+# (spec.tcl thresholds, as fractions of VDD), X between.
+proc zu::func::logic {v vdd} {
+    set lo [expr {[dict get $zu::spec::thresholds slew_lower] * $vdd}]
+    set hi [expr {[dict get $zu::spec::thresholds slew_upper] * $vdd}]
+    if {$v >= $hi} { return 1 }
+    if {$v <= $lo} { return 0 }
+    return x
+}
+
+# The output after every step from ngspice: a list of {logic volts}.
+proc zu::func::spice_q {vec netlist corner dir {swap {}}} {
+    set n [llength [dict get $vec rows]]
+    set want {}
+    for {set k 0} {$k < $n} {incr k} { lappend want q_$k }
+    set tag $corner[expr {[llength $swap] ? "_swapped" : ""}]
+    set res [zu::bench::ngspice $dir function_$tag [zu::func::deck $vec $netlist $corner $swap] $want]
+    set vdd [zu::spec::corner $corner vdd]
+    set out {}
+    foreach k $want {
+        set v [dict get $res $k]
+        lappend out [list [zu::func::logic $v $vdd] $v]
+    }
+    return $out
+}
+
+# The Verilog testbench of a vector file for a module.  Its timescale is
+# 1ps/1ps: iverilog truncates specify path delays to the time unit of the
+# module that drives the inputs, so a ns testbench would lose them.
+proc zu::func::testbench {vec module} {
+    set step [expr {round([zu::bench::bench_value step_ns] * 1000)}]
+    set s [expr {round([zu::bench::bench_value sample_ns] * 1000)}]
+    set ins [dict get $vec inputs]
+    set o [dict get $vec output]
+    set t "`timescale 1ps/1ps\nmodule zu_function_tb;\n"
+    append t "    reg [join $ins {, }];\n    wire $o;\n"
+    set conn {}
+    foreach p [concat $ins [list $o]] { lappend conn ".$p\($p\)" }
+    append t "    $module dut ([join $conn {, }]);\n    initial begin\n"
+    set k 0
+    foreach row [dict get $vec rows] {
+        set assigns {}
+        foreach p $ins v [lindex $row 0] { lappend assigns "$p = 1'b$v;" }
+        append t "        [join $assigns { }] #[expr {$step - $s}] \$display(\"OUT %0d %b\", $k, $o); #$s;\n"
+        incr k
+    }
+    append t "        \$finish;\n    end\nendmodule\n"
+    return $t
+}
+
+# The output after every step from iverilog on the given model files.
+proc zu::func::verilog_q {vec module vfiles dir} {
+    zu::need_tool iverilog vvp
+    file mkdir $dir
+    set tb [file join $dir function_tb.v]
+    set f [open $tb w]; puts $f [zu::func::testbench $vec $module]; close $f
+    set sim [file join $dir function_tb.vvp]
+    if {[catch {exec iverilog -gspecify -o $sim $tb {*}$vfiles 2>@1} msg]} {
+        error "iverilog failed on $tb: $msg"
+    }
+    set out [exec vvp -n $sim 2>@1]
+    set q {}
+    foreach {-> k v} [regexp -all -line -inline {^OUT (\d+) (\S+)$} $out] { lappend q $v }
+    if {[llength $q] != [llength [dict get $vec rows]]} {
+        error "vvp printed [llength $q] samples, want [llength [dict get $vec rows]]:\n$out"
+    }
+    return $q
+}
+
+# Compare sample lists (named) row by row.  Returns a report line a row;
+# raises an error listing every row where they differ.
+proc zu::func::compare {vec named} {
+    set rows [dict get $vec rows]
+    set bad {}
+    set report {}
+    for {set k 0} {$k < [llength $rows]} {incr k} {
+        set vals {}
+        set line [format "step %2d  in [dict get $vec inputs] = %s" $k [lindex $rows $k 0]]
+        foreach {name list} $named {
+            set v [lindex $list $k]
+            lappend vals [lindex $v 0]
+            append line "  $name=[join $v /]"
+        }
+        append line "  # [lindex $rows $k 2]"
+        if {[llength [lsort -unique $vals]] != 1} { lappend bad "$line  <-- differ" }
+        lappend report $line
+    }
+    if {[llength $bad]} { error "[llength $bad] of [llength $rows] steps differ:\n[join $bad \n]" }
+    return [join $report \n]
+}

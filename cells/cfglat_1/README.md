@@ -47,8 +47,8 @@ zuloom characterization, corner tt (model tt, 25 C, 1.80 V); both cells extracte
 | area | 11.26 | 16.27 | um2 |
 | D->Q rise | 193.8 | 361.6 | ps |
 | D->Q fall | 156.6 | 244.6 | ps |
-| WL(GATE)->Q rise | 224.7 | 341.8 | ps |
-| WL(GATE)->Q fall | 163.0 | 294.1 | ps |
+| WL->Q rise | 224.7 | 341.8 | ps |
+| WL->Q fall | 163.0 | 294.1 | ps |
 | RESET_B->Q fall | 145.6 | 118.3 | ps |
 | Q rise transition (WL) | 95.5 | 52.4 | ps |
 | setup D rise | 38.5 | 206.7 | ps |
@@ -60,16 +60,16 @@ zuloom characterization, corner tt (model tt, 25 C, 1.80 V); both cells extracte
 | min pulse WL high | 62.2 | 187.6 | ps |
 | min pulse RESET_B low | 101.7 | 92.2 | ps |
 | pin cap D rise/fall | 2.82/3.42 | 1.88/1.70 | fF |
-| pin cap WL(GATE) rise/fall | 3.57/2.92 | 1.76/1.63 | fF |
+| pin cap WL rise/fall | 3.57/2.92 | 1.76/1.63 | fF |
 | pin cap RESET_B rise/fall | 1.66/1.55 | 2.43/2.28 | fF |
 | leakage mean (min..max) | 10.96 (7.28..15.41) | 8.00 (5.83..11.14) | pW |
-| WL rise writing Q: supply+WL+D | 14.78+4.81+13.30=32.89 | 41.81+3.78+0.76=46.35 | fJ |
-| WL fall holding Q: supply+WL+D | 9.19-4.50+0.12=4.80 | 18.43-2.53-0.04=15.86 | fJ |
+| WL rise writing Q: supply+WL+others | 14.78+4.81+13.30=32.89 | 41.81+3.78+0.76=46.35 | fJ |
+| WL fall holding Q: supply+WL+others | 9.19-4.50+0.12=4.80 | 18.43-2.53-0.04=15.86 | fJ |
 | energy per write (all ports) | 30.42 | 62.83 | fJ |
 
-Delays at input slew 0.0531 ns, load 0.0034 pF; constraints and pulse widths at 0.01 ns slews, load 0.0005 pF; violation: 10 % delay degradation (setup, recovery, pulse width), Q moving > 10 % of the supply (hold, removal).
+The peer's pins: WL=GATE. Delays at input slew 0.0531 ns, load 0.0034 pF; constraints and pulse widths at 0.01 ns slews, load 0.0005 pF; violation: 10 % delay degradation (setup, recovery, pulse width), Q moving > 10 % of the supply (hold, removal).
 
-Calibration of the characterizer, our dlrtp_1 against the kit's own Liberty: delays, transitions and pin capacitances together: median |err| 2.3 %, worst 14.9 % over 496 numbers.
+Calibration of the characterizer, our sky130_fd_sc_hd__dlrtp_1 against the kit's own Liberty: delays, transitions and pin capacitances together: median |err| 2.3 %, worst 14.9 % over 496 numbers.
 <!-- end of figures -->
 
 Q's pull-up is half the width of dlrtp_1's (0.50 against 1.00 um), so Q rises
