@@ -8,12 +8,19 @@
 #               combinational  outputs are functions of the inputs
 #               latch          a level-sensitive latch with clear (the kit's
 #                              `latch` group; roles below)
+#               tristate       a driver whose output is a function of its
+#                              inputs while enabled, high impedance else
+#                              (the output's three_state expression)
+#               clockgate      a latch-based clock gate (the kit's
+#                              clock_gating_integrated_cell; roles CLK, GATE,
+#                              GCLK)
 #   pins      signal pins (power pins are the row template's: VGND VNB VPB
 #             VPWR), each {direction input|output use signal|clock ?function
 #             F?}; an output of a combinational cell has its Liberty function
 #             (operators ! & | ^ and parentheses over input pin names)
-#   roles     latch only: which pin plays each part of the kit's latch group
-#             {D data_in EN enable RB clear (active low) Q output}
+#   roles     which pin plays each part: a latch's {D data_in EN enable RB
+#             clear (active low) Q output}; a clock gate's {CLK clock GATE
+#             enable GCLK gated clock}
 #   peer      the kit cell characterized beside this one in the same run:
 #             {cell <kit cell> pins {ours kits ...}}; a pin whose sense
 #             differs is written !<kit pin>
@@ -38,7 +45,7 @@
 namespace eval zu::cell {
     variable cache {}
     variable power_pins {VGND VNB VPB VPWR}
-    variable kinds {combinational latch}
+    variable kinds {combinational latch tristate clockgate}
     variable required {summary kind pins peer stores figures benches}
 }
 
@@ -74,7 +81,7 @@ proc zu::cell::validate {cell d} {
         if {[dict exists $spec direction] && [dict get $spec direction] eq "input"} { lappend ins $p } else { lappend outs $p }
     }
     if {![llength $ins] || ![llength $outs]} { lappend bad "a cell needs an input and an output pin" }
-    if {[dict get $d kind] eq "combinational"} {
+    if {[dict get $d kind] in {combinational tristate}} {
         foreach o $outs {
             if {![dict exists $d pins $o function]} { lappend bad "output $o: no function"; continue }
             if {[catch {zu::cell::eval_function [dict get $d pins $o function] [dict create {*}[concat {*}[lmap i $ins {list $i 0}]]]} err]} {
@@ -82,9 +89,15 @@ proc zu::cell::validate {cell d} {
             }
         }
     }
-    if {[dict get $d kind] eq "latch"} {
-        if {![dict exists $d roles]} { lappend bad "a latch needs roles {D EN RB Q}" } else {
-            foreach r {D EN RB Q} {
+    if {[dict get $d kind] eq "tristate"} {
+        foreach o $outs {
+            if {![dict exists $d pins $o three_state]} { lappend bad "output $o: no three_state (the expression under which it is high impedance)" }
+        }
+    }
+    set need [dict get {latch {D EN RB Q} clockgate {CLK GATE GCLK} combinational {} tristate {}} [dict get $d kind]]
+    if {[llength $need]} {
+        if {![dict exists $d roles]} { lappend bad "a [dict get $d kind] needs roles {$need}" } else {
+            foreach r $need {
                 if {![dict exists $d roles $r] || [dict get $d roles $r] ni [dict keys [dict get $d pins]]} { lappend bad "role $r names no pin" }
             }
         }
