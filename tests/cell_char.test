@@ -29,8 +29,8 @@ foreach c $ccells {
             set out [zu::libcheck::sta $path $full]
             # the (related -> pin) pairs OpenSTA lists must be those of the
             # cell's arcs (its kind, zu::libcheck::arcs), no more, no fewer
-            set got [lsort [lmap {- a b} [regexp -all -inline -line {^ (\S+) -> (\S+)$} $out] {list $a $b}]]
-            set want [lsort [lmap a [zu::libcheck::arcs $c] {list [lindex $a 1] [lindex $a 0]}]]
+            set got [lsort -unique [lmap {- a b} [regexp -all -inline -line {^ (\S+) -> (\S+)$} $out] {list $a $b}]]
+            set want [lsort -unique [lmap a [zu::libcheck::arcs $c] {list [lindex $a 1] [lindex $a 0]}]]
             puts "cell_char: OpenSTA read $path: cell $full, [llength $got] arcs listed, [llength $want] expected"
             expr {$got eq $want ? "same" : "OpenSTA lists {$got}, the cell's arcs are {$want}"}
         } -result same

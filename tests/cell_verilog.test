@@ -115,7 +115,10 @@ proc verilog_delay_plan {cell vtext} {
         set out [dict get $t pin]; set rel [dict get $t related]; set type [dict get $t type]
         set level [expr {[dict get $t table] eq "cell_rise"}]
         if {[zu::cell::kind $cell] eq "combinational"} {
-            set arc [lsearch -inline -index 0 [zu::cell::comb_arcs $cell $out] $rel]
+            # the arc of the tag's sense (a binate input's tag names one)
+            set arcs [lsearch -all -inline -index 0 [zu::cell::comb_arcs $cell $out] $rel]
+            set arc [lindex $arcs 0]
+            if {[dict get $t sense] ne ""} { set arc [lsearch -inline -index 1 $arcs [dict get $t sense]] }
             lassign $arc - sense side
             set v [expr {$sense eq "positive_unate" ? $level : !$level}]
             set setup [concat [lmap {p x} $side {list $p $x}] [list [list $rel [expr {!$v}]]]]

@@ -93,9 +93,16 @@ proc zu::cell_figure_value {cell L measure} {
     set P [dict get $L pins]
     switch -- [lindex $measure 0] {
         delay {
+            # a binate input's two arcs (keys with a sense) count by the
+            # slower: the figure holds for both
             lassign $measure - pin rel type tn
             set key [list [dict get $P [zu::char::role_of $cell $pin]] [dict get $P [zu::char::role_of $cell $rel]] $type $tn]
-            return [format %.1f [expr {1000 * [zu::charreport::at [dict get $L tables $key]]}]]
+            set vals {}
+            dict for {k t} [dict get $L tables] {
+                if {[lrange $k 0 3] eq $key} { lappend vals [zu::charreport::at $t] }
+            }
+            if {![llength $vals]} { error "no table $key" }
+            return [format %.1f [expr {1000 * [tcl::mathfunc::max {*}$vals]}]]
         }
         cap {
             set c [dict get $L caps [dict get $P [zu::char::role_of $cell [lindex $measure 1]]]]

@@ -65,13 +65,15 @@ proc zu::charreport::rows {kind L} {
             # roles: a combinational group's roles are our pins
             set rolesof {}; dict for {role pin} $P { dict set rolesof $pin $role }
             foreach key $arcs {
-                lassign $key out rel type
+                lassign $key out rel type - sense
                 set ro [dict get $rolesof $out]; set rr [dict get $rolesof $rel]
+                # a binate input's arcs are told apart by their sense
+                set tag [expr {$sense eq "" ? "" : " ([string map {_unate {}} $sense])"}]
                 foreach dir {rise fall} {
-                    lappend rows [list "$rr->$ro $dir" ps table [list $ro $rr $type cell_$dir]]
+                    lappend rows [list "$rr->$ro $dir$tag" ps table [concat [list $ro $rr $type cell_$dir] $sense]]
                 }
                 foreach dir {rise fall} {
-                    lappend rows [list "$ro $dir transition ($rr)" ps table [list $ro $rr $type ${dir}_transition]]
+                    lappend rows [list "$ro $dir transition ($rr$tag)" ps table [concat [list $ro $rr $type ${dir}_transition] $sense]]
                 }
             }
             foreach role [lsort [dict keys [dict get $L energy]]] {
@@ -80,8 +82,7 @@ proc zu::charreport::rows {kind L} {
                     lappend rows [list "$role $dir edge: supply+$role+others" fJ arc_energy [list $role $dir]]
                 }
             }
-            foreach key $arcs {
-                set rr [dict get $rolesof [lindex $key 1]]
+            foreach rr [lsort -unique [lmap key $arcs {dict get $rolesof [lindex $key 1]}]] {
                 lappend rows [list "pin cap $rr rise/fall" fF cap $rr]
             }
             lappend rows [list "leakage mean (min..max)" pW leakage {}]
@@ -95,8 +96,9 @@ proc zu::charreport::value {L kind spec} {
     set P [dict get $L pins]
     switch -- $kind {
         table {
-            lassign $spec a b type tn
-            return [format %.1f [expr {1000 * [zu::charreport::at [dict get $L tables [list [dict get $P $a] [dict get $P $b] $type $tn]]]}]]
+            lassign $spec a b type tn sense
+            set key [concat [list [dict get $P $a] [dict get $P $b] $type $tn] $sense]
+            return [format %.1f [expr {1000 * [zu::charreport::at [dict get $L tables $key]]}]]
         }
         cap {
             set c [dict get $L caps [dict get $P $spec]]
@@ -222,8 +224,8 @@ proc zu::charreport::calibration {corner c} {
     set rows [list [list arc "median |err|" "worst |err|" "at the point (ours / kit)"]]
     set all {}
     dict for {key tbl} [dict get $L tables] {
-        lassign $key pin rel type tn
-        if {[catch {zu::lib::table $kit $cell $pin $rel $type $tn} ktbl]} continue
+        lassign $key pin rel type tn sense
+        if {[catch {zu::lib::table $kit $cell $pin $rel $type $tn $sense} ktbl]} continue
         set errs {}
         set constraint [expr {[string match *constraint $tn]}]
         foreach row [dict get $tbl values] krow [dict get $ktbl values] {
@@ -234,7 +236,7 @@ proc zu::charreport::calibration {corner c} {
         set unit [expr {$constraint ? "ps" : "%"}]
         if {!$constraint} { lappend all {*}$errs }
         set a [zu::charreport::at $tbl]; set b [zu::charreport::at $ktbl]
-        lappend rows [list "$pin/$rel $type $tn" [format "%.1f %s" [zu::charreport::median $errs] $unit] \
+        lappend rows [list "$pin/$rel $type $tn[expr {$sense eq "" ? "" : " $sense"}]" [format "%.1f %s" [zu::charreport::median $errs] $unit] \
             [format "%.1f %s" [tcl::mathfunc::max {*}$errs] $unit] [format "%.1f / %.1f ps" [expr {$a * 1000}] [expr {$b * 1000}]]]
     }
     foreach pin [dict keys [dict get $L caps]] {

@@ -8,28 +8,38 @@
 namespace eval zu::char::combinational {}
 
 # The arcs of a combinational cell, in the kit's form: one timing group a
-# (output, input), {pin related combinational sense {tables}}.  An input
-# under which an output is binate (both senses, as a mux's select) is not
-# yet written.
+# (output, input, sense), {pin related combinational sense {tables} binate}.
+# An input under which an output is binate (both senses, as a mux's
+# select) has two groups, one a sense, as the kit writes mux2_1's S; binate
+# is 1 for them, and their tables are keyed with the sense as a fifth word.
+# By input name, positive sense first (Tcl's lsort is stable).
 proc zu::char::combinational::arcs {cell} {
     set out {}
     foreach o [zu::cell::outputs $cell] {
-        set seen {}
-        foreach a [zu::cell::comb_arcs $cell $o] {
+        set all [zu::cell::comb_arcs $cell $o]
+        foreach a $all {
             lassign $a rel sense side
-            if {$rel in $seen} { error "cell $cell: $o is binate in $rel (both senses); zuloom does not yet write such an arc" }
-            lappend seen $rel
-            lappend out [list $o $rel combinational $sense {cell_rise cell_fall rise_transition fall_transition}]
+            set binate [expr {[llength [lsearch -all -index 0 $all $rel]] > 1}]
+            lappend out [list $o $rel combinational $sense {cell_rise cell_fall rise_transition fall_transition} $binate]
         }
     }
-    return $out
+    return [lsort -index 1 [lsort -index 3 -decreasing $out]]
+}
+
+# The table key of one arc (an entry of zu::char::combinational::arcs),
+# with the pins mapped by P (role -> pin).
+proc zu::char::combinational::key {arc P tname} {
+    lassign $arc o rel type sense tables binate
+    set k [list [dict get $P $o] [dict get $P $rel] $type $tname]
+    if {$binate} { lappend k $sense }
+    return $k
 }
 
 # The event sequence of one output: from every input at 0, for each arc,
 # the side inputs set (events that may or may not move the output), then
 # the related input toggled there and back.  Returns {sequence tags}: tags
-# maps {related} -> {rise <tag where the output rises> fall <tag where it
-# falls>}; event tags are lower case (ngspice measure names).
+# maps {related sense} -> {rise <tag where the output rises> fall <tag where
+# it falls>}; event tags are lower case (ngspice measure names).
 proc zu::char::combinational::sequence {cell out} {
     set ins [zu::cell::inputs $cell]
     set f [zu::cell::pin $cell $out function]
@@ -55,9 +65,9 @@ proc zu::char::combinational::sequence {cell out} {
         foreach step {1 2} {
             set v [expr {![dict get $state $rel]}]
             lassign [apply $ev $state $rel $v $f] before o after
-            set tag [string tolower "${rel}_${out}_[expr {$o ? "r" : "f"}]"]
+            set tag [string tolower "${rel}_${out}_[string index $sense 0][expr {$o ? "r" : "f"}]"]
             lappend seq $tag [list $rel $v] [zu::char::combinational::rename $before $out] $o
-            dict set tags $rel [expr {$o ? "rise" : "fall"}] $tag
+            dict set tags [list $rel $sense] [expr {$o ? "rise" : "fall"}] $tag
             set state $after
         }
     }
@@ -116,14 +126,21 @@ proc zu::char::combinational::derive {c g vdd} {
     set out [dict get $g out]
     set tables {}; set lin {}; set power {}; set caps {}; set energy {}
     set seq [dict get $g sequence]
-    dict for {rel t} [dict get $g tags] {
+    set cell [zu::short_name [lindex [dict get $g members] 0]]
+    foreach arc [zu::char::combinational::arcs $cell] {
+        lassign $arc o rel type sense
+        if {$o ne $out} continue
+        set t [dict get $g tags [list $rel $sense]]
         foreach {dir tname sname pname} {rise cell_rise rise_transition rise_power fall cell_fall fall_transition fall_power} {
             set tag [dict get $t $dir]
-            set key [list [dict get $P $out] [dict get $P $rel] combinational $tname]
+            set key [zu::char::combinational::key $arc $P $tname]
             dict set tables $key [zu::char::grid_table $grid $slews $loads $tag delay $vdd]
             dict set lin $key [zu::lin::fit_table [dict get $tables $key]]
-            dict set tables [list [dict get $P $out] [dict get $P $rel] combinational $sname] [zu::char::grid_table $grid $slews $loads $tag slew $vdd]
-            dict set power [list [dict get $P $out] [dict get $P $rel] $pname] [zu::char::grid_table $grid $slews $loads $tag energy $vdd]
+            dict set tables [zu::char::combinational::key $arc $P $sname] [zu::char::grid_table $grid $slews $loads $tag slew $vdd]
+            # one internal power a related input, as the kit writes it: a
+            # binate input's from its first (positive) arc
+            set pk [list [dict get $P $out] [dict get $P $rel] $pname]
+            if {![dict exists $power $pk]} { dict set power $pk [zu::char::grid_table $grid $slews $loads $tag energy $vdd] }
         }
     }
     # pin capacitance: every event an input's own edge drives, by direction
@@ -141,7 +158,9 @@ proc zu::char::combinational::derive {c g vdd} {
     }
     # energy of each arc's edges at the report point (the report's figures)
     set recs [lindex $grid [expr {$i * $nl + $j}]]
-    dict for {rel t} [dict get $g tags] {
+    dict for {rs t} [dict get $g tags] {
+        lassign $rs rel sense
+        if {[dict exists $energy $rel]} continue
         foreach dir {rise fall} { dict set energy $rel $dir [zu::char::edge_energy [dict get $recs [dict get $t $dir]]] }
     }
     dict set energy slew_ns [expr {[lindex $slews $i] * 1e9}]

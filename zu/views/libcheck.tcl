@@ -63,13 +63,16 @@ proc zu::libcheck::shape {lib cell corner} {
     if {[catch {zu::lib::cell $lib $cell} c]} { return [list $c] }
     lassign [zu::libcheck::peer_grid $short $corner] kd kc
     foreach arc [zu::libcheck::arcs $short] {
-        lassign $arc pin rel type sense tables
+        lassign $arc pin rel type sense tables binate
+        if {$binate eq ""} { set binate 0 }
         set groups {}
         if {[catch {zu::lib::timing_groups $lib $cell $pin} tg]} { lappend bad $tg; continue }
         foreach t $tg {
-            if {[zu::lib::attr $t related_pin {}] eq $rel && [zu::lib::attr $t timing_type {}] eq $type} { lappend groups $t }
+            if {[zu::lib::attr $t related_pin {}] eq $rel && [zu::lib::attr $t timing_type {}] eq $type
+                && (!$binate || [zu::lib::attr $t timing_sense {}] eq $sense)} { lappend groups $t }
         }
-        if {[llength $groups] != 1} { lappend bad "$pin/$rel $type: [llength $groups] timing groups, want 1"; continue }
+        set what "$pin/$rel $type[expr {$binate ? " $sense" : ""}]"
+        if {[llength $groups] != 1} { lappend bad "$what: [llength $groups] timing groups, want 1"; continue }
         set t [lindex $groups 0]
         if {$sense ne "" && [zu::lib::attr $t timing_sense {}] ne $sense} {
             lappend bad "$pin/$rel $type: timing_sense '[zu::lib::attr $t timing_sense {}]', want $sense"
@@ -78,7 +81,7 @@ proc zu::libcheck::shape {lib cell corner} {
         if {[lsort $have] ne [lsort $tables]} { lappend bad "$pin/$rel $type: tables {$have}, want {$tables}" }
         foreach tn $tables {
             if {$tn ni $have} continue
-            set tbl [zu::lib::table $lib $cell $pin $rel $type $tn]
+            set tbl [zu::lib::table $lib $cell $pin $rel $type $tn [expr {$binate ? $sense : ""}]]
             set want [expr {[string match *constraint $tn] ? [dict get $kc index_1] : [dict get $kd index_1]}]
             if {![zu::libcheck::same_numbers [dict get $tbl index_1] $want]} { lappend bad "$pin/$rel $type $tn: index_1 {[dict get $tbl index_1]} is not the kit's {$want}" }
             if {$type eq "min_pulse_width"} {

@@ -173,19 +173,23 @@ proc zu::lib::numbers {text} {
     return $out
 }
 
-proc zu::lib::table {lib cell pin related_pin timing_type table_name} {
+# sense: where two timing groups share a related pin and type (a binate
+# input, as a mux's select), the timing_sense that tells them apart; empty
+# takes the first.
+proc zu::lib::table {lib cell pin related_pin timing_type table_name {sense {}}} {
     set seen {}
     foreach t [zu::lib::timing_groups $lib $cell $pin] {
         set rp [zu::lib::attr $t related_pin {}]
         set tt [zu::lib::attr $t timing_type combinational]
-        lappend seen "$rp/$tt"
-        if {$rp ne $related_pin || $tt ne $timing_type} continue
+        set ts [zu::lib::attr $t timing_sense {}]
+        lappend seen "$rp/$tt[expr {$ts eq "" ? "" : "/$ts"}]"
+        if {$rp ne $related_pin || $tt ne $timing_type || ($sense ne "" && $ts ne $sense)} continue
         foreach g [dict get $t groups] {
             if {[dict get $g type] eq $table_name} { return [zu::lib::table_dict $g] }
         }
         error "$cell $pin: timing $related_pin $timing_type has no table '$table_name'"
     }
-    error "$cell $pin: no timing arc from '$related_pin' of type '$timing_type' (arcs: [join $seen {, }])"
+    error "$cell $pin: no timing arc from '$related_pin' of type '$timing_type'[expr {$sense eq "" ? "" : " ($sense)"}] (arcs: [join $seen {, }])"
 }
 
 proc zu::lib::pin_cap {lib cell pin {which capacitance}} {
@@ -502,10 +506,11 @@ proc zu::lib::output_tail {L} {
 
 # One timing group of an output: tables (with the linear model beside each
 # delay table), related pin, sense, type.
-proc zu::lib::timing_text {L out rel type sense tnames template} {
+proc zu::lib::timing_text {L out rel type sense tnames template {binate 0}} {
     set t "            timing () \{\n"
     foreach tn $tnames {
         set key [list $out $rel $type $tn]
+        if {$binate} { lappend key $sense }
         set comment {}
         if {[dict exists $L lin $key]} { set comment [zu::lin::text [dict get $L lin $key]] }
         append t [zu::lib::table_text "                " $tn $template [dict get $L tables $key] $comment]
@@ -553,11 +558,11 @@ proc zu::lib::cell_text_combinational {cell L g} {
         append t "            direction : \"output\";\n"
         append t "            function : [zu::lib::q ([zu::cell::pin $short $out function])];\n"
         set arcs [lsearch -all -inline -index 0 [zu::char::combinational::arcs $short] $out]
-        foreach a [lsort -index 1 $arcs] { append t [zu::lib::output_power_text $L $out [lindex $a 1]] }
+        foreach rel [lsort -unique [lmap a $arcs {lindex $a 1}]] { append t [zu::lib::output_power_text $L $out $rel] }
         append t [zu::lib::output_tail $L]
-        foreach a [lsort -index 1 $arcs] {
-            lassign $a - rel type sense tnames
-            append t [zu::lib::timing_text $L $out $rel $type $sense [lsort $tnames] $del]
+        foreach a $arcs {
+            lassign $a - rel type sense tnames binate
+            append t [zu::lib::timing_text $L $out $rel $type $sense [lsort $tnames] $del $binate]
         }
         append t "        \}\n"
     }

@@ -5,6 +5,8 @@
 # A cell model marks each number it wants with a tag on its specparam line:
 #     specparam tpd_D_Q_rise = 0.0;  // zu:lib Q D combinational cell_rise delay
 #               ^name          ^value       ^pin ^related ^timing_type ^table ^kind
+# and, for a binate input (two timing groups of one type), the sense of the
+# group it reads (positive_unate or negative_unate) as a last word.
 # kind names the point of spec.tcl's verilog_point the number is read at
 # (delay or constraint).  zu::write_verilog replaces the value and appends
 # the slews and load it was read at; nothing else in the model changes.
@@ -17,10 +19,10 @@ proc zu::verilog::tags {text} {
     set out {}
     set n 0
     foreach line [split $text \n] {
-        if {[regexp {^\s*specparam\s+(\w+)\s*=\s*([^;]+);\s*//\s*zu:lib\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} \
-                $line -> name value pin related type table kind]} {
+        if {[regexp {^\s*specparam\s+(\w+)\s*=\s*([^;]+);\s*//\s*zu:lib\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(?:\s+(positive_unate|negative_unate))?} \
+                $line -> name value pin related type table kind sense]} {
             lappend out [dict create line $n name $name value [string trim $value] pin $pin \
-                related $related type $type table $table kind $kind]
+                related $related type $type table $table kind $kind sense $sense]
         }
         incr n
     }
@@ -37,7 +39,7 @@ proc zu::verilog::point_value {libdict cell tag} {
     set i1 [dict get $zu::spec::verilog_point $kind index_1]
     set i2 [dict get $zu::spec::verilog_point $kind index_2]
     set t [zu::lib::table $libdict $cell [dict get $tag pin] [dict get $tag related] \
-        [dict get $tag type] [dict get $tag table]]
+        [dict get $tag type] [dict get $tag table] [dict get $tag sense]]
     set ix1 [dict get $t index_1]
     set ix2 [expr {[dict exists $t index_2] ? [dict get $t index_2] : {}}]
     set vals [dict get $t values]
