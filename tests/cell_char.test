@@ -72,6 +72,15 @@ foreach c $ccells {
             set f [open $p w]; puts -nonewline $f $cut; close $f
             list $n [zu::libcheck::shape [zu::lib::read $p] $full tt]
         } -result {1 {{no latch group}}}
+    } elseif {[zu::cell::kind $c] eq "clockgate"} {
+        test char-$c-damage-statetable "$c: a copy of the tt Liberty without its statetable fails the shape check" -body {
+            set f [open $src]; set text [read $f]; close $f
+            set at [string first "cell (\"$full\")" $text]
+            set n [regsub -start $at {statetable \([^)]*\) \{[^\}]*\}} $text {} cut]
+            set p [file join $ddir nostatetable.lib]
+            set f [open $p w]; puts -nonewline $f $cut; close $f
+            list $n [llength [zu::libcheck::shape [zu::lib::read $p] $full tt]]
+        } -result {1 1}
     } else {
         test char-$c-damage-function "$c: a copy of the tt Liberty whose output function is negated fails the shape check" -body {
             set f [open $src]; set text [read $f]; close $f

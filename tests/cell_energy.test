@@ -131,25 +131,38 @@ foreach c $ecells {
     } -result {1 0}
 }
 
-# A combinational cell: the same honesty on each input's edge pair, the
-# input's settled charge measured by its entries bench (qset_<pin>_rise,
+# Every other kind: the same honesty on an input's edge pair, the input's
+# settled charge measured by the cell's entries bench (qset_<pin>_rise,
 # _fall): the characterizer's source share of the pair against 1/2 C V^2.
+# Which input and which edges, by kind: a combinational cell's inputs (the
+# edges of their arcs), a tri-state driver's data input (enabled), a clock
+# gate's clock with its enable low (the run-mode edge pair of a closed
+# column).
+proc energy_pairs {c} {
+    switch -- [zu::cell::kind $c] {
+        combinational { return [concat {*}[lmap p [zu::cell::inputs $c] {list $p [list $p rise] [list $p fall]}]] }
+        tristate {
+            set a [lindex [dict get [zu::char::tristate::pins $c] data] 0]
+            return [list $a data_rise data_fall]
+        }
+        clockgate { return [list [zu::cell::role $c CLK] clk_rise_closed clk_fall_closed] }
+        default { return {} }
+    }
+}
 foreach c $ecells {
-    if {[zu::cell::kind $c] ne "combinational"} continue
-    foreach pin [zu::cell::inputs $c] {
+    foreach {pin rkey fkey} [energy_pairs $c] {
         test energy-$c-$pin-source-share "$c: the $pin source's share of an edge pair is 1/2 C V^2 of $pin's settled charge in its entries bench (energy_rel)" -body {
             set r [dict get [zu::indep::run [zu::indep::folder $corner $c] [dict get [zu::cell::bench $c independent] entries]] -]
             set V [zu::spec::corner $corner vdd]
             set lp [string tolower $pin]
             set C [expr {(abs([dict get $r qset_${lp}_rise]) + abs([dict get $r qset_${lp}_fall])) / 2.0 / $V * 1e12}]
             set half [expr {0.5 * $C * $V * $V}]
-            set e [dict get [char_results [results_path $corner]] cells [zu::full_name $c] lib energy $pin]
-            set share [expr {([dict get $e rise source] - [dict get $e fall source]) / 2.0}]
-            set supply_only 0.0
+            set e [dict get [char_results [results_path $corner]] cells [zu::full_name $c] lib energy]
+            set share [expr {([dict get $e {*}$rkey source] - [dict get $e {*}$fkey source]) / 2.0}]
             puts [format "cell_energy: %s %s: settled C %.3f fF -> 1/2 C V^2 %.3f fJ; source share %.3f fJ (%+.1f %%)" $c $pin \
                 [expr {1000*$C}] [expr {1000*$half}] [expr {1000*$share}] [expr {100*($share-$half)/$half}]]
             # the share that forgets the source (0) must fail the same check
-            list [zu::indep::source_share_agrees $share $half] [zu::indep::source_share_agrees $supply_only $half]
+            list [zu::indep::source_share_agrees $share $half] [zu::indep::source_share_agrees 0.0 $half]
         } -result {1 0}
     }
 }

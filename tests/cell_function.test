@@ -48,6 +48,26 @@ foreach c $fcells {
 
 }
 
+# fault-sel-cut and its kind: a cell whose definition names an inverter to
+# cut (a mux's select inverter) fails the same comparison with that
+# inverter's output cut in its R+C netlist (the TG gates it drove float).
+foreach c $fcells {
+    if {[zu::cell::bench $c cut_inverter {}] eq ""} continue
+    set full [zu::full_name $c]
+    set fdir [zu::build_dir tests function $c]
+    test function-$c-damage-cut-inverter "$c: its [zu::cell::bench $c cut_inverter] inverter's output cut in the R+C netlist fails the comparison" -body {
+        set vec [zu::func::read_vectors [file join $zu::root tests cases [zu::cell::bench $c vectors]] $c]
+        lassign [zu::bench::cut_inverter_copy [zu::bench::extracted $c rc] [file join $fdir cut $full.cut.spice] \
+            $full [zu::cell::bench $c cut_inverter]] copy net
+        set named [list expected [function_expected $vec] tt [zu::func::spice_q $vec [zu::bench::read_netlist $copy $full] tt [file join $fdir cut]]]
+        if {[catch {zu::func::compare $vec $named} m]} {
+            puts "cell_function: the copy with $net cut fails, as it must: $m"
+            error $m
+        }
+        set m
+    } -returnCodes error -match glob -result {* steps differ:*}
+}
+
 # A latch's race (its enable closing while its data moves) is refused, on a
 # vector file written from the first latch's definition.
 test function-vectors-race "the vector reader refuses a latch's race (a copy closing the enable while the data moves)" -body {

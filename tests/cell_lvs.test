@@ -101,6 +101,23 @@ foreach lvs_cell $lvs_cells {
         lvs_cut $lvs_cell
     } -result 0
 
+    # A cell whose definition names an inverter to cut (benches
+    # cut_inverter: a mux's select inverter, fault-sel-cut): a copy of its
+    # extracted netlist with that inverter's output cut must fail LVS.
+    if {[zu::cell::bench $lvs_cell cut_inverter {}] ne ""} {
+        test lvs-damage-cut-inverter-$lvs_cell "$lvs_cell: its [zu::cell::bench $lvs_cell cut_inverter] inverter's output cut fails LVS" -body {
+            set files [zu::signoff_files $lvs_cell]
+            set full [zu::full_name $lvs_cell]
+            set dir [zu::build_dir damage $lvs_cell cut_inverter]
+            set l [zu::signoff_lvs [dict get $files gds] $full [dict get $files schematic] $dir]
+            lassign [zu::bench::cut_inverter_copy [file join $dir $full.lvs.spice] [file join $dir cut $full.lvs.spice] \
+                $full [zu::cell::bench $lvs_cell cut_inverter]] copy net
+            set c [zu::lvs_compare $copy $full [dict get $files schematic] [file join $dir cut]]
+            puts "  $lvs_cell lvs: layout [dict get $l result]; with the output $net of its [zu::cell::bench $lvs_cell cut_inverter] inverter cut: [dict get $c result]"
+            list [dict get $l pass] [dict get $c pass]
+        } -result {1 0}
+    }
+
     test lvs-damage-property-$lvs_cell "$lvs_cell: a schematic copy with one device width changed matches with property errors and fails" -body {
         lvs_property $lvs_cell
     } -result {{match with property errors} 0}

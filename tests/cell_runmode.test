@@ -25,6 +25,27 @@ foreach c $rcells {
         continue
     }
     set P [zu::cell::roles $c]
+    if {[zu::cell::kind $c] eq "clockgate"} {
+        # a closed column: the clock runs, the enable stays low, the gated
+        # clock must not move
+        foreach corner [dict keys $zu::spec::corners] {
+            test runmode-$c-$corner "$c at $corner: [dict get $P GCLK] stays low while [dict get $P CLK] runs with [dict get $P GATE] low" -body {
+                set net [zu::bench::read_netlist [zu::bench::extracted $c rc] [zu::full_name $c]]
+                set report [zu::runmode::run_gate $net $corner [zu::build_dir tests runmode $c] $P]
+                puts "cell_runmode: $c at $corner, [dict get $P CLK] period [zu::bench::bench_value runmode_period_ns] ns x [zu::bench::bench_value runmode_cycles] cycles:\n$report"
+                regexp -all {holds} $report
+            } -result 2
+        }
+        # a copy whose enable is tied high inside gates nothing: its output
+        # follows the clock, and the same gate must fail
+        test runmode-$c-damage "$c: a copy with [dict get $P GATE] tied to VPWR inside fails at tt" -body {
+            set dir [zu::build_dir tests runmode $c damaged]
+            set copy [zu::bench::tie_net_copy [zu::bench::extracted $c rc] [file join $dir [zu::full_name $c].tied.spice] \
+                [zu::full_name $c] [dict get $P GATE] VPWR]
+            zu::runmode::run_gate [zu::bench::read_netlist $copy [zu::full_name $c]] tt $dir $P
+        } -returnCodes error -match glob -result {*leave the rail band*}
+        continue
+    }
     foreach corner [dict keys $zu::spec::corners] {
         test runmode-$c-$corner "$c at $corner: storage nodes stay within runmode_rail_frac of their rails while [dict get $P D] toggles" -body {
             set net [zu::bench::read_netlist [zu::bench::extracted $c rc] [zu::full_name $c]]

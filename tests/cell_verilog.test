@@ -114,6 +114,30 @@ proc verilog_delay_plan {cell vtext} {
         if {[dict get $t kind] ne "delay"} continue
         set out [dict get $t pin]; set rel [dict get $t related]; set type [dict get $t type]
         set level [expr {[dict get $t table] eq "cell_rise"}]
+        if {[zu::cell::kind $cell] eq "tristate"} {
+            # the data arc enabled; the enable's arcs from a floating output
+            # (z) or to it: enable cell_rise is z->1, cell_fall z->0;
+            # disable cell_rise 0->z, cell_fall 1->z
+            set tp [zu::char::tristate::pins $cell]
+            set en [dict get $tp en]; set a [lindex [dict get $tp data] 0]
+            set on [dict get $tp active]; set off [expr {!$on}]
+            switch -- $type {
+                combinational       { set setup [list [list $en $on] [list $a [expr {!$level}]]]; set fire [list $a $level] }
+                three_state_enable  { set setup [list [list $en $off] [list $a $level]]; set fire [list $en $on] }
+                three_state_disable { set setup [list [list $en $on] [list $a [expr {!$level}]]]; set fire [list $en $off]; set level z }
+            }
+            lappend plan [list [dict get $t name] $setup $fire $out $level]
+            continue
+        }
+        if {[zu::cell::kind $cell] eq "clockgate"} {
+            # the gate open (GATE high while CLK low), then CLK's edges
+            set P [zu::cell::roles $cell]
+            set clk [dict get $P CLK]; set gate [dict get $P GATE]
+            if {$level} { set setup [list [list $clk 0] [list $gate 1]]; set fire [list $clk 1] } \
+            else        { set setup [list [list $clk 0] [list $gate 1] [list $clk 1]]; set fire [list $clk 0] }
+            lappend plan [list [dict get $t name] $setup $fire $out $level]
+            continue
+        }
         if {[zu::cell::kind $cell] eq "combinational"} {
             # the arc of the tag's sense (a binate input's tag names one)
             set arcs [lsearch -all -inline -index 0 [zu::cell::comb_arcs $cell $out] $rel]

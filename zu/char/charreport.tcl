@@ -32,7 +32,7 @@ proc zu::charreport::at {tbl} {
 # The rows of a group's figure table, by role (each cell's lib `pins` maps
 # a role to its own pin): {label unit kind spec}; kind delay {out rel type
 # table}, constraint {pin rel type table}, cap role, and per kind the rest.
-proc zu::charreport::rows {kind L} {
+proc zu::charreport::rows {kind L {cell {}}} {
     set P [dict get $L pins]
     set rows {}
     switch -- $kind {
@@ -56,6 +56,34 @@ proc zu::charreport::rows {kind L} {
             lappend rows [list "$en rise writing [dict get $P Q]: supply+$en+others" fJ energy en_rise_write]
             lappend rows [list "$en fall holding [dict get $P Q]: supply+$en+others" fJ energy en_fall_hold]
             lappend rows [list "energy per write (all ports)" fJ write {}]
+        }
+        tristate {
+            # roles are our pins: the output, its data input and enable
+            set tp [zu::char::tristate::pins $cell]
+            set z [dict get $tp out]; set en [dict get $tp en]; set a [lindex [dict get $tp data] 0]
+            foreach dir {rise fall} { lappend rows [list "$a->$z $dir" ps table [list $z $a combinational cell_$dir]] }
+            foreach dir {rise fall} { lappend rows [list "$z $dir transition ($a)" ps table [list $z $a combinational ${dir}_transition]] }
+            foreach dir {rise fall} v {1 0} { lappend rows [list "$en->$z enable to $v" ps table [list $z $en three_state_enable cell_$dir]] }
+            foreach dir {rise fall} v {0 1} { lappend rows [list "$en->$z disable from $v" ps table [list $z $en three_state_disable cell_$dir]] }
+            foreach role [list $a $en] { lappend rows [list "pin cap $role rise/fall" fF cap $role] }
+            lappend rows [list "$z capacitance (disabled)" fF outcap {}]
+            lappend rows [list "leakage mean (min..max)" pW leakage {}]
+            foreach {name label} [list data_rise "$a rise" data_fall "$a fall" enable_rise "$en enabling 1" enable_fall "$en enabling 0"] {
+                lappend rows [list "$label: supply+source+others" fJ energy $name]
+            }
+        }
+        clockgate {
+            set clk [dict get $P CLK]; set gate [dict get $P GATE]; set gclk [dict get $P GCLK]
+            foreach dir {rise fall} { lappend rows [list "$clk->$gclk $dir" ps table [list GCLK CLK combinational cell_$dir]] }
+            foreach dir {rise fall} { lappend rows [list "$gclk $dir transition" ps table [list GCLK CLK combinational ${dir}_transition]] }
+            foreach {what type} {setup setup_rising hold hold_rising} {
+                foreach v {rise fall} { lappend rows [list "$what $gate $v" ps table [list GATE CLK $type ${v}_constraint]] }
+            }
+            lappend rows [list "min pulse $clk low" ps table {CLK CLK min_pulse_width fall_constraint}]
+            foreach role {CLK GATE} { lappend rows [list "pin cap [dict get $P $role] rise/fall" fF cap $role] }
+            lappend rows [list "leakage mean (min..max)" pW leakage {}]
+            lappend rows [list "$clk cycle, $gate low: supply+$clk+others" fJ cycle closed]
+            lappend rows [list "$clk cycle, $gate high: supply+$clk+others" fJ cycle open]
         }
         combinational {
             set arcs [lsort -index 1 [lmap key [dict keys [dict get $L tables]] {
@@ -111,6 +139,15 @@ proc zu::charreport::value {L kind spec} {
         energy { return [zu::charreport::parts [dict get $L energy $spec]] }
         arc_energy { return [zu::charreport::parts [dict get $L energy {*}$spec]] }
         write { return [format %.2f [expr {1000 * [dict get $L energy write]}]] }
+        outcap { return [format %.2f [expr {1000 * [dict get $L out_capacitance]}]] }
+        cycle {
+            # a whole clock cycle: the rise and the fall, part by part
+            set sum {}
+            foreach part {supply source others total} {
+                dict set sum $part [expr {[dict get $L energy clk_rise_$spec $part] + [dict get $L energy clk_fall_$spec $part]}]
+            }
+            return [zu::charreport::parts $sum]
+        }
     }
 }
 
@@ -146,15 +183,16 @@ proc zu::charreport::text {data} {
         set slew [lindex [dict get $g slews] $i]
         set load [lindex [dict get $g loads] $j]
         append t [format "Delays at input slew %.4f ns, load %.4f pF" [expr {$slew * 1e9}] [expr {$load * 1e12}]]
-        if {$kind eq "latch"} {
+        if {$kind in {latch clockgate}} {
+            set outpin [dict get $LO pins [expr {$kind eq "latch" ? "Q" : "GCLK"}]]
             append t [format "; constraints and pulse widths at %.2f ns slews, load %.4f pF;\n" \
                 [expr {[lindex [dict get $g cslews] 0] * 1e9}] [expr {[dict get $g cload] * 1e12}]]
-            append t "violation: [format %g [dict get $g degrade_pct]] % delay degradation (setup, recovery, pulse width), [dict get $LO pins Q] moving > [format %g [expr {100 * [dict get $zu::spec::char glitch_frac]}]] % of the supply (hold, removal).\n"
+            append t "violation: [format %g [dict get $g degrade_pct]] % delay degradation (setup, recovery, pulse width), $outpin moving > [format %g [expr {100 * [dict get $zu::spec::char glitch_frac]}]] % of the supply (hold, removal).\n"
         } else {
             append t ".\n"
         }
         set rows [list [list figure $ours $peer unit] [list area [format %.2f [dict get $LO area]] [format %.2f [dict get $LP area]] um2]]
-        foreach r [zu::charreport::rows $kind $LO] {
+        foreach r [zu::charreport::rows $kind $LO [zu::short_name $ours]] {
             lassign $r label unit k spec
             lappend rows [list $label [zu::charreport::value $LO $k $spec] [zu::charreport::value $LP $k $spec] $unit]
         }
@@ -164,6 +202,11 @@ proc zu::charreport::text {data} {
             append t "Enable-edge energy: the supply's, plus the $en source's (what the ideal ramp put into the pin on the rise,\n"
             append t "negative: what it took back on the fall), plus the steady other inputs' sources' (a bit line feeding a\n"
             append t "transmission gate pays on the $en edge).  A write: [dict get $LO pins D] changes, $en rises ([dict get $LO pins Q] flips) and falls; mean of writing 1 and 0.\n"
+        } elseif {$kind eq "clockgate"} {
+            set clk [dict get $LO pins CLK]
+            append t "Clock energy: a whole $clk cycle (its rise and its fall) at the point above, the supply's plus the $clk source's\n"
+            append t "(the pin's 1/2 C V^2 each way, seen only on the source) plus the steady [dict get $LO pins GATE] source's.  $clk capacitance: the\n"
+            append t "charge its source delivers during its ramp, the largest over the states visited.\n"
         } else {
             append t "Edge energy: the supply's, plus the edge's own source's (what the ideal ramp put into the pin on the rise,\n"
             append t "negative: what it took back on the fall), plus the steady other inputs' sources'.\n"
@@ -224,6 +267,7 @@ proc zu::charreport::calibration {corner c} {
     set rows [list [list arc "median |err|" "worst |err|" "at the point (ours / kit)"]]
     set all {}
     dict for {key tbl} [dict get $L tables] {
+        if {[dict exists $tbl scalar]} continue
         lassign $key pin rel type tn sense
         if {[catch {zu::lib::table $kit $cell $pin $rel $type $tn $sense} ktbl]} continue
         set errs {}

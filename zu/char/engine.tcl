@@ -113,15 +113,23 @@ proc zu::char::deck {path corner group} {
 # Load every group's deck into one session and note each one's circuit
 # number (ngspice numbers the circuits it holds, the last loaded first: read
 # from `setcirc`'s list by the deck's title).
+# A group may bring circuits of its own beside its main one (key `extra`,
+# whole group dicts of other names: a tri-state driver's output held by a
+# source); each is loaded and selected the same way.
 proc zu::char::open_groups {dir corner groups} {
     set S {}
     set circ {}
+    set all {}
     foreach g $groups {
+        lappend all $g
+        if {[dict exists $g extra]} { lappend all {*}[dict get $g extra] }
+    }
+    foreach g $all {
         set deck [zu::char::deck [file join $dir group_[dict get $g name].cir] $corner $g]
         if {$S eq ""} { set S [zu::spice::open_session $dir $deck] } else { zu::spice::load $S $deck }
     }
     set out [zu::spice::send $S setcirc]
-    foreach g $groups {
+    foreach g $all {
         if {![regexp -line "^\\s*(?:Current)?\\s*(\\d+)\\s+\\* zuloom group [dict get $g name], " $out -> n]} {
             zu::spice::close_session $S
             error "ngspice holds no circuit of group [dict get $g name]:\n$out"
@@ -178,10 +186,15 @@ proc zu::char::transient {S group stims loads tstop meas {tmax {}}} {
     foreach ms $meas d [dict get $group duts] {
         foreach role $ins {
             set r [string tolower $role]
-            # the power a role's source(s) put into the cell
+            # the current and the power of a role's source(s): a pin of the
+            # other sense is driven by its own source (v<role>_n)
+            set c "i(v${r}_$k)"
             set p "v(${r}_$k)*i(v${r}_$k)"
-            if {[lindex [dict get $d pins $role] 1]} { append p " + v(${r}_n_$k)*i(v${r}_n_$k)" }
-            lappend cmds "let p${r}_$k = $p"
+            if {[lindex [dict get $d pins $role] 1]} {
+                append c " + i(v${r}_n_$k)"
+                append p " + v(${r}_n_$k)*i(v${r}_n_$k)"
+            }
+            lappend cmds "let c${r}_$k = $c" "let p${r}_$k = $p"
         }
         foreach m $ms {
             lassign $m name text
@@ -221,8 +234,12 @@ proc zu::char::m_slew {name out vout from vdd} {
     if {$vout} { return [list $name "trig v([zu::char::node $out]) val=$lo td=$from rise=1 targ v([zu::char::node $out]) val=$hi td=$from rise=1"] }
     return [list $name "trig v([zu::char::node $out]) val=$hi td=$from fall=1 targ v([zu::char::node $out]) val=$lo td=$from fall=1"]
 }
-# charge through a source over a window (negative: delivered by it)
-proc zu::char::m_charge {name src from to} { return [list $name "integ i(v[string tolower $src]_%k) from=$from to=$to"] }
+# charge through a role's source(s), or the supply's (src dd), over a window
+# (negative: delivered by it)
+proc zu::char::m_charge {name src from to} {
+    set v [expr {$src eq "dd" ? "i(vdd_%k)" : "c[string tolower $src]_%k"}]
+    return [list $name "integ $v from=$from to=$to"]
+}
 # energy a driving source delivered into the cell (negative: delivered)
 proc zu::char::m_srcenergy {name role from to} { return [list $name "integ p[string tolower $role]_%k from=$from to=$to"] }
 proc zu::char::m_at {name role t} { return [list $name "find v([zu::char::node $role]) at=$t"] }
@@ -247,15 +264,19 @@ proc zu::char::volts_init {init vdd} {
 # ---- one event sequence at one grid point ------------------------------------
 # A sequence is a list of events {tag edge before out}: edge {role value},
 # before the state of every role before it (inputs and the watched output
-# role), out the output's new value or "-" for an event that must leave it
-# alone.  One transient a (slew, load) point runs the sequence through every
+# role), out the output's new value, "-" for an event that must leave it
+# alone, or "z" for one after which it floats (a disabled driver's: held by
+# its load, still reading as its value).  One transient a (slew, load) point runs the sequence through every
 # cell of the group; each event is spaced P apart and measured in its own
 # window: delay and transition where the output moves, its largest
 # excursion where it must not, and the charge and energy every source puts
 # in (supply, the edge's own source during its ramp and over the window, the
 # other inputs' sources: a steady input that feeds a pass gate pays too).
 proc zu::char::run_sequence {S group sequence outrole slew load vdd} {
-    set P [zu::char::spacing $slew $load]
+    # load: one for every cell, or one each
+    set duts [dict get $group duts]
+    set eachload [expr {[llength $load] == [llength $duts] ? $load : [lrepeat [llength $duts] $load]}]
+    set P [zu::char::spacing $slew [tcl::mathfunc::max {*}$eachload]]
     set r [zu::char::ramp $slew]
     set ins [zu::char::inputs $group]
     set edges {}
@@ -268,7 +289,7 @@ proc zu::char::run_sequence {S group sequence outrole slew load vdd} {
         lappend edges [list $t $role $v $r]
         set from [expr {$t - $r / 2.0}]
         set to [expr {$from + $P}]
-        set qnext [expr {$out eq "-" ? [dict get $before $outrole] : $out}]
+        set qnext [expr {$out in {- z} ? [dict get $before $outrole] : $out}]
         lappend ms [zu::char::m_charge ${tag}_qs dd $from $to]
         lappend ms [zu::char::m_charge ${tag}_qi $role $from $to]
         lappend ms [zu::char::m_charge ${tag}_qr $role $from [expr {$t + $r / 2.0}]]
@@ -277,7 +298,7 @@ proc zu::char::run_sequence {S group sequence outrole slew load vdd} {
             if {$other ne $role} { lappend ms [zu::char::m_srcenergy ${tag}_eo[string tolower $other] $other $from $to] }
         }
         lappend ms [zu::char::m_at ${tag}_qend $outrole [expr {$to - 1e-12}]]
-        if {$out ne "-"} {
+        if {$out ni {- z}} {
             lappend ms [zu::char::m_delay ${tag}_d $role $v $outrole $out $from $vdd]
             lappend ms [zu::char::m_slew ${tag}_t $outrole $out $from $vdd]
         } else {
@@ -289,9 +310,9 @@ proc zu::char::run_sequence {S group sequence outrole slew load vdd} {
     lassign [lrange $sequence 0 3] - - before0
     foreach role $ins { dict set init $role [dict get $before0 $role] }
     set stims {}; set loads {}; set meas {}
-    foreach d [dict get $group duts] {
+    foreach d $duts l $eachload {
         lappend stims [dict create init [zu::char::volts_init $init $vdd] edges [zu::char::volts $edges $vdd]]
-        lappend loads $load
+        lappend loads $l
         lappend meas $ms
     }
     set res [zu::char::transient $S $group $stims $loads [expr {($n + 1) * $P}] $meas]
@@ -300,10 +321,15 @@ proc zu::char::run_sequence {S group sequence outrole slew load vdd} {
     foreach d [dict get $group duts] r $res {
         set e {}
         foreach {tag edge before o} $sequence {
-            set qnext [expr {$o eq "-" ? [dict get $before $outrole] : $o}]
+            set qnext [expr {$o in {- z} ? [dict get $before $outrole] : $o}]
             zu::char::need $r ${tag}_qend "[dict get $d cell] $tag at slew $slew load $load"
             set qend [dict get $r ${tag}_qend]
-            if {abs($qend - $qnext * $vdd) > [zu::char::opt settled_frac] * $vdd} {
+            # a driven output must end settled; a floating one (z) must
+            # still read as the value it was left at (the logic thresholds:
+            # the coupling of an input edge kicks a floating node by 10 %
+            # and more, as it does the kit's own driver)
+            set tol [expr {$o eq "z" ? [zu::char::th slew_lower] : [zu::char::opt settled_frac]}]
+            if {abs($qend - $qnext * $vdd) > $tol * $vdd} {
                 error "[dict get $d cell] $tag (slew $slew load $load): $outrole ends at $qend V, expected [expr {$qnext * $vdd}] V settled: wrong function or window too short"
             }
             set others 0.0
@@ -319,7 +345,7 @@ proc zu::char::run_sequence {S group sequence outrole slew load vdd} {
                 others_energy $others \
                 pin_cap [expr {abs([dict get $r ${tag}_qi]) / $vdd}] \
                 pin_cap_ramp [expr {abs([dict get $r ${tag}_qr]) / $vdd}]]
-            if {$o ne "-"} {
+            if {$o ni {- z}} {
                 zu::char::need $r ${tag}_d "[dict get $d cell] $tag delay"
                 zu::char::need $r ${tag}_t "[dict get $d cell] $tag transition"
                 dict set rec delay [dict get $r ${tag}_d]
@@ -327,7 +353,7 @@ proc zu::char::run_sequence {S group sequence outrole slew load vdd} {
             } else {
                 set dev [expr {abs([dict get $r ${tag}_qx] - $qnext * $vdd)}]
                 dict set rec q_disturb $dev
-                if {$dev > [zu::char::opt glitch_frac] * $vdd} {
+                if {$dev > ($o eq "z" ? [zu::char::th slew_lower] : [zu::char::opt glitch_frac]) * $vdd} {
                     error "[dict get $d cell] $tag (slew $slew load $load): $outrole moves $dev V on an event that must leave it"
                 }
             }
@@ -377,6 +403,43 @@ proc zu::char::bisect {duts test pass_at fail_at what} {
     }
     # the passing end: the constraint that is known to hold
     return $hi
+}
+
+# The test edges of a constraint run come after the preparation and after
+# the largest offset tried, so that no trial puts an edge among the
+# preparation edges.
+proc zu::char::span {offsets} {
+    set m 0.0
+    foreach x $offsets { set m [expr {max($m, abs($x))}] }
+    return $m
+}
+
+# Preparation edges (not measured) use the grid's fastest slew, spaced wide
+# enough for any cell to settle at the constraint load.
+proc zu::char::prep {cload slew0} {
+    return [zu::char::spacing $slew0 $cload]
+}
+
+# One transient of trial stimuli, one a cell (each {edges ...} with edges
+# in 0/1 values), all starting from init (role -> 0/1), ending a settled
+# output after the last edge; mspec_proc gives each cell's measures from its
+# stimulus and the stop time.  Returns {results tstop}.
+proc zu::char::run_stims {S group stims cload vdd init mspec_proc} {
+    set tstop 0
+    set st2 {}; set loads {}; set meas {}
+    foreach s $stims {
+        foreach e [dict get $s edges] {
+            set tend [expr {[lindex $e 0] + [lindex $e 3]}]
+            if {$tend > $tstop} { set tstop $tend }
+        }
+    }
+    set tstop [expr {$tstop + [zu::char::settle_base] + [zu::char::opt settle_s_per_f] * $cload}]
+    foreach s $stims {
+        lappend st2 [dict create init [zu::char::volts_init $init $vdd] edges [zu::char::volts [dict get $s edges] $vdd]]
+        lappend loads $cload
+        lappend meas [{*}$mspec_proc $s $tstop]
+    }
+    return [list [zu::char::transient $S $group $st2 $loads $tstop $meas] $tstop]
 }
 
 # The kit's criterion: a delay no more than degrade (a fraction) above the
@@ -480,7 +543,9 @@ proc zu::char::characterize {corner dir groups} {
     set ::zu::char::corner $corner
     set c [zu::spec::corner $corner]
     set vdd [dict get $c vdd]
-    lassign [zu::char::open_groups $dir $corner $groups] S circ
+    # the circuits by group name, kept for a kind that selects its extra ones
+    lassign [zu::char::open_groups $dir $corner $groups] S circuits
+    variable circ $circuits
     set cells {}
     set gdata {}
     try {

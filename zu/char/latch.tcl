@@ -137,28 +137,14 @@ proc zu::char::latch::characterize {S group kitlib vdd} {
 }
 
 # ---- constraints ------------------------------------------------------------------
-# The test edges come after the preparation and after the largest offset
-# tried, so that no trial puts an edge among the preparation edges.
-proc zu::char::latch::span {offsets} {
-    set m 0.0
-    foreach x $offsets { set m [expr {max($m, abs($x))}] }
-    return $m
-}
-
-# Preparation edges (not measured) use the grid's fastest slew, spaced wide
-# enough for any cell to settle at the constraint load.
-proc zu::char::latch::prep {cload slew0} {
-    return [zu::char::spacing $slew0 $cload]
-}
-
 # Setup or recovery (kind setup|recovery), constrained edge value v (1 rise,
 # 0 fall), related (EN) falling.  sep = t50(EN fall) - t50(constrained edge).
 # Pass: Q takes the new value with a delay (constrained edge 50 % to Q 50 %)
 # no more than degrade (the kit's 10 %) of the reference's magnitude above the
 # reference (EN closing long after); see zu::char::within_degrade.
 proc zu::char::latch::setup_stims {kind v sep_list slew_en slew_c slew0 cload} {
-    set P [zu::char::latch::prep $cload $slew0]
-    set span [zu::char::latch::span $sep_list]
+    set P [zu::char::prep $cload $slew0]
+    set span [zu::char::span $sep_list]
     set r0 [zu::char::ramp $slew0]
     set rc [zu::char::ramp $slew_c]
     set ren [zu::char::ramp $slew_en]
@@ -185,8 +171,8 @@ proc zu::char::latch::setup_stims {kind v sep_list slew_en slew_c slew0 cload} {
 # must NOT be captured: Q keeps its value, never moving more than glitch_frac
 # of the supply (spec).  hold: D to v with Q at !v; removal: RB rising with D 1.
 proc zu::char::latch::hold_stims {kind v h_list slew_en slew_c slew0 cload} {
-    set P [zu::char::latch::prep $cload $slew0]
-    set span [zu::char::latch::span $h_list]
+    set P [zu::char::prep $cload $slew0]
+    set span [zu::char::span $h_list]
     set r0 [zu::char::ramp $slew0]
     set rc [zu::char::ramp $slew_c]
     set ren [zu::char::ramp $slew_en]
@@ -206,24 +192,6 @@ proc zu::char::latch::hold_stims {kind v h_list slew_en slew_c slew0 cload} {
         lappend stims [dict create edges $edges ten $ten from $from]
     }
     return $stims
-}
-
-proc zu::char::latch::run_stims {S group stims cload vdd mspec_proc} {
-    set tstop 0
-    set st2 {}; set loads {}; set meas {}
-    foreach s $stims {
-        foreach e [dict get $s edges] {
-            set tend [expr {[lindex $e 0] + [lindex $e 3]}]
-            if {$tend > $tstop} { set tstop $tend }
-        }
-    }
-    set tstop [expr {$tstop + [zu::char::settle_base] + [zu::char::opt settle_s_per_f] * $cload}]
-    foreach s $stims {
-        lappend st2 [dict create init {D 0 EN 0 RB 0} edges [zu::char::volts [dict get $s edges] $vdd]]
-        lappend loads $cload
-        lappend meas [{*}$mspec_proc $s $tstop]
-    }
-    return [list [zu::char::transient $S $group $st2 $loads $tstop $meas] $tstop]
 }
 
 # Delay of the constrained edge to Q, and Q at the end.
@@ -275,7 +243,7 @@ proc zu::char::latch::setup_run {S group kind v seps slew_en slew_c slew0 cload 
     set stims [zu::char::latch::setup_stims $kind $v $seps $slew_en $slew_c $slew0 $cload]
     set role [expr {$kind eq "setup" ? "D" : "RB"}]
     set vv [expr {$kind eq "setup" ? $v : 1}]
-    lassign [zu::char::latch::run_stims $S $group $stims $cload $vdd [list zu::char::latch::setup_meas $role $vv $vdd]] res
+    lassign [zu::char::run_stims $S $group $stims $cload $vdd {D 0 EN 0 RB 0} [list zu::char::latch::setup_meas $role $vv $vdd]] res
     return $res
 }
 
@@ -299,7 +267,7 @@ proc zu::char::latch::hold_test {S group kind v slew_en slew_c slew0 cload vdd h
     # the value Q must keep: !v for hold, 0 for removal (the latch is cleared)
     set qkeep [expr {$kind eq "hold" ? !$v : 0}]
     set watch_up [expr {$qkeep == 0}]
-    lassign [zu::char::latch::run_stims $S $group $stims $cload $vdd [list zu::char::latch::hold_meas $watch_up $vdd]] res
+    lassign [zu::char::run_stims $S $group $stims $cload $vdd {D 0 EN 0 RB 0} [list zu::char::latch::hold_meas $watch_up $vdd]] res
     set ok {}
     foreach r $res {
         set p [expr {[dict exists $r qx] && [dict exists $r qend]}]
@@ -320,7 +288,7 @@ proc zu::char::latch::hold_test {S group kind v slew_en slew_c slew0 cload vdd h
 # below one full input ramp (a narrower "pulse" of that slew never reaches
 # the rail).
 proc zu::char::latch::mpw_stims {role ws slew slew0 cload} {
-    set P [zu::char::latch::prep $cload $slew0]
+    set P [zu::char::prep $cload $slew0]
     set r0 [zu::char::ramp $slew0]
     set r [zu::char::ramp $slew]
     set stims {}
@@ -348,7 +316,7 @@ proc zu::char::latch::mpw_meas {role vdd s tstop} {
 
 proc zu::char::latch::mpw_run {S group role ws slew slew0 cload vdd} {
     set stims [zu::char::latch::mpw_stims $role $ws $slew $slew0 $cload]
-    lassign [zu::char::latch::run_stims $S $group $stims $cload $vdd [list zu::char::latch::mpw_meas $role $vdd]] res
+    lassign [zu::char::run_stims $S $group $stims $cload $vdd {D 0 EN 0 RB 0} [list zu::char::latch::mpw_meas $role $vdd]] res
     return $res
 }
 

@@ -88,7 +88,12 @@ proc zu::char::layout_groups {dir cells} {
         set kit [zu::char::dut $peer [file join $dir $peer.c.spice] $dir \
             [zu::char::role_pins $roles [dict get [zu::cell::get $cell] peer pins]] \
             [zu::char::lef_area [zu::kit hdlef] $peer] 1 "extracted from the kit GDS"]
-        lappend groups [dict create name $cell kind [zu::cell::kind $cell] ours $full roles $roles duts [list $ours $kit]]
+        set g [dict create name $cell kind [zu::cell::kind $cell] ours $full roles $roles duts [list $ours $kit]]
+        # a kind may add circuits of its own (zu::char::<kind>::extra)
+        if {[info commands ::zu::char::[dict get $g kind]::extra] ne ""} {
+            dict set g extra [zu::char::[dict get $g kind]::extra $g]
+        }
+        lappend groups $g
     }
     return $groups
 }

@@ -209,6 +209,76 @@ proc zu::bench::swap_nets_copy {src dst cell a b} {
     return $dst
 }
 
+# A copy of a netlist with one net tied to another inside the subcircuit
+# (every piece of net a renamed b; the ports' names left as they are): e.g.
+# a clock gate's enable tied to VPWR, a gate that no longer gates.
+proc zu::bench::tie_net_copy {src dst cell a b} {
+    set f [open $src]; set text [read $f]; close $f
+    regsub -all {\n\+} $text { } text
+    set out {}
+    set inside 0
+    set n 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set head [string tolower [lindex $words 0]]
+        if {$head eq ".subckt" && [lindex $words 1] eq $cell} { set inside 1; lappend out $line; continue }
+        if {$head eq ".ends"} { set inside 0 }
+        if {$inside && [regexp {^[xmrcXMRC]} $head]} {
+            set new {}
+            foreach w $words {
+                if {[regexp "^${a}(\\.\[a-z\]+\[0-9\]+)?\$" $w]} { set w $b; incr n }
+                lappend new $w
+            }
+            set line [join $new]
+        }
+        lappend out $line
+    }
+    if {!$n} { error "no net $a inside $cell in $src" }
+    file mkdir [file dirname $dst]
+    set f [open $dst w]; puts $f [join $out \n]; close $f
+    return $dst
+}
+
+# A copy of a netlist whose inverter on input pin `in` (the devices gated by
+# it with one end on a rail: a mux's select inverter) has its output cut
+# off: those devices' other end goes to a net of its own, and whatever the
+# inverter drove floats.  Returns {copy net}: the net that was cut.
+proc zu::bench::cut_inverter_copy {src dst cell in} {
+    set netlist [zu::bench::read_netlist $src $cell]
+    set net [zu::bench::net_of $netlist]
+    set rails {VPWR VGND}
+    set cut {}; set outnet {}
+    foreach d [dict get $netlist devices] {
+        lassign [lindex $d 1] dn gn sn
+        if {[dict get $net $gn] ne $in} continue
+        set dd [dict get $net $dn]; set ss [dict get $net $sn]
+        if {$ss in $rails && $dd ni $rails} { dict set cut [lindex $d 0] 0; lappend outnet $dd }
+        if {$dd in $rails && $ss ni $rails} { dict set cut [lindex $d 0] 2; lappend outnet $ss }
+    }
+    set outnet [lsort -unique $outnet]
+    if {![dict size $cut] || [llength $outnet] != 1} { error "$cell: no single inverter on $in (outputs: $outnet)" }
+    set f [open $src]; set text [read $f]; close $f
+    regsub -all {\n\+} $text { } text
+    set out {}
+    set piece [lindex [lsort [lmap {p n} $net {expr {$n eq [lindex $outnet 0] ? $p : [continue]}}]] 0]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[dict exists $cut [lindex $words 0]]} {
+            # nodes follow the name: d g s b; replace the output end
+            set k [expr {1 + [dict get $cut [lindex $words 0]]}]
+            set line [join [lreplace $words $k $k zu_cut_[lindex $outnet 0]]]
+        }
+        # the cut net, left to the gates it drove, floats: a leak of 1e12
+        # ohm to ground gives ngspice its operating point (and the net the
+        # value a floating node drifts to)
+        if {[string tolower [lindex $words 0]] eq ".ends"} { lappend out "Rzu_float $piece VGND 1e12" }
+        lappend out $line
+    }
+    file mkdir [file dirname $dst]
+    set f [open $dst w]; puts $f [join $out \n]; close $f
+    return [list $dst [lindex $outnet 0]]
+}
+
 # A copy of a netlist without the devices whose channel joins storage net a
 # to storage net b (roles of zu::bench::storage_nets: A, XB, Q): e.g. A and
 # Q, the latch's feedback transmission gate, which leaves the stored value on

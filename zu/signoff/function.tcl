@@ -212,3 +212,81 @@ proc zu::func::compare {vec named} {
     if {[llength $bad]} { error "[llength $bad] of [llength $rows] steps differ:\n[join $bad \n]" }
     return [join $report \n]
 }
+
+# ---- a tri-state driver on a shared net ----------------------------------------
+# Two copies of the extracted netlist drive one net (its own load and a weak
+# pull of tristate_pull_ohm to a rail).  Each has its own data input, the two
+# toggling in different patterns, and its own enable.  Phases of phase_ns:
+#   both disabled, pulled down; both disabled, pulled up: the net follows
+#   the pull whatever the data inputs do;
+#   one enabled, then the other: the net follows the enabled one's data.
+# The net is read in the second half of every data step (two a phase).
+# Returns one line a sample; an error lists every sample that is wrong.
+namespace eval zu::func { variable tristate_pull_ohm 100e3 }
+
+proc zu::func::tristate_bus {netlist corner dir cell} {
+    variable tristate_pull_ohm
+    set tp [zu::char::tristate::pins $cell]
+    set a [lindex [dict get $tp data] 0]; set en [dict get $tp en]; set z [dict get $tp out]
+    set on [dict get $tp active]; set off [expr {!$on}]
+    set vdd [zu::spec::corner $corner vdd]
+    set step [zu::bench::bench_value step_ns]
+    set e [zu::bench::bench_value edge_ns]
+    # phases: {pull en1 en2 follows}; data of copy 1: 0 1 a phase, copy 2: 1 0
+    set phases [list {0 0 0 pull} {1 0 0 pull} [list 0 1 0 1] [list 1 0 1 2]]
+    set pull {}; set en1 {}; set en2 {}; set a1 {}; set a2 {}
+    set samples {}
+    set t 0.0
+    foreach ph $phases {
+        lassign $ph pv e1 e2 who
+        foreach {d1 d2} {0 1 1 0} {
+            lappend pull $t $pv; lappend en1 $t [expr {$e1 ? $on : $off}]; lappend en2 $t [expr {$e2 ? $on : $off}]
+            lappend a1 $t $d1; lappend a2 $t $d2
+            set want [expr {$who eq "pull" ? $pv : ($who == 1 ? $d1 : $d2)}]
+            lappend samples [list [expr {$t + 0.8 * $step}] $want $ph $d1 $d2]
+            set t [expr {$t + $step}]
+        }
+    }
+    set pwl {{pts vdd e} {
+        set out {}; set last {}
+        foreach {t v} $pts {
+            if {$last eq ""} { lappend out 0 [expr {$v * $vdd}] } elseif {$v != $last} {
+                lappend out [format %.4fn $t] [expr {$last * $vdd}] [format %.4fn [expr {$t + $e}]] [expr {$v * $vdd}]
+            }
+            set last $v
+        }
+        return "PWL([join $out { }])"
+    }}
+    set d "* tri-state bus bench: two [dict get $netlist cell] on one net, corner $corner\n"
+    append d [zu::spice::corner_lines $corner]
+    append d ".include \"[file normalize [dict get $netlist path]]\"\n"
+    append d "VPWR vpwr 0 $vdd\nVPB vpb 0 $vdd\nVGND vgnd 0 0\nVNB vnb 0 0\n"
+    append d "VPULL pull 0 [apply $pwl $pull $vdd $e]\nRPULL bus pull $tristate_pull_ohm\n"
+    append d "CBUS bus 0 [zu::bench::bench_value load_pf]p\n"
+    foreach k {1 2} src [list $a1 $a2] ens [list $en1 $en2] {
+        append d "V${a}$k [string tolower $a]$k 0 [apply $pwl $src $vdd $e]\n"
+        append d "V${en}$k [string tolower $en]$k 0 [apply $pwl $ens $vdd $e]\n"
+        append d "[zu::bench::instance $netlist [dict create $a [string tolower $a]$k $en [string tolower $en]$k $z bus] X$k]\n"
+    }
+    append d ".tran 1p ${t}n 0 [zu::bench::bench_value max_step_ns]n\n"
+    set k 0
+    foreach s $samples { append d ".meas tran s$k find v(bus) at=[format %.4f [lindex $s 0]]n\n"; incr k }
+    append d ".end\n"
+    set want {}
+    for {set k 0} {$k < [llength $samples]} {incr k} { lappend want s$k }
+    set res [zu::bench::ngspice $dir tristate_bus_$corner $d $want]
+    set lines {}; set bad {}
+    set k 0
+    foreach s $samples {
+        lassign $s ts want ph d1 d2
+        set v [dict get $res s$k]
+        set got [zu::func::logic $v $vdd]
+        set line [format "%5.1f ns  pull %d  %s1=%d %s2=%d  %s1=%d %s2=%d: net %.3f V (%s), want %d" $ts [lindex $ph 0] \
+            $en [lindex $ph 1] $en [lindex $ph 2] $a $d1 $a $d2 $v $got $want]
+        if {$got ne $want} { lappend bad $line }
+        lappend lines $line
+        incr k
+    }
+    if {[llength $bad]} { error "[llength $bad] of [llength $samples] samples wrong:\n[join $bad \n]" }
+    return [join $lines \n]
+}

@@ -12,8 +12,15 @@ proc zu::signoff_lvs {gds cell schematic outdir} {
     if {![file exists $schematic]} { error "signoff: no hand schematic $schematic" }
     file mkdir $outdir
     zu::run_magic $outdir [list zu::extract_cell $gds $cell $outdir lvs]
-    set ext [file join $outdir $cell.lvs.spice]
-    set rep [file join $outdir $cell.lvs.txt]
+    return [zu::lvs_compare [file join $outdir $cell.lvs.spice] $cell $schematic $outdir]
+}
+
+# The netgen half of the LVS gate, on an extracted netlist (the layout's, or
+# a copy damaged as a netlist).
+proc zu::lvs_compare {ext cell schematic outdir} {
+    zu::need_tool netgen
+    set ext [file normalize $ext]
+    set rep [file join $outdir [file rootname [file tail $ext]].txt]
     file delete -force $rep
     catch {exec netgen -batch lvs "$ext $cell" "[file normalize $schematic] $cell" [zu::kit netgen] $rep 2>@1} log
     zu::so_spit [file join $outdir $cell.netgen.log] $log

@@ -139,3 +139,62 @@ proc zu::runmode::run {netlist corner dir P} {
     }
     return [join $lines \n]
 }
+
+# A clock gate in run mode (a closed column): its clock runs for
+# runmode_cycles cycles of runmode_period_ns with its enable low; the gated
+# clock must stay within runmode_rail_frac of VDD of ground the whole time
+# (P: the clock gate's roles, zu::cell::roles).  Two instances: one whose
+# enable was never high, one that passed a pulse first and was closed.
+proc zu::runmode::gate_deck {netlist corner P} {
+    variable t_start
+    set vdd [zu::spec::corner $corner vdd]
+    set e [zu::bench::bench_value edge_ns]
+    set p [zu::bench::bench_value runmode_period_ns]
+    set n [zu::bench::bench_value runmode_cycles]
+    lassign [zu::runmode::window] w0 w1
+    set clk [dict get $P CLK]; set gate [dict get $P GATE]; set gclk [dict get $P GCLK]
+    set d "* run-mode bench of a clock gate: [file tail [dict get $netlist path]], corner $corner\n"
+    append d [zu::spice::corner_lines $corner]
+    append d ".include \"[file normalize [dict get $netlist path]]\"\n"
+    append d "VPWR vpwr 0 $vdd\nVPB vpb 0 $vdd\nVGND vgnd 0 0\nVNB vnb 0 0\n"
+    # the clock: low until 1 ns, one pulse 1..2 ns (before the window), then
+    # from t_start a square wave, high the first half of each period
+    set pts [list 0 0 1n 0 [format %.4fn [expr {1 + $e}]] $vdd 2n $vdd [format %.4fn [expr {2 + $e}]] 0]
+    for {set k 0} {$k < $n} {incr k} {
+        set t0 [expr {$t_start + $k * $p}]
+        set t1 [expr {$t0 + $p / 2.0}]
+        lappend pts [format %.4fn $t0] 0 [format %.4fn [expr {$t0 + $e}]] $vdd [format %.4fn $t1] $vdd [format %.4fn [expr {$t1 + $e}]] 0
+    }
+    append d "V$clk [string tolower $clk] 0 PWL([join $pts { }])\n"
+    set probes {}; set meas {}
+    foreach v {0 1} {
+        # instance 1's enable is high for the pulse at 1 ns, low after 3 ns
+        set gpwl [expr {$v ? "PWL(0 $vdd 3n $vdd [format %.4fn [expr {3 + $e}]] 0)" : "0"}]
+        append d "V${gate}$v [string tolower $gate]$v 0 $gpwl\n"
+        append d "CL$v [string tolower $gclk]$v 0 [zu::bench::bench_value load_pf]p\n"
+        set map [dict create $gate [string tolower $gate]$v $gclk [string tolower $gclk]$v]
+        append d "[zu::bench::instance $netlist $map X$v]\n"
+        set node [zu::bench::probe $netlist $gclk X$v $map]
+        append meas ".meas tran p${v}_max max v($node) from=${w0}n to=${w1}n\n"
+        append meas ".meas tran p${v}_min min v($node) from=${w0}n to=${w1}n\n"
+        lappend probes [list p$v X$v $gclk $gclk 0]
+    }
+    append d ".tran 1p ${w1}n 0 [zu::bench::bench_value runmode_max_step_ns]n\n"
+    append d $meas
+    append d ".end\n"
+    return [list $d $probes]
+}
+
+proc zu::runmode::run_gate {netlist corner dir P} {
+    lassign [zu::runmode::gate_deck $netlist $corner $P] deck probes
+    set want {}
+    foreach p $probes { lappend want [lindex $p 0]_max [lindex $p 0]_min }
+    set res [zu::bench::ngspice $dir runmode_gate_$corner $deck $want]
+    set vdd [zu::spec::corner $corner vdd]
+    set nodes {}
+    foreach p $probes {
+        lassign $p key inst piece net level
+        lappend nodes [list "$inst.$net" $level [dict get $res ${key}_min] [dict get $res ${key}_max]]
+    }
+    return [zu::runmode::judge $nodes $vdd]
+}

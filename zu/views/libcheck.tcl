@@ -36,6 +36,8 @@ proc zu::libcheck::yosys {path} {
 proc zu::libcheck::arcs {short} {
     switch -- [zu::cell::kind $short] {
         latch { return [zu::char::latch::pin_arcs [zu::cell::roles $short]] }
+        clockgate { return [zu::char::clockgate::pin_arcs [zu::cell::roles $short]] }
+        tristate { return [zu::char::tristate::arcs $short] }
         combinational { return [zu::char::combinational::arcs $short] }
     }
 }
@@ -82,6 +84,11 @@ proc zu::libcheck::shape {lib cell corner} {
         foreach tn $tables {
             if {$tn ni $have} continue
             set tbl [zu::lib::table $lib $cell $pin $rel $type $tn [expr {$binate ? $sense : ""}]]
+            # a floating output's transitions are scalars (the kit's 0)
+            if {$type eq "three_state_disable" && [string match *transition $tn]} {
+                if {[dict exists $tbl index_1] || [dict get $tbl values] ne {0}} { lappend bad "$what $tn: want the scalar 0" }
+                continue
+            }
             set want [expr {[string match *constraint $tn] ? [dict get $kc index_1] : [dict get $kd index_1]}]
             if {![zu::libcheck::same_numbers [dict get $tbl index_1] $want]} { lappend bad "$pin/$rel $type $tn: index_1 {[dict get $tbl index_1]} is not the kit's {$want}" }
             if {$type eq "min_pulse_width"} {
@@ -107,8 +114,29 @@ proc zu::libcheck::shape {lib cell corner} {
                 if {[zu::lib::attr $l $a {}] ne $v} { lappend bad "latch $a is '[zu::lib::attr $l $a {}]', want '$v'" }
             }
         }
+    } elseif {$kind eq "clockgate"} {
+        set P [zu::cell::roles $short]
+        if {[zu::lib::attr $c clock_gating_integrated_cell {}] ne "latch_posedge"} { lappend bad "clock_gating_integrated_cell is '[zu::lib::attr $c clock_gating_integrated_cell {}]', want latch_posedge" }
+        foreach {role flag} {CLK clock_gate_clock_pin GATE clock_gate_enable_pin GCLK clock_gate_out_pin} {
+            if {[catch {zu::lib::attr [zu::lib::pin $lib $cell [dict get $P $role]] $flag {}} v] || $v ne "true"} { lappend bad "[dict get $P $role]: no $flag" }
+        }
+        if {[catch {zu::lib::attr [zu::lib::pin $lib $cell [dict get $P GCLK]] state_function {}} f] || $f ne "([dict get $P CLK]*M0)"} { lappend bad "[dict get $P GCLK]: state_function '$f', want ([dict get $P CLK]*M0)" }
+        set st [zu::lib::children $c statetable]
+        if {[llength $st] != 1 || [dict get [lindex $st 0] args] ne [list "[dict get $P CLK] [dict get $P GATE]" M0]} { lappend bad "no statetable over ([dict get $P CLK] [dict get $P GATE]) -> M0" }
     } else {
         foreach o [zu::cell::outputs $short] {
+            if {$kind eq "tristate"} {
+                set want_ts "([zu::cell::pin $short $o three_state])"
+                if {[catch {zu::lib::attr [zu::lib::pin $lib $cell $o] three_state} ts] || $ts ne $want_ts} { lappend bad "$o: three_state '$ts', want '$want_ts'" }
+                if {[catch {zu::lib::attr [zu::lib::pin $lib $cell $o] capacitance} oc] || ![string is double -strict $oc] || $oc <= 0} { lappend bad "$o: no capacitance ($oc)" }
+                set tp [zu::char::tristate::pins $short]
+                set da [lindex [dict get $tp data] 0]
+                foreach when [list $da !$da] {
+                    foreach w {rise_power fall_power} {
+                        if {[catch {zu::lib::power $lib $cell $o [dict get $tp en] $w $when} m]} { lappend bad $m }
+                    }
+                }
+            }
             if {[catch {zu::lib::attr [zu::lib::pin $lib $cell $o] function} f]} { lappend bad "$o: no function"; continue }
             foreach a [zu::cell::assignments [zu::cell::inputs $short]] {
                 if {[catch {zu::cell::eval_function $f $a} got] || $got != [zu::cell::eval_function [zu::cell::pin $short $o function] $a]} {
@@ -123,7 +151,7 @@ proc zu::libcheck::shape {lib cell corner} {
         foreach w {capacitance rise_capacitance fall_capacitance} {
             if {[catch {zu::lib::pin_cap $lib $cell $pin $w} v] || ![string is double -strict $v] || $v <= 0} { lappend bad "$pin $w: $v" }
         }
-        if {$kind eq "latch"} {
+        if {$kind in {latch clockgate}} {
             foreach w {rise_power fall_power} {
                 if {[catch {zu::lib::power $lib $cell $pin {} $w} m]} { lappend bad $m }
             }
@@ -137,7 +165,13 @@ proc zu::libcheck::shape {lib cell corner} {
         }
     }
     # leakage: every reachable state and the default, their mean
-    set want [expr {$kind eq "latch" ? 10 : (1 << [llength [zu::cell::inputs $short]])}]
+    # a latch's ten reachable states, a clock gate's six, every input
+    # state of a combinational cell or a tri-state driver
+    switch -- $kind {
+        latch     { set want 10 }
+        clockgate { set want 6 }
+        default   { set want [expr {1 << [llength [zu::cell::inputs $short]]}] }
+    }
     set st [zu::lib::leakage_states $lib $cell]
     if {[dict size $st] != $want} { lappend bad "[dict size $st] leakage states, want $want" }
     set sum 0.0; foreach v [dict values $st] { set sum [expr {$sum + $v}] }

@@ -15,8 +15,10 @@
 #   zu::lib::pin_cap libdict cell pin ?capacitance|rise_capacitance|fall_capacitance?
 #   zu::lib::leakage libdict cell ?when?   -> nW; no when: cell_leakage_power
 #   zu::lib::leakage_states libdict cell   -> {when value when value ...}
-#   zu::lib::power libdict cell pin related_pin rise_power|fall_power
-#        -> table dict as above; related_pin "" for an input pin's own power
+#   zu::lib::power libdict cell pin related_pin rise_power|fall_power ?when?
+#        -> table dict as above; related_pin "" for an input pin's own power;
+#           when picks one of several groups of a related pin (a tri-state
+#           enable's, by the data input's state)
 #   zu::lib::area libdict cell
 #   zu::lib::cell_attr libdict cell name
 #   zu::lib::timing_groups libdict cell pin -> list of group nodes
@@ -214,9 +216,10 @@ proc zu::lib::leakage {lib cell {when __default__}} {
     return [dict get $states $when]
 }
 
-proc zu::lib::power {lib cell pin related_pin which} {
+proc zu::lib::power {lib cell pin related_pin which {when {}}} {
     foreach g [zu::lib::children [zu::lib::pin $lib $cell $pin] internal_power] {
         if {[zu::lib::attr $g related_pin {}] ne $related_pin} continue
+        if {$when ne "" && [zu::lib::attr $g when {}] ne $when} continue
         foreach t [dict get $g groups] {
             if {[dict get $t type] eq $which} { return [zu::lib::table_dict $t] }
         }
@@ -462,6 +465,10 @@ proc zu::lib::seq {n} { set o {}; for {set i 1} {$i <= $n} {incr i} { lappend o 
 proc zu::lib::table_text {indent type template tbl {comment {}}} {
     set t ""
     if {$comment ne ""} { append t "$indent/* $comment */\n" }
+    if {[dict exists $tbl scalar]} {
+        # one number, Liberty's built-in scalar template
+        return "$t$indent$type (\"scalar\") \{\n$indent    values([zu::lib::row [lindex [dict get $tbl values] 0]]);\n$indent\}\n"
+    }
     append t "$indent$type ([zu::lib::q $template]) \{\n"
     append t "$indent    index_1([zu::lib::row [dict get $tbl index_1]]);\n"
     if {[dict exists $tbl index_2]} { append t "$indent    index_2([zu::lib::row [dict get $tbl index_2]]);\n" }
@@ -623,6 +630,130 @@ proc zu::lib::cell_text_latch {cell L g} {
         if {$apin ne $Q} continue
         append t [zu::lib::timing_text $L $Q $rel $type $sense [lsort $tnames] $del]
     }
+    append t "        \}\n"
+    append t "    \}\n"
+    return $t
+}
+
+# A tri-state driver, in the kit's form for ebufn_2: the output's function
+# and three_state, its own capacitance, internal power per data input and,
+# for the enable, one group per state of the data input (when); the data
+# arc, three_state_enable and three_state_disable (with the kit's scalar
+# transitions: a floating output has none).
+proc zu::lib::cell_text_tristate {cell L g} {
+    set short [zu::short_name $cell]
+    set p [zu::char::tristate::pins $short]
+    set P [dict get $L pins]
+    set Z [dict get $P [dict get $p out]]; set EN [dict get $P [dict get $p en]]; set A [dict get $P [lindex [dict get $p data] 0]]
+    set del [zu::lib::del_template $g]
+    set t [zu::lib::cell_head $cell $L]
+    append t [zu::lib::pg_pins]
+    foreach pin [lsort [list $A $EN]] {
+        set caps [dict get $L caps $pin]
+        append t "        pin ([zu::lib::q $pin]) \{\n"
+        append t "            capacitance : [dict get $caps capacitance];\n"
+        append t "            clock : \"false\";\n"
+        append t "            direction : \"input\";\n"
+        append t "            fall_capacitance : [dict get $caps fall];\n"
+        if {$pin eq $A} {
+            append t "            internal_power () \{\n"
+            foreach w {fall_power rise_power} {
+                append t [zu::lib::table_text "                " $w power_inputs_1 [dict get $L power [list $A {} $w]]]
+            }
+            append t "            \}\n"
+        }
+        append t "            max_transition : [dict get $L input_max_transition];\n"
+        append t "            related_ground_pin : \"VGND\";\n            related_power_pin : \"VPWR\";\n"
+        append t "            rise_capacitance : [dict get $caps rise];\n"
+        append t "        \}\n"
+    }
+    append t "        pin ([zu::lib::q $Z]) \{\n"
+    append t "            capacitance : [dict get $L out_capacitance];\n"
+    append t "            direction : \"output\";\n"
+    append t "            function : [zu::lib::q ([zu::cell::pin $short [dict get $p out] function])];\n"
+    append t [zu::lib::output_power_text $L $Z $A]
+    foreach when [list $A !$A] {
+        append t "            internal_power () \{\n"
+        foreach w {fall_power rise_power} {
+            append t [zu::lib::table_text "                " $w power_outputs_1 [dict get $L power [list $Z $EN $w $when]]]
+        }
+        append t "                related_pin : [zu::lib::q $EN];\n"
+        append t "                when : [zu::lib::q $when];\n"
+        append t "            \}\n"
+    }
+    append t [zu::lib::output_tail $L]
+    append t "            three_state : [zu::lib::q ([zu::cell::pin $short [dict get $p out] three_state])];\n"
+    foreach a [zu::char::tristate::arcs $short] {
+        lassign $a - rel type sense tnames
+        append t [zu::lib::timing_text $L $Z [dict get $P $rel] $type $sense [lsort $tnames] $del]
+    }
+    append t "        \}\n"
+    append t "    \}\n"
+    return $t
+}
+
+# A latch-based clock gate, in the kit's form for dlclkp_1 (pins by role,
+# L pins): the clock_gating_integrated_cell and its pin flags, a statetable
+# over the internal node M0 and GCLK's state_function, CLK->GCLK, GATE's
+# setup and hold against CLK rising, CLK's minimum low pulse.
+proc zu::lib::cell_text_clockgate {cell L g} {
+    set P [dict get $L pins]
+    set CLK [dict get $P CLK]; set GATE [dict get $P GATE]; set GCLK [dict get $P GCLK]
+    set tables [dict get $L tables]
+    set del [zu::lib::del_template $g]; set vio [zu::lib::vio_template $g]; set con [zu::lib::con_template $g]
+    set deg [format %.1f [dict get $g degrade_pct]]
+    set t [zu::lib::cell_head $cell $L]
+    append t "        clock_gating_integrated_cell : \"latch_posedge\";\n"
+    append t [zu::lib::pg_pins]
+    foreach {pin flag clock} [list $CLK clock_gate_clock_pin true $GATE clock_gate_enable_pin false] {
+        set caps [dict get $L caps $pin]
+        append t "        pin ([zu::lib::q $pin]) \{\n"
+        append t "            $flag : \"true\";\n"
+        append t "            capacitance : [dict get $caps capacitance];\n"
+        append t "            clock : [zu::lib::q $clock];\n"
+        append t "            direction : \"input\";\n"
+        append t "            fall_capacitance : [dict get $caps fall];\n"
+        append t "            internal_power () \{\n"
+        foreach w {fall_power rise_power} {
+            append t [zu::lib::table_text "                " $w power_inputs_1 [dict get $L power [list $pin {} $w]]]
+        }
+        append t "            \}\n"
+        append t "            max_transition : [dict get $L input_max_transition];\n"
+        append t "            related_ground_pin : \"VGND\";\n            related_power_pin : \"VPWR\";\n"
+        append t "            rise_capacitance : [dict get $caps rise];\n"
+        foreach a [zu::char::clockgate::pin_arcs $P] {
+            lassign $a apin rel type sense tnames
+            if {$apin ne $pin || $apin eq $GCLK} continue
+            append t "            timing () \{\n"
+            foreach tn [lsort $tnames] {
+                set tpl [expr {$type eq "min_pulse_width" ? $con : $vio}]
+                append t [zu::lib::table_text "                " $tn $tpl [dict get $tables [list $pin $rel $type $tn]]]
+            }
+            if {$type eq "min_pulse_width"} { append t "                related_output_pin : [zu::lib::q $GCLK];\n" }
+            append t "                related_pin : [zu::lib::q $rel];\n"
+            append t "                timing_type : [zu::lib::q $type];\n"
+            append t "                violation_delay_degrade_pct : [zu::lib::q $deg];\n"
+            append t "            \}\n"
+        }
+        append t "        \}\n"
+    }
+    append t "        pin ([zu::lib::q $GCLK]) \{\n"
+    append t "            clock_gate_out_pin : \"true\";\n"
+    append t "            direction : \"output\";\n"
+    append t [zu::lib::output_power_text $L $GCLK $CLK]
+    append t [zu::lib::output_tail $L]
+    append t "            state_function : \"($CLK*M0)\";\n"
+    foreach a [zu::char::clockgate::pin_arcs $P] {
+        lassign $a apin rel type sense tnames
+        if {$apin ne $GCLK} continue
+        append t [zu::lib::timing_text $L $GCLK $rel $type $sense [lsort $tnames] $del]
+    }
+    append t "        \}\n"
+    append t "        pin (\"M0\") \{\n            direction : \"internal\";\n            internal_node : \"M0\";\n"
+    append t "            related_ground_pin : \"VGND\";\n            related_power_pin : \"VPWR\";\n        \}\n"
+    # M0 follows GATE while CLK is low and holds while it is high
+    append t "        statetable (\"$CLK $GATE\",\"M0\") \{\n"
+    append t "            table : \"L L : - : L,L H : - : H,H - : - : N\";\n"
     append t "        \}\n"
     append t "    \}\n"
     return $t

@@ -45,7 +45,7 @@ block) and, beside them, what every stage shares.
 | **layout**: row template, painting primitives, `zu::leaf` (views of a cell), extraction (one way for ours and the kit's) | `zu/layout/template.tcl`, `paint.tcl`, `leaf.tcl`, `extract.tcl` |
 | **sign-off**: DRC on abutment arrays and KLayout, LVS, LEF check, pin access, damaged copies, one cell's whole run; their shared helpers | `zu/signoff/arrays.tcl`, `lvs.tcl`, `lef.tcl`, `pinaccess.tcl`, `damage.tcl`, `gates.tcl`; `shared.tcl` |
 | **sign-off after extraction**: transistor-level function and run-mode benches; not-a-kit-cell XOR | `zu/signoff/bench.tcl`, `function.tcl`, `runmode.tcl`; `notkit.tcl`, `notkit_xor.py` |
-| **characterization**: the run (one ngspice process a corner, one circuit a cell and its peer), the cells and their netlists, the kinds (latch, combinational), the ngspice session | `zu/char/engine.tcl`, `netlist.tcl`, `latch.tcl`, `combinational.tcl`, `ngspice.tcl` |
+| **characterization**: the run (one ngspice process a corner, one circuit a cell and its peer), the cells and their netlists, the kinds (latch, combinational, tristate, clockgate), the ngspice session | `zu/char/engine.tcl`, `netlist.tcl`, `latch.tcl`, `combinational.tcl`, `tristate.tcl`, `clockgate.tcl`, `ngspice.tcl` |
 | characterization report (each cell beside its kit peer, calibration of every peer) | `zu/char/charreport.tcl` → `reports/char_<corner>.txt` |
 | independent benches' driver | `zu/char/independent.tcl`, benches in `tests/cases/*.sp` |
 | **views**: Liberty reader and writer; its shape check; rebuild comparison; linear delay model beside every table | `zu/views/liberty.tcl`, `libcheck.tcl`, `libcompare.tcl`, `linmodel.tcl` |
@@ -71,13 +71,13 @@ a pin: every stage reads the definition.
 | key | what it says | read by |
 |---|---|---|
 | `summary` | one line: what the cell is | datasheet |
-| `kind` | `combinational` or `latch`: how the cell is characterized and written into Liberty (`zu/char/combinational.tcl`, `zu/char/latch.tcl`) | characterization, Liberty writer and checker, report, benches |
-| `pins` | each signal pin's `direction` (input, output), `use` (signal, clock) and, on a combinational output, its Liberty `function` (`! & \| ^ ( )` over input pins); the supplies are the row template's | `zu::leaf` (LEF CLASS and USE), Liberty, function bench, Verilog test |
-| `roles` | a latch's pins by part: `D` data, `EN` enable, `RB` active-low clear, `Q` output | characterization, run mode, benches, block |
+| `kind` | `combinational`, `latch`, `tristate` or `clockgate`: how the cell is characterized and written into Liberty (`zu/char/<kind>.tcl`) | characterization, Liberty writer and checker, report, benches |
+| `pins` | each signal pin's `direction` (input, output), `use` (signal, clock) and, on a combinational or tri-state output, its Liberty `function` (`! & \| ^ ( )` over input pins) and `three_state`; the supplies are the row template's | `zu::leaf` (LEF CLASS and USE), Liberty, function bench, Verilog test |
+| `roles` | a latch's pins by part: `D` data, `EN` enable, `RB` active-low clear, `Q` output; a clock gate's `CLK`, `GATE`, `GCLK` | characterization, run mode, benches, block |
 | `peer` | the kit cell characterized beside it in the same run, and how their pins map (`!P` where the peer's sense is the other) | characterization, calibration, report, datasheet, abutment arrays (the peer is the kit neighbour) |
 | `stores` | `{yes\|no <why>}`: whether run-mode retention applies | run-mode gate |
 | `figures` | the targets it is held to: `{max\|min <number\|peer> ?measure {delay <pin> <related> <type> <table>}\|{cap <pin>}?}`; a miss stands in `reports/unmet.txt` | `tests/cell_figures.test` |
-| `benches` | `vectors` (function bench, in `tests/cases`), `function_swap` (the two nets whose swap it must catch), `contact` (pins the only-contact damage tries), `independent` (hand-written benches in `tests/cases`, by role) | function, LVS damage, independent and energy gates |
+| `benches` | `vectors` (function bench, in `tests/cases`), `function_swap` (the two nets whose swap it must catch), `contact` (pins the only-contact damage tries), `cut_inverter` (an input whose inverter's output a damage cuts: a mux's select), `independent` (hand-written benches in `tests/cases`, by role) | function, LVS damage, independent and energy gates |
 
 A folder without a complete definition stops `make leaf`, `make char` and the
 gates with an error that names the cell; a cell whose characterization fails
