@@ -7,6 +7,10 @@ test template-1 "template prints the met1:met2 ratio against 4:3" -body {
     zu::tpl::report
 } -match regexp -result {met1:met2 track ratio 1\.353 against the 4:3 limit 1\.333}
 
+test template-track-ratio "the met1:met2 track ratio held to the 4:3 limit (a miss passes only while listed)" -body {
+    zu::figure template track-ratio [format %.3f [dict get [zu::tpl::track_ratio] ratio]] <= 1.333
+} -match regexp -result {^(met|unmet \(listed\))$}
+
 test figure-1 "a met figure passes" -body {
     zu::figure nocell sites 5 <= 6
 } -result met
