@@ -4,12 +4,20 @@
 namespace eval zu::spec {
     variable library zuloom
 
-    # Process corners: model corner, temperature (C), supply (V), the RC rule
-    # deck the block flow extracts with, and the Liberty file the corner writes.
+    # Process corners: model corner (a section of the kit's combined models,
+    # libs.tech/combined), temperature (C), supply (V), the RC rule deck the
+    # block flow extracts with, the Liberty file the corner writes and the
+    # kit's it is calibrated against.  scale: the corner's delays and
+    # transitions are the combined models' tt carried to its process by the
+    # older models' ratio (libs.tech/ngspice corner over tt), all at the
+    # corner's temperature and supply, because the kit's ss and ff Liberty
+    # follow the older models' spread (KIT-NOTES, Corners; zu::char::scale).
     variable corners {
         tt {model tt temp 25  vdd 1.80 rc rules.openrcx.sky130A.nom.calibre lib zuloom__tt_025C_1v80.lib kitlib sky130_fd_sc_hd__tt_025C_1v80.lib}
-        ss {model ss temp 100 vdd 1.60 rc rules.openrcx.sky130A.max.calibre lib zuloom__ss_100C_1v60.lib kitlib sky130_fd_sc_hd__ss_100C_1v60.lib}
-        ff {model ff temp -40 vdd 1.95 rc rules.openrcx.sky130A.min.calibre lib zuloom__ff_n40C_1v95.lib kitlib sky130_fd_sc_hd__ff_n40C_1v95.lib}
+        ss {model ss temp 100 vdd 1.60 rc rules.openrcx.sky130A.max.calibre lib zuloom__ss_100C_1v60.lib kitlib sky130_fd_sc_hd__ss_100C_1v60.lib
+            scale {base {combined tt} num {ngspice ss} den {ngspice tt}}}
+        ff {model ff temp -40 vdd 1.95 rc rules.openrcx.sky130A.min.calibre lib zuloom__ff_n40C_1v95.lib kitlib sky130_fd_sc_hd__ff_n40C_1v95.lib
+            scale {base {combined tt} num {ngspice ff} den {ngspice tt}}}
     }
 
     # Block constraints (the routed configuration column).
@@ -34,6 +42,9 @@ namespace eval zu::spec {
     variable brief_built {
         track-ratio    {tests/template.test template-1}
         fault-dwl-swap {tests/cell_function.test function-$c-damage-1}
+        fault-sel-cut  {tests/cell_function.test function-$c-damage-cut-inverter}
+        clock-energy   {tests/cell_energy.test energy-$c-$pin-source-share}
+        calibration    {tests/cell_calibration.test calibration-$corner}
     }
 
     # The figures each cell is held to stand in its definition
@@ -41,6 +52,11 @@ namespace eval zu::spec {
     # reports/unmet.txt, and nowhere else.
 
     # Gate tolerances.  Each has must-fail cases just past it in tests/.
+    # Calibration (tests/cell_calibration.test): at every corner the median
+    # |error| of every kit peer's delays and transitions, characterized here,
+    # against the kit's own Liberty is at most calibration_max_pct (the
+    # goal calibration_goal_pct is a figure: a miss is listed); each cell's
+    # ss/tt and ff/tt delay ratios within corner_ratio_rel of its peer's.
     # Independent re-simulation (tests/cell_independent.test, hand-written
     # benches): delays and transitions within independent_rel or
     # independent_abs_ps; constraints and pulse widths within
@@ -70,6 +86,7 @@ namespace eval zu::spec {
         energy_rel 0.10
         drc_min_rules 200
         drc_max_errors 0
+        calibration_max_pct 5.0  calibration_goal_pct 3.0  corner_ratio_rel 0.10
     }
 
     # Sign-off damage cases (zu/signoff/damage.tcl, tests/cell_*.test): met1 probes

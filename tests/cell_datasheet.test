@@ -35,6 +35,12 @@ foreach cell $ds_cells {
     } -result 1
 }
 
+test datasheet-corners "the README's table of corners is the reports' (models and calibration of each corner)" -body {
+    set f [open [file join $zu::root README.md]]; set text [read $f]; close $f
+    if {![regexp {<!-- corners: [^\n]*-->\n(.*?)\n<!-- end of corners -->} $text -> shown]} { error "README.md lacks the corners markers" }
+    expr {[string trim $shown] eq [string trim [zu::datasheet::corners [file join $zu::root reports]]] ? "same" : "stale: run `make views`"}
+} -result same
+
 test datasheet-report-rebuild "the committed tt report equals the regenerated one within tolerance" -body {
     zu::datasheet::compare_reports $ds_report $ds_rebuilt
 } -result {}

@@ -68,6 +68,25 @@ foreach c $fcells {
     } -returnCodes error -match glob -result {* steps differ:*}
 }
 
+# A clock gate with its latch's feedback cut (the NAND's output no longer
+# reaches back into the latch: those gates tied low) fails the comparison.
+foreach c $fcells {
+    if {[zu::cell::kind $c] ne "clockgate"} continue
+    set full [zu::full_name $c]
+    set fdir [zu::build_dir tests function $c]
+    test function-$c-damage-feedback "$c: its latch's feedback cut in the R+C netlist fails the comparison" -body {
+        set vec [zu::func::read_vectors [file join $zu::root tests cases [zu::cell::bench $c vectors]] $c]
+        lassign [zu::bench::cut_feedback_copy [zu::bench::extracted $c rc] [file join $fdir feedback $full.cut.spice] \
+            $full [zu::cell::role $c GCLK]] copy devs
+        set named [list expected [function_expected $vec] tt [zu::func::spice_q $vec [zu::bench::read_netlist $copy $full] tt [file join $fdir feedback]]]
+        if {[catch {zu::func::compare $vec $named} m]} {
+            puts "cell_function: the copy without feedback (devices $devs gated low) fails, as it must: $m"
+            error $m
+        }
+        set m
+    } -returnCodes error -match glob -result {* steps differ:*}
+}
+
 # A latch's race (its enable closing while its data moves) is refused, on a
 # vector file written from the first latch's definition.
 test function-vectors-race "the vector reader refuses a latch's race (a copy closing the enable while the data moves)" -body {

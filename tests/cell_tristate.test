@@ -23,7 +23,7 @@ foreach c $tcells {
             set report [zu::func::tristate_bus $net $corner $tdir $c]
             puts "cell_tristate: $c at $corner:\n$report"
             llength [split $report \n]
-        } -result 16
+        } -result 8
     }
 
     # the enable's sense inverted inside: every device the enable drove now

@@ -42,7 +42,7 @@ foreach cell [expr {[info exists env(ZU_CELLS)] ? $env(ZU_CELLS) : [zu::cells]}]
         puts "  $cell pins on tracks: $t"
         lsort [dict keys $t]
     } -result [lsort [lmap p [zu::cell::pins $cell] {
-        if {[zu::cell::pin $cell $p use] ne "signal"} continue; set p }]]
+        if {[zu::cell::pin $cell $p use] ni {signal clock}} continue; set p }]]
     # Just past the limit (exact): one grid step off in x, then in y, fails.
     foreach {dx dy} {1 0 -1 0 0 1 0 -1} {
         test leaf-tracks-off-$cell-$dx-$dy "$cell: a pin ${dx},${dy} grid steps off its track is caught" -body {

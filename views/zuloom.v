@@ -185,3 +185,271 @@ endmodule
 `endcelldefine
 
 `default_nettype wire
+
+// ---- zuloom__clkgate_1
+// zuloom__clkgate_1 -- latch-based clock gate: functional model with timing.
+//
+//   CLK = 0 : the latch is transparent (it follows GATE); GCLK = 0
+//   CLK = 1 : the latch holds the GATE it had when CLK rose; GCLK = that value
+//   GCLK    = CLK & latched GATE, so a change of GATE while CLK is high never
+//             reaches GCLK before CLK has fallen and risen again
+//
+// Pins in netlist order: CLK GATE VGND VNB VPB VPWR GCLK; the power pins are
+// ports only under `USE_POWER_PINS, as in sky130_fd_sc_hd.  Unpowered
+// (VPWR not 1 or VGND not 0) GCLK is X.
+//
+// Here, in cells/, the specparam values are placeholders (0, as the kit's
+// own models carry).  In the library file views/zuloom.v, zu::write_verilog
+// replaces every value tagged "// zu:lib ..." with the tt Liberty's number at
+// the point spec.tcl states (verilog_point) and notes the slews and load
+// after "@".  The tag names the Liberty table:
+//   zu:lib <pin> <related_pin> <timing_type> <table> <point kind>
+// so that the numbers are read, never typed, and cannot drift by hand.
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+// The latch.  Level-sensitive, transparent while CLK is low; rows that keep
+// a known value under an unknown CLK (the outcome cannot differ) stop X from
+// spreading needlessly.  A toggle of the notifier (a timing-check violation)
+// makes the stored value unknown.
+primitive zuloom__udp_clkgate (q, gate, clk, notifier);
+    output q;
+    input  gate, clk, notifier;
+    reg    q;
+    table
+    //  gate clk notifier : q : q+
+        0    0   ?        : ? : 0 ;   // transparent: follows GATE
+        1    0   ?        : ? : 1 ;
+        ?    1   ?        : ? : - ;   // CLK high: hold
+        0    x   ?        : 0 : 0 ;   // CLK unknown, GATE equals the stored value
+        1    x   ?        : 1 : 1 ;
+        ?    ?   *        : ? : x ;   // timing violation
+    endtable
+endprimitive
+
+`celldefine
+module zuloom__clkgate_1 (
+    CLK,
+    GATE,
+`ifdef USE_POWER_PINS
+    VGND,
+    VNB,
+    VPB,
+    VPWR,
+`endif
+    GCLK
+);
+    input  CLK;
+    input  GATE;
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB;
+    input  VPB;
+    input  VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+    output GCLK;
+
+    reg  notifier;
+    wire CLK_delayed, GATE_delayed;
+    wire latched, gated, gated_powered, awake;
+
+    assign awake = (VPWR === 1'b1) && (VGND === 1'b0);
+
+    zuloom__udp_clkgate latch0 (latched, GATE_delayed, CLK_delayed, notifier);
+    // The NAND2(CLK, latched) and the output inverter of the circuit.
+    and and0 (gated, CLK_delayed, latched);
+    // An unpowered cell drives X, so that a missing supply is loud.
+    assign gated_powered = awake ? gated : 1'bx;
+    buf out0 (GCLK, gated_powered);
+
+    specify
+        // Delays (ns) from the tt Liberty at the stated point (verilog_point
+        // in spec.tcl): GCLK follows CLK, both edges.
+        specparam tpd_CLK_GCLK_rise = 0.1216649;  // zu:lib GCLK CLK combinational cell_rise delay @ index_1[2]=0.0531329 index_2[2]=0.00336862
+        specparam tpd_CLK_GCLK_fall = 0.1177102;  // zu:lib GCLK CLK combinational cell_fall delay @ index_1[2]=0.0531329 index_2[2]=0.00336862
+        // GATE against the closing (rising) edge of CLK.
+        specparam tsetup_GATE_rise  = 0.3226685;  // zu:lib GATE CLK setup_rising rise_constraint constraint @ index_1[0]=0.01 index_2[0]=0.01
+        specparam tsetup_GATE_fall  = 0.09732992;  // zu:lib GATE CLK setup_rising fall_constraint constraint @ index_1[0]=0.01 index_2[0]=0.01
+        specparam thold_GATE_rise   = -0.2153066;  // zu:lib GATE CLK hold_rising rise_constraint constraint @ index_1[0]=0.01 index_2[0]=0.01
+        specparam thold_GATE_fall   = -0.07913005;  // zu:lib GATE CLK hold_rising fall_constraint constraint @ index_1[0]=0.01 index_2[0]=0.01
+
+        ( CLK +=> GCLK ) = ( tpd_CLK_GCLK_rise , tpd_CLK_GCLK_fall );
+
+        $setuphold ( posedge CLK , posedge GATE , tsetup_GATE_rise , thold_GATE_rise , notifier , awake , awake , CLK_delayed , GATE_delayed ) ;
+        $setuphold ( posedge CLK , negedge GATE , tsetup_GATE_fall , thold_GATE_fall , notifier , awake , awake , CLK_delayed , GATE_delayed ) ;
+    endspecify
+endmodule
+`endcelldefine
+
+`default_nettype wire
+
+// ---- zuloom__tbuf_2
+// zuloom__tbuf_2 -- configuration-enabled tri-state driver, drive 2:
+// functional model with timing.
+//
+//   Z = A while EN = 1; Z is high impedance while EN = 0.
+//
+// Pins in netlist order: A EN VGND VNB VPB VPWR Z; the power pins are ports
+// only under `USE_POWER_PINS, as in sky130_fd_sc_hd.  Unpowered (VPWR not 1
+// or VGND not 0) Z is X.
+//
+// Here, in cells/, the specparam values are placeholders (0, as the kit's
+// own models carry).  In the library file views/zuloom.v, zu::write_verilog
+// has replaced every value tagged "// zu:lib ..." with the tt Liberty's
+// number at the point spec.tcl states (verilog_point: delays at input slew
+// index_1[2], load index_2[2]) and noted the slew and load after "@".  The
+// tag names the Liberty table:
+//   zu:lib <pin> <related_pin> <timing_type> <table> <point kind>
+// so that the numbers are read, never typed, and cannot drift by hand.
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+`celldefine
+module zuloom__tbuf_2 (
+    A,
+    EN,
+`ifdef USE_POWER_PINS
+    VGND,
+    VNB,
+    VPB,
+    VPWR,
+`endif
+    Z
+);
+    input  A;
+    input  EN;
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB;
+    input  VPB;
+    input  VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+    output Z;
+
+    wire awake, a_powered;
+
+    assign awake = (VPWR === 1'b1) && (VGND === 1'b0);
+    // An unpowered cell drives X (enabled or not), so that a missing supply
+    // is loud.
+    assign a_powered = awake ? A : 1'bx;
+    bufif1 out0 (Z, a_powered, awake ? EN : 1'b1);
+
+    specify
+        // Delays (ns) from the tt Liberty at the stated point (verilog_point
+        // in spec.tcl).  A -> Z: (rise, fall) of Z, Z follows A (positive
+        // unate).  EN -> Z: the enable (three_state_enable: z -> 1, z -> 0)
+        // and the disable (three_state_disable: 1 -> z, 0 -> z), in the
+        // six-delay form (0->1, 1->0, 0->z, z->1, 1->z, z->0).
+        specparam tpd_A_Z_rise = 0.1011879;      // zu:lib Z A combinational cell_rise delay @ index_1[2]=0.0531329 index_2[2]=0.00590717
+        specparam tpd_A_Z_fall = 0.1117865;      // zu:lib Z A combinational cell_fall delay @ index_1[2]=0.0531329 index_2[2]=0.00590717
+        specparam ten_EN_Z_rise = 0.1074284;     // zu:lib Z EN three_state_enable cell_rise delay @ index_1[2]=0.0531329 index_2[2]=0.00590717
+        specparam ten_EN_Z_fall = 0.04732068;     // zu:lib Z EN three_state_enable cell_fall delay @ index_1[2]=0.0531329 index_2[2]=0.00590717
+        specparam tdis_EN_Z_rise = 0.01220375;    // zu:lib Z EN three_state_disable cell_rise delay @ index_1[2]=0.0531329 index_2[2]=0.00590717
+        specparam tdis_EN_Z_fall = 0.1106332;    // zu:lib Z EN three_state_disable cell_fall delay @ index_1[2]=0.0531329 index_2[2]=0.00590717
+
+        ( A +=> Z ) = ( tpd_A_Z_rise , tpd_A_Z_fall );
+        // (t01, t10, t0z, tz1, t1z, tz0).  Liberty's tables: an enable's
+        // cell_rise is z -> 1 and cell_fall z -> 0; a disable's cell_rise
+        // is 0 -> z and cell_fall 1 -> z.  EN never moves Z between 0 and 1
+        // (it turns Z on from z or off to z), so t01 and t10 repeat the
+        // enable's z -> 1 and z -> 0.
+        ( EN => Z ) = ( ten_EN_Z_rise , ten_EN_Z_fall , tdis_EN_Z_rise , ten_EN_Z_rise , tdis_EN_Z_fall , ten_EN_Z_fall );
+    endspecify
+endmodule
+`endcelldefine
+
+`default_nettype wire
+
+// ---- zuloom__tgmux2_1
+// zuloom__tgmux2_1 -- transmission-gate 2:1 mux with its own select
+// inverter: functional model with timing.
+//
+//   X = S ? A1 : A0
+//
+// Pins in netlist order: A0 A1 S VGND VNB VPB VPWR X; the power pins are
+// ports only under `USE_POWER_PINS, as in sky130_fd_sc_hd.  Unpowered (VPWR
+// not 1 or VGND not 0) X is X.  With S unknown, X is A0 where A0 and A1
+// agree and X where they differ (as a mux UDP resolves it).
+//
+// Here, in cells/, the specparam values are placeholders (0, as the kit's
+// own models carry).  In the library file views/zuloom.v, zu::write_verilog
+// has replaced every value tagged "// zu:lib ..." with the tt Liberty's
+// number at the point spec.tcl states (verilog_point: delays at input slew
+// index_1[2], load index_2[2]) and noted the slew and load after "@".  The
+// tag names the Liberty table:
+//   zu:lib <pin> <related_pin> <timing_type> <table> <point kind>
+// so that the numbers are read, never typed, and cannot drift by hand.
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+`celldefine
+module zuloom__tgmux2_1 (
+    A0,
+    A1,
+    S,
+`ifdef USE_POWER_PINS
+    VGND,
+    VNB,
+    VPB,
+    VPWR,
+`endif
+    X
+);
+    input  A0;
+    input  A1;
+    input  S;
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB;
+    input  VPB;
+    input  VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+    output X;
+
+    wire awake, sel, x_powered;
+
+    assign awake = (VPWR === 1'b1) && (VGND === 1'b0);
+    // The mux; an unknown select gives X only where the inputs differ.
+    assign sel = (S === 1'b1) ? A1 : (S === 1'b0) ? A0 : ((A0 === A1) ? A0 : 1'bx);
+    // An unpowered cell drives X, so that a missing supply is loud.
+    assign x_powered = awake ? sel : 1'bx;
+    buf out0 (X, x_powered);
+
+    specify
+        // Delays (ns) from the tt Liberty at the stated point (verilog_point
+        // in spec.tcl): (rise, fall) of X.  X follows A0 and A1 (positive
+        // unate); S moves X either way (X follows A1 - A0 as S rises), so
+        // its path has no sense.
+        specparam tpd_A0_X_rise = 0.1202371;  // zu:lib X A0 combinational cell_rise delay @ index_1[2]=0.0531329 index_2[2]=0.00351048
+        specparam tpd_A0_X_fall = 0.2259307;  // zu:lib X A0 combinational cell_fall delay @ index_1[2]=0.0531329 index_2[2]=0.00351048
+        specparam tpd_A1_X_rise = 0.1177588;  // zu:lib X A1 combinational cell_rise delay @ index_1[2]=0.0531329 index_2[2]=0.00351048
+        specparam tpd_A1_X_fall = 0.2347654;  // zu:lib X A1 combinational cell_fall delay @ index_1[2]=0.0531329 index_2[2]=0.00351048
+        specparam tpd_S_X_rise = 0.1088794;   // zu:lib X S combinational cell_rise delay @ index_1[2]=0.0531329 index_2[2]=0.00351048
+        specparam tpd_S_X_fall = 0.2130517;   // zu:lib X S combinational cell_fall delay @ index_1[2]=0.0531329 index_2[2]=0.00351048
+
+        ( A0 +=> X ) = ( tpd_A0_X_rise , tpd_A0_X_fall );
+        ( A1 +=> X ) = ( tpd_A1_X_rise , tpd_A1_X_fall );
+        ( S => X ) = ( tpd_S_X_rise , tpd_S_X_fall );
+    endspecify
+endmodule
+`endcelldefine
+
+`default_nettype wire

@@ -31,7 +31,9 @@
 #             ?measure {...}?}; <target> is a number or `peer` (the kit peer's
 #             value from the same run).  measure: {sites}, {delay <pin>
 #             <related> <timing_type> <table>} at the report point, or {cap
-#             <pin>} (the larger of rise and fall).  A miss stands in
+#             <pin>} (the larger of rise and fall), {energy <name>} (an
+#             energy of the report point, e.g. a clock gate's
+#             cycle_closed).  A miss stands in
 #             reports/unmet.txt.
 #   benches   what the benches drive:
 #             vectors <file in tests/cases>   function after extraction
@@ -206,8 +208,10 @@ proc zu::cell::assignments {ins} {
 # The arcs of a combinational output: for each input, the side assignments
 # (the other inputs) under which the output follows it, grouped by sense.
 # Returns {{related sense side} ...}: sense positive_unate or negative_unate,
-# side a dict of the other inputs' values (the first such assignment in
-# binary order: the one the characterizer and its benches use).
+# side a dict of the other inputs' values: the first such assignment from
+# the top of binary order (side inputs high where they may be: the kit's
+# mux2_1 matches its Liberty so, A0's fall within 1 % against 9 % with A1
+# low), the one the characterizer and its benches use.
 proc zu::cell::comb_arcs {cell out} {
     set ins [zu::cell::inputs $cell]
     set f [zu::cell::pin $cell $out function]
@@ -215,7 +219,7 @@ proc zu::cell::comb_arcs {cell out} {
     foreach p $ins {
         set others [lsearch -all -inline -not -exact $ins $p]
         set seen {}
-        foreach side [zu::cell::assignments $others] {
+        foreach side [lreverse [zu::cell::assignments $others]] {
             set lo [zu::cell::eval_function $f [dict merge $side [dict create $p 0]]]
             set hi [zu::cell::eval_function $f [dict merge $side [dict create $p 1]]]
             if {$lo == $hi} continue

@@ -108,6 +108,10 @@ proc zu::cell_figure_value {cell L measure} {
             set c [dict get $L caps [dict get $P [zu::char::role_of $cell [lindex $measure 1]]]]
             return [format %.2f [expr {1000 * max([dict get $c rise], [dict get $c fall])}]]
         }
-        default { error "figure measure '[lindex $measure 0]' is not delay or cap" }
+        energy {
+            # an energy of the report point (a clock gate's cycle), fJ
+            return [format %.2f [expr {1000 * [dict get $L energy [lindex $measure 1]]}]]
+        }
+        default { error "figure measure '[lindex $measure 0]' is not delay, cap or energy" }
     }
 }

@@ -34,6 +34,7 @@ proc zu::kit {what} {
         tech      { return $kit/libs.tech/magic/sky130A.tech }
         netgen    { return $kit/libs.tech/netgen/sky130A_setup.tcl }
         models    { return $kit/libs.tech/combined/sky130.lib.spice }
+        ngmodels  { return $kit/libs.tech/ngspice/sky130.lib.spice }
         drcdeck   { return $kit/libs.tech/klayout/drc/sky130A_mr.drc }
         lyp       { return $kit/libs.tech/klayout/tech/sky130A.lyp }
         hd        { return $kit/libs.ref/sky130_fd_sc_hd }

@@ -140,14 +140,7 @@ proc zu::charreport::value {L kind spec} {
         arc_energy { return [zu::charreport::parts [dict get $L energy {*}$spec]] }
         write { return [format %.2f [expr {1000 * [dict get $L energy write]}]] }
         outcap { return [format %.2f [expr {1000 * [dict get $L out_capacitance]}]] }
-        cycle {
-            # a whole clock cycle: the rise and the fall, part by part
-            set sum {}
-            foreach part {supply source others total} {
-                dict set sum $part [expr {[dict get $L energy clk_rise_$spec $part] + [dict get $L energy clk_fall_$spec $part]}]
-            }
-            return [zu::charreport::parts $sum]
-        }
+        cycle { return [zu::charreport::parts [dict get $L energy cycle_${spec}_parts]] }
     }
 }
 
@@ -162,7 +155,8 @@ proc zu::charreport::text {data} {
     set i [dict get $zu::spec::char report_point slew_index]
     set j [dict get $zu::spec::char report_point load_index]
     set t "zuloom characterization, corner $corner (model [dict get $data model], [dict get $data temp] C, [dict get $data vdd] V)\n"
-    append t "Written by zu::char; one ngspice process, [dict get $data transients] transients; each zuloom cell and its kit peer\n"
+    append t "Models: [zu::charreport::models $corner]\n"
+    append t "Written by zu::char; one ngspice process a group (and one a group and model set of its calibration), [dict get $data transients] transients; each zuloom cell and its kit peer\n"
     append t "in a circuit of their own, extracted from their layouts the same way and simulated side by side.\n"
     dict for {n g} [dict get $data groups] {
         append t [format "  group %-10s %-14s %4d transients\n" $n [dict get $g kind] [dict get $g transients]]
@@ -204,9 +198,10 @@ proc zu::charreport::text {data} {
             append t "transmission gate pays on the $en edge).  A write: [dict get $LO pins D] changes, $en rises ([dict get $LO pins Q] flips) and falls; mean of writing 1 and 0.\n"
         } elseif {$kind eq "clockgate"} {
             set clk [dict get $LO pins CLK]
-            append t "Clock energy: a whole $clk cycle (its rise and its fall) at the point above, the supply's plus the $clk source's\n"
-            append t "(the pin's 1/2 C V^2 each way, seen only on the source) plus the steady [dict get $LO pins GATE] source's.  $clk capacitance: the\n"
-            append t "charge its source delivers during its ramp, the largest over the states visited.\n"
+            append t "Clock energy: a whole $clk cycle (its rise and its fall) at the point above: the supply's, plus the $clk source's\n"
+            append t "(what it put in on the rise less what it took back on the fall: the C V^2 a real driver of the pin burns, seen only\n"
+            append t "on the source), plus the steady [dict get $LO pins GATE] source's.  $clk capacitance: the charge its source delivers during\n"
+            append t "its ramp, the largest over the states visited.\n"
         } else {
             append t "Edge energy: the supply's, plus the edge's own source's (what the ideal ramp put into the pin on the rise,\n"
             append t "negative: what it took back on the fall), plus the steady other inputs' sources'.\n"
@@ -214,16 +209,19 @@ proc zu::charreport::text {data} {
     }
     # calibration: every kit peer against the kit's own Liberty
     append t "\nCalibration: each kit peer, characterized here, against the kit's own Liberty ([zu::spec::corner $corner kitlib])\n"
-    set all {}
+    set all {}; set dt {}
     dict for {full c} $cells {
         if {![dict get $c kit]} continue
         append t "$full:\n"
-        lassign [zu::charreport::calibration $corner $c] text errs
+        lassign [zu::charreport::calibration $corner $c] text errs dterrs
         append t $text
         lappend all {*}$errs
+        lappend dt {*}$dterrs
     }
     append t [format "  every peer: delays, transitions and pin capacitances together: median |err| %.1f %%, worst %.1f %% over %d numbers\n" \
         [zu::charreport::median $all] [tcl::mathfunc::max {*}$all] [llength $all]]
+    append t [format "  every peer: delays and transitions (the calibration gate): median |err| %.1f %% over %d numbers\n" \
+        [zu::charreport::median $dt] [llength $dt]]
     # linear models of our cells
     dict for {full c} $cells {
         if {[dict get $c kit]} continue
@@ -231,6 +229,21 @@ proc zu::charreport::text {data} {
         dict for {key m} [dict get $c lib lin] {
             append t [format "  %-36s %s\n" [join $key /] [zu::lin::text $m]]
         }
+    }
+    return $t
+}
+
+# Which models a corner uses, in words (the README and the datasheets say
+# it too).
+proc zu::charreport::models {corner} {
+    set c [zu::spec::corner $corner]
+    set t "libs.tech/combined section [dict get $c model]"
+    if {[dict exists $c scale]} {
+        set s [dict get $c scale]
+        append t " for constraints, power, capacitance and leakage; delays and transitions are libs.tech/[lindex [dict get $s base] 0] [lindex [dict get $s base] 1]"
+        append t " times libs.tech/[lindex [dict get $s num] 0] [lindex [dict get $s num] 1] over [lindex [dict get $s den] 1], point by point, all at [dict get $c temp] C and [dict get $c vdd] V"
+    } else {
+        append t " for every figure"
     }
     return $t
 }
@@ -265,7 +278,7 @@ proc zu::charreport::calibration {corner c} {
     set cell [dict get $c cell]
     set L [dict get $c lib]
     set rows [list [list arc "median |err|" "worst |err|" "at the point (ours / kit)"]]
-    set all {}
+    set all {}; set dt {}
     dict for {key tbl} [dict get $L tables] {
         if {[dict exists $tbl scalar]} continue
         lassign $key pin rel type tn sense
@@ -278,7 +291,7 @@ proc zu::charreport::calibration {corner c} {
             }
         }
         set unit [expr {$constraint ? "ps" : "%"}]
-        if {!$constraint} { lappend all {*}$errs }
+        if {!$constraint} { lappend all {*}$errs; lappend dt {*}$errs }
         set a [zu::charreport::at $tbl]; set b [zu::charreport::at $ktbl]
         lappend rows [list "$pin/$rel $type $tn[expr {$sense eq "" ? "" : " $sense"}]" [format "%.1f %s" [zu::charreport::median $errs] $unit] \
             [format "%.1f %s" [tcl::mathfunc::max {*}$errs] $unit] [format "%.1f / %.1f ps" [expr {$a * 1000}] [expr {$b * 1000}]]]
@@ -297,7 +310,7 @@ proc zu::charreport::calibration {corner c} {
     set t [zu::charreport::table $rows]
     append t [format "  delays, transitions and pin capacitances together: median |err| %.1f %%, worst %.1f %% over %d numbers\n" \
         [zu::charreport::median $all] [tcl::mathfunc::max {*}$all] [llength $all]]
-    return [list $t $all]
+    return [list $t $all $dt]
 }
 
 proc zu::charreport::median {xs} {

@@ -100,6 +100,7 @@ proc zu::char::clockgate::characterize {S group kitlib vdd} {
         incr k
     }
     return [dict create group [dict create slews $slews loads $loads cslews $cslews cload $cload \
+        gridseq [list $zu::char::clockgate::sequence GCLK] \
         degrade_pct [dict get $grid degrade_pct]] cells $cells]
 }
 
@@ -260,8 +261,8 @@ proc zu::char::clockgate::min_pulse {S group slew slew0 cload vdd degrade} {
     }
     set test [list zu::char::clockgate::mpw_test $S $group $slew $slew0 $cload $vdd $refd $degrade]
     set at_floor [{*}$test [lrepeat $n $r]]
-    set maxd 0; foreach x $refd { set maxd [expr {max($maxd, $x)}] }
-    set hi [expr {$r + 2 * $maxd + [zu::char::opt bracket_margin]}]
+    # the easy end: the reference's own long pulse
+    set hi $long
     if {[lsearch $at_floor 0] >= 0} {
         set res [zu::char::bisect $duts $test $hi $r "min low pulse of CLK slew $slew"]
     } else {
@@ -329,8 +330,19 @@ proc zu::char::clockgate::derive {c g vdd} {
     foreach {name tag} {clk_rise_closed c_ir2 clk_fall_closed c_if2 clk_rise_open c_r2 clk_fall_open c_f} {
         dict set energy $name [zu::char::edge_energy [dict get $recs $tag]]
     }
-    dict set energy cycle_closed [expr {[dict get $energy clk_rise_closed total] + [dict get $energy clk_fall_closed total]}]
-    dict set energy cycle_open [expr {[dict get $energy clk_rise_open total] + [dict get $energy clk_fall_open total]}]
+    # A cycle: both edges' supply and other sources, and what the clock's
+    # source put in on the rise less what it took back on the fall: an ideal
+    # ramp source recovers the pin's 1/2 C V^2 on the fall, a real driver
+    # burns it, so a cycle costs the driver C V^2 (the honest clock energy)
+    foreach k {closed open} {
+        set r [dict get $energy clk_rise_$k]; set f [dict get $energy clk_fall_$k]
+        set parts [dict create supply [expr {[dict get $r supply] + [dict get $f supply]}] \
+            source [expr {[dict get $r source] - [dict get $f source]}] \
+            others [expr {[dict get $r others] + [dict get $f others]}]]
+        dict set parts total [expr {[dict get $parts supply] + [dict get $parts source] + [dict get $parts others]}]
+        dict set energy cycle_${k}_parts $parts
+        dict set energy cycle_$k [dict get $parts total]
+    }
     return [dict create area [dict get $c area] pins $P tables $tables lin $lin caps $caps power $power \
         leakage $leak leakage_default $leak_default \
         max_transition [zu::char::max_transition $tables] max_capacitance [lindex [zu::char::pf_list $loads] end] \

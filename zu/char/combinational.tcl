@@ -111,6 +111,7 @@ proc zu::char::combinational::characterize {S group kitlib vdd} {
         incr k
     }
     return [dict create group [dict create slews $slews loads $loads cslews {} cload {} degrade_pct {} \
+        gridseq [list $seq $out] \
         sequence $seq tags $tags out $out] cells $cells]
 }
 

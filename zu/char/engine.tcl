@@ -1,7 +1,7 @@
 # zu/char/engine.tcl -- characterization: every zuloom leaf beside its kit
-# peer (zu/char/netlist.tcl), simulated in ONE ngspice process a corner,
-# which loads the models once per group.  Each leaf and its peer form a
-# group with its own circuit in that process (ngspice `setcirc`): a group's
+# peer (zu/char/netlist.tcl), simulated in ngspice, one process (one
+# thread) at a time a corner.  Each leaf and its peer form a group with a
+# process and a circuit of its own, which loads the models once: a group's
 # transients simulate only its two cells, side by side, so that a corner
 # costs the sum of what each cell needs (a buffer needs no bisection of
 # constraints), not the number of cells times the longest cell's needs.
@@ -20,6 +20,8 @@ namespace eval zu::char {
     variable nsim 0
     # The corner being characterized (set by zu::char::characterize).
     variable corner tt
+    # Settling time over the spec's (zu::char::spacing): 1 but in calibration runs.
+    variable window_scale 1.0
 }
 
 proc zu::char::opt {key} { return [dict get $zu::spec::char $key] }
@@ -33,8 +35,11 @@ proc zu::char::ramp {slew} {
 
 # Event spacing: the input ramp, the slowest delay and a settled output
 # (settle_s_per_f * load, spec) after it.
+# window_scale stretches the settling time of the load in a calibration run
+# (zu::char::scale).
 proc zu::char::spacing {slew load} {
-    return [expr {2.0 * [zu::char::ramp $slew] + [zu::char::settle_base] + [zu::char::opt settle_s_per_f] * $load}]
+    variable window_scale
+    return [expr {2.0 * [zu::char::ramp $slew] + [zu::char::settle_base] + $window_scale * [zu::char::opt settle_s_per_f] * $load}]
 }
 
 proc zu::char::range {n} { set o {}; for {set i 0} {$i < $n} {incr i} { lappend o $i }; return $o }
@@ -73,7 +78,13 @@ proc zu::char::deck {path corner group} {
     set c [zu::spec::corner $corner]
     set vdd [dict get $c vdd]
     set t "* zuloom group [dict get $group name], corner $corner (written by zu/char/engine.tcl)\n"
-    append t [zu::spice::corner_lines $corner]
+    # a variant circuit (a corner's calibration, zu::char::scale) names its
+    # own model set and process section
+    if {[dict exists $group models]} {
+        append t [zu::spice::corner_lines $corner {*}[dict get $group models]]
+    } else {
+        append t [zu::spice::corner_lines $corner]
+    }
     append t ".options reltol=[zu::char::opt reltol] chgtol=[zu::char::opt chgtol]\n"
     set k 0
     foreach d [dict get $group duts] {
@@ -266,7 +277,7 @@ proc zu::char::volts_init {init vdd} {
 # before the state of every role before it (inputs and the watched output
 # role), out the output's new value, "-" for an event that must leave it
 # alone, or "z" for one after which it floats (a disabled driver's: held by
-# its load, still reading as its value).  One transient a (slew, load) point runs the sequence through every
+# its load only, and not judged).  One transient a (slew, load) point runs the sequence through every
 # cell of the group; each event is spaced P apart and measured in its own
 # window: delay and transition where the output moves, its largest
 # excursion where it must not, and the charge and energy every source puts
@@ -324,12 +335,12 @@ proc zu::char::run_sequence {S group sequence outrole slew load vdd} {
             set qnext [expr {$o in {- z} ? [dict get $before $outrole] : $o}]
             zu::char::need $r ${tag}_qend "[dict get $d cell] $tag at slew $slew load $load"
             set qend [dict get $r ${tag}_qend]
-            # a driven output must end settled; a floating one (z) must
-            # still read as the value it was left at (the logic thresholds:
-            # the coupling of an input edge kicks a floating node by 10 %
-            # and more, as it does the kit's own driver)
-            set tol [expr {$o eq "z" ? [zu::char::th slew_lower] : [zu::char::opt settled_frac]}]
-            if {abs($qend - $qnext * $vdd) > $tol * $vdd} {
+            # a driven output must end settled; a floating one (z) is not
+            # judged: the coupling of an input edge kicks it by 10 to 20 %
+            # of the supply, and at 100 C its leakage moves it further, as
+            # it does the kit's own driver (its excursion is kept)
+            set bad [expr {$o ne "z" && abs($qend - $qnext * $vdd) > [zu::char::opt settled_frac] * $vdd}]
+            if {$bad} {
                 error "[dict get $d cell] $tag (slew $slew load $load): $outrole ends at $qend V, expected [expr {$qnext * $vdd}] V settled: wrong function or window too short"
             }
             set others 0.0
@@ -353,7 +364,9 @@ proc zu::char::run_sequence {S group sequence outrole slew load vdd} {
             } else {
                 set dev [expr {abs([dict get $r ${tag}_qx] - $qnext * $vdd)}]
                 dict set rec q_disturb $dev
-                if {$dev > ($o eq "z" ? [zu::char::th slew_lower] : [zu::char::opt glitch_frac]) * $vdd} {
+                # (the excursion measured is toward the other rail: a
+                # minimum where it holds 1, a maximum where it holds 0)
+                if {$o ne "z" && $dev > [zu::char::opt glitch_frac] * $vdd} {
                     error "[dict get $d cell] $tag (slew $slew load $load): $outrole moves $dev V on an event that must leave it"
                 }
             }
@@ -536,22 +549,26 @@ proc zu::char::grid {kitlib peer delay_arc {constraint_arc {}}} {
 
 # ---- the whole run -------------------------------------------------------------------
 
-# Characterize the groups at a corner in one ngspice process; returns
+# Characterize the groups at a corner, one ngspice process a group; returns
 # {corner .. groups {name {...}} cells {full {...}}} in SI units.
 proc zu::char::characterize {corner dir groups} {
     variable nsim
     set ::zu::char::corner $corner
     set c [zu::spec::corner $corner]
     set vdd [dict get $c vdd]
-    # the circuits by group name, kept for a kind that selects its extra ones
-    lassign [zu::char::open_groups $dir $corner $groups] S circuits
-    variable circ $circuits
     set cells {}
     set gdata {}
-    try {
-        foreach g $groups {
+    foreach g $groups {
+        # one ngspice process a group, one after another: a deck loaded
+        # into a process that has loaded others costs about 5 s more for
+        # each of them (the library parsed again, remcirc or not), so one
+        # process for a corner's six decks spent two minutes loading them
+        set t0 [clock milliseconds]
+        # the circuits by group name, kept for a kind that selects its extra ones
+        lassign [zu::char::open_groups $dir $corner [list $g]] S circuits
+        variable circ $circuits
+        try {
             set nsim 0
-            set t0 [clock milliseconds]
             zu::char::select $S $circ $g
             set kitlib [zu::lib::kit_cell $corner [dict get [lindex [dict get $g duts] 1] cell]]
             # A cell whose characterization fails stops the run by name;
@@ -566,17 +583,38 @@ proc zu::char::characterize {corner dir groups} {
             dict set gd kind [dict get $g kind]
             dict set gd members [lmap d [dict get $g duts] {dict get $d cell}]
             dict set gdata [dict get $g name] $gd
+            dict set raw [dict get $g name] $res
             foreach d [dict get $g duts] r [dict get $res cells] {
                 dict set cells [dict get $d cell] [dict merge $r [dict create cell [dict get $d cell] \
                     group [dict get $g name] kind [dict get $g kind] area [dict get $d area] kit [dict get $d kit] \
                     source [dict get $d source] devices [dict get $d devices] pins [dict get $d pins]]]
             }
+        } finally {
+            zu::spice::close_session $S
         }
-    } finally {
-        zu::spice::close_session $S
+    }
+    # a corner calibrated by model ratios: each group's delay grid again in
+    # each other model set, one ngspice session a set (zu::char::scale)
+    if {[dict exists $c scale]} {
+        set t0 [clock milliseconds]
+        set n0 $nsim
+        set nsim 0
+        set scaled [zu::char::scale::run $dir $corner $groups $raw $vdd]
+        foreach g $groups {
+            set name [dict get $g name]
+            dict set gdata $name scaled [dict get $c scale]
+            foreach d [dict get $g duts] r [dict get $scaled $name] {
+                dict set cells [dict get $d cell] grid [dict get $r grid]
+            }
+        }
+        dict set gdata [lindex [dict keys $gdata] 0] calibration_transients $nsim
+        dict set gdata [lindex [dict keys $gdata] 0] calibration_seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
     }
     set total 0
-    dict for {n gd} $gdata { incr total [dict get $gd transients] }
+    dict for {n gd} $gdata {
+        incr total [dict get $gd transients]
+        if {[dict exists $gd calibration_transients]} { incr total [dict get $gd calibration_transients] }
+    }
     return [dict create corner $corner vdd $vdd temp [dict get $c temp] model [dict get $c model] \
         transients $total groups $gdata cells $cells]
 }
@@ -599,6 +637,9 @@ proc zu::char {corner outdir args} {
     set lines [list $out [format "zu::char %s: %d transients in %.1f s in all" $corner [dict get $data transients] [expr {([clock milliseconds] - $t0) / 1000.0}]]]
     dict for {n gd} [dict get $data groups] {
         lappend lines [format "  group %-10s (%s, %s): %d transients, %.1f s" $n [dict get $gd kind] [join [dict get $gd members] { beside }] [dict get $gd transients] [dict get $gd seconds]]
+        if {[dict exists $gd calibration_transients]} {
+            lappend lines [format "  calibration by model ratios, every group: %d transients, %.1f s" [dict get $gd calibration_transients] [dict get $gd calibration_seconds]]
+        }
     }
     return [join $lines \n]
 }
@@ -692,4 +733,147 @@ proc zu::char::leakage_lib {states} {
         set sum [expr {$sum + $nw}]
     }
     return [list $leak [zu::char::fmt [expr {$sum / [dict size $leak]}]]]
+}
+
+# ---- a corner calibrated by model ratios -------------------------------------------
+# The kit's ss and ff Liberty follow the older models of libs.tech/ngspice
+# in their spread from tt, and the combined models (libs.tech/combined) in
+# their tt (KIT-NOTES, "Corners").  A corner whose spec names
+#   scale {base {combined tt} num {ngspice ss} den {ngspice tt}}
+# writes its delays and transitions as base x num / den: the combined
+# models' tt carried to the corner's process by the older models' ratio,
+# every model set at the corner's temperature and supply.  The main run
+# (the combined models' own corner) gives everything else (constraints,
+# power, pin capacitance, leakage) and the delays' shape point by point;
+# the three model sets run the kind's delay-grid sequence at a coarse
+# grid of slews and loads (first, middle and last of each: the ratio
+# base x num / (den x main) is smooth over the grid), and each point's
+# ratio is interpolated bilinearly in log slew and log load.  Each model
+# set runs in ngspice sessions of its own, one a group (one library a
+# process: a session that had read the combined library found no ngspice
+# devices).
+namespace eval zu::char::scale {}
+
+# The coarse indices of a grid axis of n points.
+proc zu::char::scale::coarse {n} { return [lsort -integer -unique [list 0 [expr {$n / 2}] [expr {$n - 1}]]] }
+
+# Every model set of the corner's scale, every group's coarse delay grid.
+# Returns group name -> the cells' results with their grids scaled.
+proc zu::char::scale::run {dir corner groups raw vdd} {
+    set spec [dict get [zu::spec::corner $corner] scale]
+    set grids {}
+    # The older models' ss drive an output more weakly than the combined
+    # ss that settle_s_per_f was set by (cfglat_1's Q at 100 C and 333 fF
+    # ended 3 % short of the rail): 1.5 times the load's settling time
+    # here.  Not settle_base: a longer window at a small load lets a
+    # floating output (a tri-state driver's, before its enable) leak past
+    # the 20 % its enable's transition is measured from (ebufn_2 at ss,
+    # with both doubled).  Only delays and transitions come from these runs.
+    set zu::char::window_scale 1.5
+    try {
+        return [zu::char::scale::run_sets $dir $corner $groups $raw $vdd $spec]
+    } finally {
+        set zu::char::window_scale 1.0
+    }
+}
+
+proc zu::char::scale::run_sets {dir corner groups raw vdd spec} {
+    set grids {}
+    dict for {v models} $spec {
+        foreach g $groups {
+            set vg [dict replace [dict remove $g extra] name [dict get $g name]@$v models $models]
+            lassign [zu::char::open_groups $dir $corner [list $vg]] S circ
+            try {
+                zu::char::select $S $circ $vg
+                set gd [dict get $raw [dict get $g name] group]
+                lassign [dict get $gd gridseq] seq out
+                set slews [dict get $gd slews]; set loads [dict get $gd loads]
+                if {[dict exists $gd load_offset]} { set loads [lmap l $loads {expr {max(0.0, $l - [dict get $gd load_offset])}}] }
+                set cs [lmap i [zu::char::scale::coarse [llength $slews]] {lindex $slews $i}]
+                set cl [lmap j [zu::char::scale::coarse [llength $loads]] {lindex $loads $j}]
+                dict set grids [dict get $g name] $v [zu::char::grid_runs $S $vg $seq $out $cs $cl $vdd]
+            } finally {
+                zu::spice::close_session $S
+            }
+        }
+    }
+    set out {}
+    foreach g $groups {
+        set name [dict get $g name]
+        dict set out $name [zu::char::scale::rescale [dict get $raw $name] [dict get $grids $name]]
+    }
+    return $out
+}
+
+proc zu::char::scale::rescale {res grids} {
+    set gd [dict get $res group]
+    set slews [dict get $gd slews]; set loads [dict get $gd loads]
+    set nl [llength $loads]
+    set ci [zu::char::scale::coarse [llength $slews]]; set cj [zu::char::scale::coarse $nl]
+    set cells {}
+    set k 0
+    foreach c [dict get $res cells] {
+        set grid [dict get $c grid]
+        set b [lindex [dict get $grids base] $k]; set n [lindex [dict get $grids num] $k]; set d [lindex [dict get $grids den] $k]
+        # the ratio at each coarse point, tag and figure
+        set ratio {}
+        set p 0
+        foreach i $ci {
+            foreach j $cj {
+                set m [lindex $grid [expr {$i * $nl + $j}]]
+                dict for {tag rec} [lindex $b $p] {
+                    foreach what {delay slew} {
+                        if {![dict exists $rec $what]} continue
+                        set den [expr {[dict get [lindex $d $p] $tag $what] * [dict get $m $tag $what]}]
+                        # a ratio of near-zero delays (an output crossing
+                        # 50 % as a slow input does) is noise: none is taken
+                        set r [expr {abs([dict get [lindex $d $p] $tag $what]) < 1e-12 || abs([dict get $m $tag $what]) < 1e-12 ? 1.0
+                                     : [dict get $rec $what] * [dict get [lindex $n $p] $tag $what] / $den}]
+                        dict set ratio $tag $what $i $j $r
+                    }
+                }
+                incr p
+            }
+        }
+        set scaled {}
+        for {set i 0} {$i < [llength $slews]} {incr i} {
+            for {set j 0} {$j < $nl} {incr j} {
+                set point [lindex $grid [expr {$i * $nl + $j}]]
+                dict for {tag rec} $point {
+                    foreach what {delay slew} {
+                        if {![dict exists $rec $what]} continue
+                        set r [zu::char::scale::interp [dict get $ratio $tag $what] $ci $cj $slews $loads $i $j]
+                        dict set rec $what [expr {[dict get $rec $what] * $r}]
+                    }
+                    dict set point $tag $rec
+                }
+                lappend scaled $point
+            }
+        }
+        dict set c grid $scaled
+        lappend cells $c
+        incr k
+    }
+    return $cells
+}
+
+# Bilinear interpolation, in log slew and log load, of a ratio known at
+# the coarse points (r: i -> j -> value) to grid point (i, j).
+proc zu::char::scale::interp {r ci cj slews loads i j} {
+    set lg {{x} {expr {log(max($x, 1e-18))}}}
+    foreach {axis idx vals} [list s $ci $slews l $cj $loads] {
+        set at [expr {$axis eq "s" ? $i : $j}]
+        set lo [lindex $idx 0]; set hi [lindex $idx end]
+        foreach q $idx { if {$q <= $at} { set lo $q } }
+        foreach q [lreverse $idx] { if {$q >= $at} { set hi $q } }
+        set f 0.0
+        if {$hi != $lo} {
+            set f [expr {([apply $lg [lindex $vals $at]] - [apply $lg [lindex $vals $lo]]) / ([apply $lg [lindex $vals $hi]] - [apply $lg [lindex $vals $lo]])}]
+        }
+        set $axis [list $lo $hi $f]
+    }
+    lassign $s i0 i1 fs; lassign $l j0 j1 fl
+    set v00 [dict get $r $i0 $j0]; set v01 [dict get $r $i0 $j1]
+    set v10 [dict get $r $i1 $j0]; set v11 [dict get $r $i1 $j1]
+    return [expr {(1 - $fs) * ((1 - $fl) * $v00 + $fl * $v01) + $fs * ((1 - $fl) * $v10 + $fl * $v11)}]
 }

@@ -70,7 +70,7 @@ proc zu::indep::run {dir bench} {
             continue
         }
         # the batch run repeats the last results at its end: keep the first
-        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s+=\s+([-+0-9.eE]+)} $line -> name v] && ![dict exists $cur $name]} {
+        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)} $line -> name v] && ![dict exists $cur $name]} {
             dict set cur $name $v
         }
     }

@@ -133,6 +133,7 @@ proc zu::char::latch::characterize {S group kitlib vdd} {
         incr k
     }
     return [dict create group [dict create slews $slews loads $loads cslews $cslews cload $cload \
+        gridseq [list $zu::char::latch::sequence Q] \
         degrade_pct [dict get $grid degrade_pct]] cells $cells]
 }
 

@@ -100,7 +100,8 @@ proc zu::spice::close_session {s} {
 proc zu::spice::measures {out} {
     set r {}
     foreach line [split $out \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s+=\s+([-+0-9.eE]+)} $line -> name v]} {
+        # (a name of 20 characters or more has no space before its =)
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)} $line -> name v]} {
             dict set r [string tolower $name] $v
         }
     }
@@ -109,9 +110,14 @@ proc zu::spice::measures {out} {
 
 # The lines that load a corner's models and set its temperature (spec.tcl
 # corners; the kit's combined library, read where it lies).
-proc zu::spice::corner_lines {corner} {
+# models (combined or ngspice) and model (the process section) may be
+# given, else the corner's own: its temperature stays.
+proc zu::spice::corner_lines {corner {models {}} {model {}}} {
     set c [zu::spec::corner $corner]
-    return ".lib \"[zu::kit models]\" [dict get $c model]\n.temp [dict get $c temp]\n"
+    if {$models eq ""} { set models [expr {[dict exists $c models] ? [dict get $c models] : "combined"}] }
+    if {$model eq ""} { set model [dict get $c model] }
+    set lib [dict get [list combined [zu::kit models] ngspice [zu::kit ngmodels]] $models]
+    return ".lib \"$lib\" $model\n.temp [dict get $c temp]\n"
 }
 
 # A PWL vector for `alter @src[pwl] = [ ... ]` from a start value and a list

@@ -177,6 +177,7 @@ proc zu::char::tristate::characterize {S group kitlib vdd} {
         lappend cells [dict create grid [dict get $per $k] zcap [lindex $zcap $k] disable [lindex $dis $k] leakage [lindex $leak $k]]
     }
     return [dict create group [dict create slews $slews loads $loads cslews {} cload {} degrade_pct {} \
+        gridseq [list $seq $o] load_offset $kz \
         sequence $seq data $data en $en out $o] cells $cells]
 }
 

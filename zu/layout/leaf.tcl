@@ -152,7 +152,7 @@ proc zu::pin_tracks {mag} {
         # flabel <layer> [s] x1 y1 x2 y2 rotate font size ... text (s: sticky)
         if {![regexp {^flabel\s+(\S+)\s+(?:s\s+)?(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s.*\s(\S+)$} $l -> layer x1 y1 x2 y2 name]} continue
         set port [lindex $lines [expr {$i + 1}]]
-        if {![string match "port *" $port] || [lindex $port 3] ne "signal"} continue
+        if {![string match "port *" $port] || [lindex $port 3] ni {signal clock}} continue
         set x [expr {($x1 + $x2) * 0.0025}]; set y [expr {($y1 + $y2) * 0.0025}]
         set k [expr {($x - $zu::tpl::li1_x0) / $zu::tpl::li1_xpitch}]
         set track {}

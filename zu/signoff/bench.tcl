@@ -247,16 +247,23 @@ proc zu::bench::cut_inverter_copy {src dst cell in} {
     set netlist [zu::bench::read_netlist $src $cell]
     set net [zu::bench::net_of $netlist]
     set rails {VPWR VGND}
-    set cut {}; set outnet {}
+    # the inverter: a device from each rail gated by `in` onto one net (a
+    # stacked device on one rail alone is not it)
+    set ends {}
     foreach d [dict get $netlist devices] {
         lassign [lindex $d 1] dn gn sn
         if {[dict get $net $gn] ne $in} continue
         set dd [dict get $net $dn]; set ss [dict get $net $sn]
-        if {$ss in $rails && $dd ni $rails} { dict set cut [lindex $d 0] 0; lappend outnet $dd }
-        if {$dd in $rails && $ss ni $rails} { dict set cut [lindex $d 0] 2; lappend outnet $ss }
+        if {$ss in $rails && $dd ni $rails} { dict lappend ends $dd [list [lindex $d 0] 0 $ss] }
+        if {$dd in $rails && $ss ni $rails} { dict lappend ends $ss [list [lindex $d 0] 2 $dd] }
     }
-    set outnet [lsort -unique $outnet]
-    if {![dict size $cut] || [llength $outnet] != 1} { error "$cell: no single inverter on $in (outputs: $outnet)" }
+    set outnet {}; set cut {}
+    dict for {n devs} $ends {
+        if {[lsort -unique [lmap x $devs {lindex $x 2}]] ne {VGND VPWR}} continue
+        lappend outnet $n
+        foreach x $devs { dict set cut [lindex $x 0] [lindex $x 1] }
+    }
+    if {[llength $outnet] != 1} { error "$cell: no single inverter on $in (outputs: $outnet)" }
     set f [open $src]; set text [read $f]; close $f
     regsub -all {\n\+} $text { } text
     set out {}
@@ -277,6 +284,42 @@ proc zu::bench::cut_inverter_copy {src dst cell in} {
     file mkdir [file dirname $dst]
     set f [open $dst w]; puts $f [join $out \n]; close $f
     return [list $dst [lindex $outnet 0]]
+}
+
+# A copy of a clock gate's netlist with its latch's feedback cut: the net
+# that drives the output inverter (the NAND of the clock and the latch)
+# feeds back into the latch through the devices it gates away from the
+# output; their gates are tied to VGND instead.  Returns {copy devices}.
+proc zu::bench::cut_feedback_copy {src dst cell out} {
+    set netlist [zu::bench::read_netlist $src $cell]
+    set net [zu::bench::net_of $netlist]
+    set y {}
+    foreach d [dict get $netlist devices] {
+        lassign [lindex $d 1] dn gn sn
+        if {$out in [list [dict get $net $dn] [dict get $net $sn]]} { lappend y [dict get $net $gn] }
+    }
+    set y [lsort -unique $y]
+    if {[llength $y] != 1} { error "$cell: no single net drives $out (found $y)" }
+    set y [lindex $y 0]
+    set fb {}
+    foreach d [dict get $netlist devices] {
+        lassign [lindex $d 1] dn gn sn
+        if {[dict get $net $gn] ne $y} continue
+        if {$out in [list [dict get $net $dn] [dict get $net $sn]]} continue
+        lappend fb [lindex $d 0]
+    }
+    if {![llength $fb]} { error "$cell: $y feeds nothing back" }
+    set f [open $src]; set text [read $f]; close $f
+    regsub -all {\n\+} $text { } text
+    set lines {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] in $fb} { set line [join [lreplace $words 2 2 VGND]] }
+        lappend lines $line
+    }
+    file mkdir [file dirname $dst]
+    set f [open $dst w]; puts $f [join $lines \n]; close $f
+    return [list $dst $fb]
 }
 
 # A copy of a netlist without the devices whose channel joins storage net a

@@ -95,7 +95,24 @@ proc zu::datasheet::section {cell {report {}}} {
         "" {*}$out "" \
         [join $conditions " "] "" \
         "Calibration of the characterizer, our $peer against the kit's own Liberty: [string trim [lindex $lines $cal]]." \
+        "" [zu::datasheet::corners [file dirname $report]] \
         ] \n]
+}
+
+# Which models each corner uses and the calibration it reached (every kit
+# peer's delays and transitions against the kit's own Liberty), from the
+# corners' reports in dir: a table for the datasheets and the README.
+proc zu::datasheet::corners {dir} {
+    set out [list "| corner | models | calibration: every peer's delays and transitions, median \\|err\\| |" "|---|---|---:|"]
+    foreach corner [dict keys $zu::spec::corners] {
+        set path [file join $dir char_$corner.txt]
+        if {![file exists $path]} { error "no characterization report $path" }
+        set f [open $path]; set text [read $f]; close $f
+        if {![regexp -line {^Models: (.*)$} $text -> models]} { error "$path names no models" }
+        if {![regexp -line {every peer: delays and transitions \(the calibration gate\): median \|err\| ([0-9.]+) %} $text -> med]} { error "$path has no calibration of delays and transitions" }
+        lappend out "| $corner | $models | $med % |"
+    }
+    return [join $out \n]
 }
 
 # Rewrite the cell's figures in place in each file that shows them.
@@ -110,9 +127,18 @@ proc zu::datasheet {cell {report {}}} {
     return [join [zu::datasheet::files $cell] \n]
 }
 
-# Every cell's picture and figures (the `views` target ends with this).
+# Every cell's picture and figures, and the README's table of corners (the
+# `views` target ends with this).
 proc zu::datasheets {} {
     set out {}
+    set readme [file join $zu::root README.md]
+    set f [open $readme]; set text [read $f]; close $f
+    set begin "<!-- corners: written by zu::datasheets from reports/char_*.txt; do not edit -->"
+    set end "<!-- end of corners -->"
+    set a [string first $begin $text]; set b [string first $end $text]
+    if {$a < 0 || $b < $a} { error "README.md lacks the corners markers" }
+    set text "[string range $text 0 [expr {$a + [string length $begin] - 1}]]\n[zu::datasheet::corners [file join $zu::root reports]]\n[string range $text $b end]"
+    set f [open $readme w]; puts -nonewline $f $text; close $f
     foreach cell [zu::cells] {
         zu::picture $cell
         lappend out [zu::datasheet $cell]

@@ -69,6 +69,12 @@ zuloom characterization, corner tt (model tt, 25 C, 1.80 V); both cells extracte
 Delays at input slew 0.0531 ns, load 0.0052 pF.
 
 Calibration of the characterizer, our sky130_fd_sc_hd__buf_4 against the kit's own Liberty: delays, transitions and pin capacitances together: median |err| 3.4 %, worst 17.4 % over 198 numbers.
+
+| corner | models | calibration: every peer's delays and transitions, median \|err\| |
+|---|---|---:|
+| tt | libs.tech/combined section tt for every figure | 3.1 % |
+| ss | libs.tech/combined section ss for constraints, power, capacitance and leakage; delays and transitions are libs.tech/combined tt times libs.tech/ngspice ss over tt, point by point, all at 100 C and 1.60 V | 4.8 % |
+| ff | libs.tech/combined section ff for constraints, power, capacitance and leakage; delays and transitions are libs.tech/combined tt times libs.tech/ngspice ff over tt, point by point, all at -40 C and 1.95 V | 3.9 % |
 <!-- end of figures -->
 
 buf_4 stores nothing: X is a function of A alone, so the run-mode retention

@@ -70,6 +70,12 @@ zuloom characterization, corner tt (model tt, 25 C, 1.80 V); both cells extracte
 The peer's pins: WL=GATE. Delays at input slew 0.0531 ns, load 0.0034 pF; constraints and pulse widths at 0.01 ns slews, load 0.0005 pF; violation: 10 % delay degradation (setup, recovery, pulse width), Q moving > 10 % of the supply (hold, removal).
 
 Calibration of the characterizer, our sky130_fd_sc_hd__dlrtp_1 against the kit's own Liberty: delays, transitions and pin capacitances together: median |err| 2.3 %, worst 14.9 % over 496 numbers.
+
+| corner | models | calibration: every peer's delays and transitions, median \|err\| |
+|---|---|---:|
+| tt | libs.tech/combined section tt for every figure | 3.1 % |
+| ss | libs.tech/combined section ss for constraints, power, capacitance and leakage; delays and transitions are libs.tech/combined tt times libs.tech/ngspice ss over tt, point by point, all at 100 C and 1.60 V | 4.8 % |
+| ff | libs.tech/combined section ff for constraints, power, capacitance and leakage; delays and transitions are libs.tech/combined tt times libs.tech/ngspice ff over tt, point by point, all at -40 C and 1.95 V | 3.9 % |
 <!-- end of figures -->
 
 Q's pull-up is half the width of dlrtp_1's (0.50 against 1.00 um), so Q rises
