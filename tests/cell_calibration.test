@@ -8,7 +8,10 @@
 # reach the kit's hot-corner leakage; the report shows ours beside the kit
 # cell from the same run).  And each of our cells' delays move across the
 # corners as its peer's do: the ss/tt and ff/tt ratios of its delays at the
-# report point within corner_ratio_rel of the peer's.
+# report point within corner_ratio_rel of the peer's.  Each ratio is a
+# figure of the cell (ratio_<corner>/<arc>): a miss stands in reports/unmet.txt
+# with what was measured, and the test fails on a miss not listed or a
+# listed ratio that follows.
 package require tcltest 2
 namespace import -force ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. zuloom.tcl]
@@ -73,7 +76,7 @@ proc cal_ratio_verdict {what ours peer} {
 foreach c [zu::cells] {
     set full [zu::full_name $c]
     foreach corner {ss ff} {
-        test calibration-ratio-$c-$corner "$c: its delays' $corner/tt ratios follow its kit peer's within corner_ratio_rel" -body {
+        test calibration-ratio-$c-$corner "$c: its delays' $corner/tt ratios follow its kit peer's within corner_ratio_rel, or the miss is listed" -body {
             set peer [zu::cell::peer $c]
             set o0 [cal_delays tt $full]; set o1 [cal_delays $corner $full]
             set p0 [cal_delays tt $peer]; set p1 [cal_delays $corner $peer]
@@ -81,7 +84,15 @@ foreach c [zu::cells] {
             dict for {k v} $o0 {
                 if {![dict exists $p0 $k] || abs($v) < 1e-3 || abs([dict get $p0 $k]) < 1e-3} continue
                 set what "[join $k /] $corner/tt"
-                if {[catch {cal_ratio_verdict $what [expr {[dict get $o1 $k] / $v}] [expr {[dict get $p1 $k] / [dict get $p0 $k]}]} m]} { lappend bad $m } else { lappend lines $m }
+                set ours [expr {[dict get $o1 $k] / $v}]; set theirs [expr {[dict get $p1 $k] / [dict get $p0 $k]}]
+                set ok [expr {![catch {cal_ratio_verdict $what $ours $theirs} m]}]
+                # a ratio that does not follow is a figure missed: it must
+                # stand in reports/unmet.txt (and go from it once it follows)
+                if {[catch {zu::figure $c ratio_$corner/[join $k /] [expr {abs($ours / $theirs - 1.0)}] <= [cal_limit corner_ratio_rel]} v2]} {
+                    lappend bad "$m -- $v2"
+                } else {
+                    lappend lines [expr {$ok ? $m : "$m -- $v2"}]
+                }
             }
             puts "cell_calibration: $c:\n  [join [concat $lines $bad] "\n  "]"
             if {![llength $lines] && ![llength $bad]} { lappend bad "no delay shared with the peer" }

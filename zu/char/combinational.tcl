@@ -157,12 +157,18 @@ proc zu::char::combinational::derive {c g vdd} {
         }
         dict set caps $pin capacitance [zu::char::fmt [expr {([dict get $caps $pin rise] + [dict get $caps $pin fall]) / 2.0}]]
     }
-    # energy of each arc's edges at the report point (the report's figures)
+    # energy of each input's own edges at the report point (the report's
+    # figures), keyed by the input's edge: a binate input's from its
+    # positive arc (as its internal power), and a negative arc's input rise
+    # is its output's fall
     set recs [lindex $grid [expr {$i * $nl + $j}]]
-    dict for {rs t} [dict get $g tags] {
+    foreach rs [lsort -index 1 -decreasing [dict keys [dict get $g tags]]] {
         lassign $rs rel sense
         if {[dict exists $energy $rel]} continue
-        foreach dir {rise fall} { dict set energy $rel $dir [zu::char::edge_energy [dict get $recs [dict get $t $dir]]] }
+        set t [dict get $g tags $rs]
+        foreach dir {rise fall} odir [expr {$sense eq "negative_unate" ? {fall rise} : {rise fall}}] {
+            dict set energy $rel $dir [zu::char::edge_energy [dict get $recs [dict get $t $odir]]]
+        }
     }
     dict set energy slew_ns [expr {[lindex $slews $i] * 1e9}]
     dict set energy load_pf [expr {[lindex $loads $j] * 1e12}]

@@ -128,8 +128,8 @@ zuloom characterization, corner tt (model tt, 25 C, 1.80 V); both cells extracte
 | A0 fall edge: supply+A0+others | 14.94-2.48-0.14=12.32 | 15.55-2.47-0.98=12.10 | fJ |
 | A1 rise edge: supply+A1+others | 19.91+3.45+1.86=25.22 | 18.86+4.21+1.29=24.36 | fJ |
 | A1 fall edge: supply+A1+others | 17.55-2.58-1.86=13.11 | 15.70-2.86-1.29=11.55 | fJ |
-| S rise edge: supply+S+others | 31.26-4.27+0.17=27.17 | 32.18-5.31+1.44=28.31 | fJ |
-| S fall edge: supply+S+others | 13.33+4.40-0.17=17.56 | 12.19+5.53-1.44=16.27 | fJ |
+| S rise edge: supply+S+others | 20.56+6.86+0.25=27.67 | 19.34+7.85+1.92=29.11 | fJ |
+| S fall edge: supply+S+others | 17.94-4.72-0.25=12.97 | 25.59-5.28-1.91=18.39 | fJ |
 | pin cap A0 rise/fall | 1.71/1.55 | 1.56/1.50 | fF |
 | pin cap A1 rise/fall | 1.82/1.58 | 1.84/1.75 | fF |
 | pin cap S rise/fall | 3.26/2.94 | 3.65/3.33 | fF |
