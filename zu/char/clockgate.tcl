@@ -26,6 +26,8 @@ variable zu::char::clockgate::sequence {
     g_of   {GATE 0}  {CLK 0 GATE 1 GCLK 0}    -
     c_ir2  {CLK 1}   {CLK 0 GATE 0 GCLK 0}    -
     c_if2  {CLK 0}   {CLK 1 GATE 0 GCLK 0}    -
+    c_ir3  {CLK 1}   {CLK 0 GATE 0 GCLK 0}    -
+    c_if3  {CLK 0}   {CLK 1 GATE 0 GCLK 0}    -
 }
 
 # Every reachable state of (CLK, GATE, GCLK), by one walk (the kit's six).
@@ -327,7 +329,10 @@ proc zu::char::clockgate::derive {c g vdd} {
     set j [dict get $zu::spec::char report_point load_index]
     set recs [lindex $grid [expr {$i * $nl + $j}]]
     set energy [dict create slew_ns [expr {[lindex $slews $i] * 1e9}] load_pf [expr {[lindex $loads $j] * 1e12}]]
-    foreach {name tag} {clk_rise_closed c_ir2 clk_fall_closed c_if2 clk_rise_open c_r2 clk_fall_open c_f} {
+    # (the closed cycle is the second after GATE fell: the first still
+    # pays for the latch's nodes settling into the closed state, 2.74 fJ of
+    # supply at tt against 0.09 fJ a cycle after, the run-mode cost)
+    foreach {name tag} {clk_rise_closed c_ir3 clk_fall_closed c_if3 clk_rise_open c_r2 clk_fall_open c_f} {
         dict set energy $name [zu::char::edge_energy [dict get $recs $tag]]
     }
     # A cycle: both edges' supply and other sources, and what the clock's

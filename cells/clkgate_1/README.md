@@ -85,7 +85,10 @@ characterization).  Measured by hand the same way (Magic extraction with
 capacitance and the kit's sa/sb/sd, as `zu::char::layout_groups` does; the
 combined models; CLK slew 0.0531 ns, GCLK load 0.0034 pF; CLK pin capacitance
 = charge the CLK source delivers during its own ramp / VDD; energy per CLK
-cycle = the supply's and the CLK source's energy over one whole 4 ns period):
+cycle = the supply's and the CLK source's energy over one whole 4 ns period,
+netted as an ideal source returns on the fall what it gave on the rise; the
+report below counts instead what a real driver of CLK burns, C V^2 of the
+pin, the rise's share less the fall's):
 
 | tt, 25 C, 1.80 V | clkgate_1 | dlclkp_1 | unit |
 |---|---:|---:|---|
@@ -128,7 +131,7 @@ zuloom characterization, corner tt (model tt, 25 C, 1.80 V); both cells extracte
 | pin cap CLK rise/fall | 3.57/3.58 | 4.25/4.01 | fF |
 | pin cap GATE rise/fall | 1.62/1.46 | 1.81/1.75 | fF |
 | leakage mean (min..max) | 9.31 (5.68..15.15) | 10.03 (8.35..12.56) | pW |
-| CLK cycle, GATE low: supply+CLK+others | 2.74+10.15+0.00=12.90 | 27.12+13.91+0.00=41.02 | fJ |
+| CLK cycle, GATE low: supply+CLK+others | 0.09+10.46+0.00=10.56 | 26.32+13.79+0.00=40.12 | fJ |
 | CLK cycle, GATE high: supply+CLK+others | 38.14+12.85-0.00=51.00 | 59.79+14.72+0.00=74.52 | fJ |
 
 Delays at input slew 0.0531 ns, load 0.0034 pF; constraints and pulse widths at 0.01 ns slews, load 0.0005 pF; violation: 10 % delay degradation (setup, recovery, pulse width), GCLK moving > 10 % of the supply (hold, removal).
