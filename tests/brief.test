@@ -10,7 +10,17 @@ package require tcltest 2
 namespace import -force ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. zuloom.tcl]
 
-proc brief_path {} { return [file normalize [file join $zu::root .. shared BRIEF.md]] }
+# The brief stands in shared/ beside the checkout; a clone made elsewhere
+# (CI clones into /tmp) finds it beside the repository it was cloned from.
+proc brief_path {} {
+    set here [file normalize [file join $zu::root .. shared BRIEF.md]]
+    if {[file exists $here]} { return $here }
+    if {![catch {exec git -C $zu::root config --get remote.origin.url} origin] && [file isdirectory $origin]} {
+        set there [file normalize [file join $origin .. shared BRIEF.md]]
+        if {[file exists $there]} { return $there }
+    }
+    error "no BRIEF.md at $here, nor beside the repository this one was cloned from"
+}
 
 # The items of a brief text: backticked names of list items.
 proc brief_items {text} {
