@@ -3,7 +3,9 @@
 #   make check CELL=cfglat_1   every per-cell gate, each printing its figure
 #   make char  CORNER=tt       the Liberty of every leaf at that corner, into views/
 #   make views                 every library view (LEF, Liberty per corner, Verilog) into views/
-#   make macro                 the routed spine block (a configuration column)
+#   make macro                 the routed block (a configuration slice of the five cells):
+#                              reports/block_cfgslice.txt and the README's run-mode figure
+#   make block                 the same block into build/ only (what the gates read)
 #   make test                  set-up, every view rebuilt into build/views, every gate
 SHELL   := /bin/bash
 CELL    ?= cfglat_1
@@ -15,7 +17,7 @@ ZU      := tclsh zu/cli.tcl
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc zuloom.tcl
 CELLS   := $(notdir $(wildcard cells/*))
 
-.PHONY: all setup leaf leaves check char views macro test clean kit
+.PHONY: all setup leaf leaves check char views macro block test clean kit
 
 # The main job: every library view, then the routed block.
 all: setup views macro
@@ -69,8 +71,11 @@ build/views/.done: $(SOURCES)
 	$(ZU) write_verilog build/views
 	touch $@
 
-macro: kit
+macro: leaves
 	$(ZU) macro
+
+block: leaves
+	$(ZU) block_build
 
 # The gates check what the build left; a build that fails leaves files
 # missing, and the gates that need them fail by name, so the run always ends
@@ -78,7 +83,7 @@ macro: kit
 test: setup kit
 	rm -f build/views/.done
 	-$(MAKE) build/views/.done
-	-$(MAKE) macro
+	-$(MAKE) block
 	tclsh tests/all.tcl
 
 clean:

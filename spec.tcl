@@ -45,6 +45,10 @@ namespace eval zu::spec {
         fault-sel-cut  {tests/cell_function.test function-$c-damage-cut-inverter}
         clock-energy   {tests/cell_energy.test energy-$c-$pin-source-share}
         calibration    {tests/cell_calibration.test calibration-$corner}
+        block5         {tests/block_flow.test block-flow-cells}
+        clock-walk     {tests/block_clock.test block-clock-walk}
+        fault-ungated  {tests/block_clock.test block-clock-fault-ungated}
+        runmode-100    {tests/block_runmode.test block-runmode-held}
     }
 
     # The figures each cell is held to stand in its definition
@@ -123,13 +127,42 @@ namespace eval zu::spec {
     }
 
     # The routed block (zu/block/, tests/block_*.test): the configuration
-    # column of `rows` latches, routed and signed off at `corner` (the other
-    # corners are extracted with their own RC deck and reported).  Slack floor
-    # (ns) for setup, hold and each latch's closing-edge margin (max time
-    # borrow less actual borrow); DRC uses drc_max_errors and drc_min_rules.
+    # slice (block/<design>/): `columns` columns of `rows` latches of `cell`,
+    # each column's word line the GCLK of its own clock gate `gate`, built of every
+    # cell in `cells`; routed and signed off at `corner` (the other corners
+    # are extracted with their own RC deck and reported).  Slack floor (ns)
+    # for setup, hold and each latch's closing-edge margin (max time borrow
+    # less actual borrow); DRC uses drc_max_errors and drc_min_rules.
     variable block {
-        design cfgcol  cell cfglat_1  corner tt  rows 16
-        slack_min_ns 0.0
+        design cfgslice  cell cfglat_1  gate clkgate_1  columns 2  rows 6
+        cells {cfglat_1 clkgate_1 tgmux2_1 tbuf_2 buf_4}
+        corner tt  slack_min_ns 0.0
+    }
+
+    # Where the configuration clock may go in the routed block
+    # (zu/block/clockwalk.tcl, tests/block_clock.test), walked in Magic's
+    # extraction of the merged GDS: from the clock port (sdc clock_port)
+    # through the buffers the flow inserts (cell pattern -> {input output}),
+    # only to the `ungated` pins ({cell pin ...}: the clock gates' CLK and
+    # the kit flip-flops' CLK); from each clock gate's GCLK only to the
+    # `gated` pins of its own column (the latches' WL).  budget_ff bounds
+    # the ungated net: the Liberty capacitance of every pin the walk reaches
+    # (buffers' inputs too) plus the extracted capacitance of every net it
+    # crosses, at the block's corner.
+    variable clock_walk {
+        buffers {sky130_fd_sc_hd__clkbuf_* {A X}}
+        ungated {zuloom__clkgate_1 CLK sky130_fd_sc_hd__dfxtp_1 CLK}
+        gated   {zuloom__cfglat_1 WL}
+        budget_ff 65.0
+    }
+
+    # runmode-100 at the block (zu/block/runmode.tcl, tests/block_runmode.test):
+    # one whole column of the routed block, extracted, in run mode beside a
+    # column of as many `kit_cell` holding their bits, in one ngspice run at
+    # `corner`; cycles, period and the rail band are the cell benches'
+    # (bench runmode_*, limits runmode_rail_frac).
+    variable block_runmode {
+        column 0  corner tt  kit_cell sky130_fd_sc_hd__dfxtp_1
     }
 }
 

@@ -1,6 +1,7 @@
-# The routed block, as `make macro` left it under build/block/ (make test
-# runs it first; a missing result fails): timing met at the flow corner with
-# nothing of our cell unclocked or unconstrained, zero DRC from Magic and
+# The routed block, as `make block` left it under build/block/ (make test
+# runs it first; a missing result fails), and the committed report and
+# README rows `make macro` wrote, held to it: timing met at the flow corner with
+# no pin of our cells unclocked or unconstrained, zero DRC from Magic and
 # from KLayout, a unique LVS match; and the damaged copies that show each
 # gate catches what it guards: our Liberty with delays halved moves STA's
 # arc, an SDC without a bit-line delay leaves latches unconstrained, a met1
@@ -20,18 +21,36 @@ set so [dict get $bp signoff]
 set scratch [zu::build_dir tests block_flow]
 set stalog [file join $so sta.$bcorner.log]
 
-test block-flow-results "make macro left the routed block and its sign-off" -body {
+test block-flow-results "make block left the routed block and its sign-off" -body {
     lmap k {gds odb netlist spef summary} { file exists [dict get $bp $k] }
 } -result {1 1 1 1 1}
 
-test block-flow-cells "the routed netlist holds the rows of our cell and kit taps, the merged GDS their layout" -body {
-    set v [zu::so_slurp [dict get $bp netlist]]
-    set n [regexp -all "\\m[dict get $blk cell]\\s" $v]
+test block-flow-cells "the routed netlist holds every one of our cells, the latch columns, kit taps; the merged GDS their layout" -body {
+    set counts [zu::block_cell_counts [dict get $bp netlist] $bname]
     set taps [regexp -all {\msky130_fd_sc_hd__tapvpwrvgnd_1\s} [zu::so_slurp [file join $so lvs $bname.pwr.v]]]
     set merge [zu::so_slurp [file join [dict get $bp logs] 6_1_merge.log]]
-    puts "  $n x [dict get $blk cell], $taps tap cells"
-    list [expr {$n == [dict get $blk rows]}] [expr {$taps > 0}] [regexp {All LEF cells have matching GDS} $merge]
-} -result {1 1 1}
+    puts "  cells: $counts; $taps tap cells"
+    set out [lmap c [dict get $blk cells] { expr {[dict exists $counts $c] && [dict get $counts $c] > 0} }]
+    lappend out [expr {[dict get $counts [dict get $blk cell]] == [dict get $blk rows]}] \
+        [expr {[dict get $counts [dict get $blk gate]] == [dict get $blk columns]}] \
+        [expr {$taps > 0}] [regexp {All LEF cells have matching GDS} $merge]
+} -result [lrepeat [expr {[llength [dict get $blk cells]] + 4}] 1]
+
+test block-flow-report "make macro's committed report is the one the sources make today, line for line" -body {
+    set built [zu::block_report_built $blk]
+    set a [split [zu::so_slurp [dict get $blk report]] \n]
+    set b [split [zu::so_slurp $built] \n]
+    set diff {}
+    foreach x $a y $b { if {$x ne $y} { lappend diff "committed: $x" "built:     $y" } }
+    join $diff \n
+} -result {}
+
+test block-flow-readme "the README's run-mode rows are the committed report's" -body {
+    lassign [zu::block_readme_markers] begin end
+    set text [zu::so_slurp [file join $zu::root README.md]]
+    set a [string first $begin $text]; set b [string first $end $text]
+    expr {$a >= 0 && $b > $a && [string trim [string range $text [expr {$a + [string length $begin]}] [expr {$b - 1}]]] eq [string trim [zu::block_readme_section [dict get $blk report]]]}
+} -result 1
 
 test block-flow-sta-inputs "sign-off STA read the final netlist, the SPEF, our Liberty and the kit's" -body {
     set s [zu::so_slurp [file rootname $stalog].tcl]
@@ -125,7 +144,7 @@ test block-flow-damage-lib "our Liberty with its delays halved halves STA's arc 
 } -result {1 1}
 
 test block-flow-damage-sdc "an SDC without the bit line's input delay leaves every latch D unconstrained" -body {
-    set text [string map {"[delete_from_list [all_inputs] [get_ports clk]]" "[get_ports {rst_n we waddr* raddr*}]"} \
+    set text [string map {"[delete_from_list [all_inputs] [get_ports clk]]" "[get_ports {rst_n we wcol in* xin*}]"} \
         [zu::so_slurp [dict get $bp sdc]]]
     set f [zu::so_spit [file join $scratch no_bl.sdc] $text]
     set r [zu::block_sta_parse [zu::block_sta_run $blk $bcorner [file join $scratch sta_no_bl.log] [dict create sdc $f]]]
@@ -196,6 +215,20 @@ test block-flow-limit-timing "the timing verdict on the real numbers with one mo
     }
     set out
 } -result {1 1 1 0 0 0}
+
+test block-flow-limit-pins "a pin of our cells with no clock and an infinite slack either way fails; with a clock, or finite both ways, it passes" -body {
+    set r [zu::block_sta_parse [zu::so_slurp $stalog]]
+    set k [lsearch -index 1 -exact [lmap p [dict get $r pins] {list [dict get $p clocks] [dict get $p cell]}] zuloom__tbuf_2]
+    set out {}
+    foreach {mx mn nc} {INF 0.5 0  0.5 INF 0  INF INF 1  0.5 0.5 0} {
+        set h $r
+        set p [lindex [dict get $r pins] $k]
+        dict set p max $mx; dict set p min $mn; dict set p clocks $nc
+        dict set h pins [lreplace [dict get $r pins] $k $k $p]
+        lappend out [llength [lsearch -all -glob [zu::block_timing_faults $h $blk] "*unconstrained and unclocked*"]]
+    }
+    set out
+} -result {1 1 0 0}
 
 test block-flow-limit-drc "one DRC error fails, zero passes; KLayout needs over 200 rules" -body {
     list [catch {zu::signoff_drc_verdict b 1}] [catch {zu::signoff_drc_verdict b 0}] \

@@ -31,7 +31,7 @@ test block-spec-ports "the routed netlist has the block's ports" -body {
     set a [block_spec_ports]
     set b [zu::block_verilog_ports [dict get $bp netlist] $bname]
     list [expr {$a eq $b}] [llength [dict get $a inputs]] [llength [dict get $a outputs]]
-} -result {1 12 1}
+} -result {1 22 4}
 
 test block-spec-sdc-1 "the SDC zu::macro wrote is the writer's text from today's spec.tcl" -body {
     expr {[zu::so_slurp [dict get $bp sdc]] eq [zu::block_sdc_text $blk]}
@@ -74,16 +74,16 @@ test block-spec-limit-control "the unperturbed copy passes the same comparison" 
     block_spec_cmp [zu::block_sdc_text $blk] limit_control
 } -result {}
 
-test block-spec-cover-1 "an input delay missing on one port fails" -body {
-    set text [string map {"[delete_from_list [all_inputs] [get_ports clk]]" "[get_ports {rst_n we waddr* raddr*}]"} \
+test block-spec-cover-1 "an input delay missing on the bit lines fails, port by port" -body {
+    set text [string map {"[delete_from_list [all_inputs] [get_ports clk]]" "[get_ports {rst_n we wcol in* xin*}]"} \
         [zu::block_sdc_text $blk]]
     block_spec_cmp $text cover_bl
-} -result {{input_delay: port bl has none}}
+} -result [lmap b {0 1 2 3 4 5} {string cat "input_delay: port bl\[$b\] has none"}]
 
 test block-spec-cover-2 "a min-only output delay leaves max unset and fails" -body {
     set text [regsub {set_output_delay (\S+) } [zu::block_sdc_text $blk] {set_output_delay \1 -min }]
     block_spec_cmp $text cover_min
-} -result {{output_delay (max) rdata: none, spec 2.0}}
+} -result [lmap b {0 1 2 3} {string cat "output_delay (max) trk_q\[$b\]: none, spec 2.0"}]
 
 test block-spec-cover-3 "a command the reader does not take fails" -body {
     block_spec_cmp "[zu::block_sdc_text $blk]set_clock_latency 0.5 \[get_clocks clk\]\n" cover_extra

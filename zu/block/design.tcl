@@ -12,9 +12,12 @@ proc zu::block_spec {key} {
     return [dict get $zu::spec::block $key]
 }
 
-# The configuration column as zuloom builds it.  cell/pins: the latch and
-# its pins by role, from its definition (zu::cell::roles: D data, EN enable,
-# RB active-low clear, Q output).  lefs, gds, spice: our cell's views; libs:
+# The configuration slice as zuloom builds it.  cell/pins: the latch (the
+# configuration bit) and its pins by role, from its definition
+# (zu::cell::roles: D data, EN enable, RB active-low clear, Q output); rows:
+# how many latches the design holds (columns x rows a column).  cells: every
+# zuloom cell the design instantiates (spec.tcl block cells), whose views it
+# reads: lefs (views/zuloom.lef), gds, spice (hand schematics); libs:
 # corner -> our Liberty files at that corner.
 proc zu::block_design {} {
     set name [zu::block_spec design]
@@ -24,30 +27,48 @@ proc zu::block_design {} {
     foreach c [dict keys $zu::spec::corners] {
         dict set libs $c [list [file join $zu::root views [zu::spec::corner $c lib]]]
     }
+    set cells [zu::block_spec cells]
+    foreach c $cells { zu::cell_dir $c }
     return [dict create name $name \
         src [file join $zu::root block $name] \
         work [file join $zu::root build block $name] \
         report [file join $zu::root reports block_$name.txt] \
-        corner [zu::block_spec corner] rows [zu::block_spec rows] \
+        corner [zu::block_spec corner] \
+        rows [expr {[zu::block_spec columns] * [zu::block_spec rows]}] \
+        columns [zu::block_spec columns] rows_per_column [zu::block_spec rows] \
+        gate [zu::full_name [zu::block_spec gate]] \
         cell $full pins [zu::cell::roles $short] \
+        cells [lmap c $cells {zu::full_name $c}] \
         lefs [list [file join $zu::root views zuloom.lef]] \
         libs $libs \
-        gds [list [file join $zu::root build cells $short $full.gds]] \
-        spice [list [file join $zu::root cells $short $full.spice]]]
+        gds [lmap c $cells {file join $zu::root build cells $c [zu::full_name $c].gds}] \
+        spice [lmap c $cells {file join $zu::root cells $c [zu::full_name $c].spice}]]
 }
 
 # Where the flow and the sign-off leave things.
 proc zu::block_paths {d} {
     set w [dict get $d work]
     set n [dict get $d name]
-    set res [file join $w results sky130hd $n base]
+    set res [file join $w results sky130hd $n [zu::block_variant $d]]
     return [dict create work $w \
-        sdc [file join $w $n.sdc] flowmk [file join $w flow.mk] flowlog [file join $w flow.log] \
-        results $res logs [file join $w logs sky130hd $n base] \
+        sdc [file join $w $n.sdc] flowmk [file join $w flow.mk] flowlog [file join $w flow.[zu::block_variant $d].log] \
+        results $res logs [file join $w logs sky130hd $n [zu::block_variant $d]] \
         gds [file join $res 6_final.gds] odb [file join $res 6_final.odb] \
         netlist [file join $res 6_final.v] spef [file join $res 6_final.spef] \
         flowsdc [file join $res 6_final.sdc] \
+        def [file join $res 6_final.def] \
         signoff [file join $w signoff] summary [file join $w signoff summary.txt]]
+}
+
+# A variant of the design routed beside it (ORFS FLOW_VARIANT): the design
+# built with one Verilog define, e.g. a fault the gates must catch.  The
+# design as it is: variant base, no define.
+proc zu::block_variant {d} { return [expr {[dict exists $d variant] ? [dict get $d variant] : "base"}] }
+
+# The fault-ungated copy (BRIEF): one latch column's word lines wired to the
+# ungated clock (block/<design>/<design>.v, ZU_FAULT_UNGATED).
+proc zu::block_fault_ungated {d} {
+    return [dict replace $d variant ungated define ZU_FAULT_UNGATED]
 }
 
 proc zu::block_pin {d role} { return [dict get $d pins $role] }

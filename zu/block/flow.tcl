@@ -42,10 +42,12 @@ proc zu::block_flow {d} {
     }
     set p [zu::block_paths $d]
     set w [dict get $p work]
-    foreach sub {results logs objects reports} { file delete -force [file join $w $sub] }
+    foreach sub {results logs objects reports} { file delete -force [file join $w $sub sky130hd [dict get $d name] [zu::block_variant $d]] }
     set cores [expr {[info exists env(NUM_CORES)] && $env(NUM_CORES) ne "" ? $env(NUM_CORES) : 2}]
     set cmd [list env TMPDIR=/tmp ZU_BLOCK_BUILD=$w NUM_CORES=$cores \
-        make -f [file join $env(FLOW_HOME) Makefile] DESIGN_CONFIG=[file join [dict get $d src] config.mk]]
+        make -f [file join $env(FLOW_HOME) Makefile] DESIGN_CONFIG=[file join [dict get $d src] config.mk] \
+        FLOW_VARIANT=[zu::block_variant $d]]
+    if {[dict exists $d define]} { lappend cmd VERILOG_DEFINES=-D[dict get $d define] }
     set here [pwd]
     cd $w
     set rc [catch {exec {*}$cmd >& [dict get $p flowlog]} err]
@@ -65,7 +67,20 @@ proc zu::block_flow {d} {
 
 # `make macro`: inputs from spec.tcl, the flow, the sign-off, the report.
 # Errors (after writing everything) when a gate fails.
+# `make macro` writes the short report into reports/ and the run-mode
+# figure into the README; the gates' build (`make block`, run by `make
+# test`) writes only under build/, so that a test can hold the committed
+# report to what the sources make today.
 proc zu::macro {} {
+    set d [zu::block_design]
+    set rc [catch {zu::block_run $d} text opts]
+    if {[file exists [zu::block_report_built $d]]} { file copy -force [zu::block_report_built $d] [dict get $d report] }
+    if {$rc} { return -options $opts $text }
+    zu::block_readme [dict get $d report]
+    return $text
+}
+
+proc zu::block_build {} {
     return [zu::block_run [zu::block_design]]
 }
 
@@ -83,14 +98,70 @@ proc zu::block_run {d {flow 1}} {
         if {$flow} { zu::block_flow $d }
         set sum [zu::block_signoff $d]
     } err]} {
-        zu::so_spit [dict get $d report] "Block [dict get $d name]: no result: [lindex [split $err \n] 0]\n"
+        file mkdir [dict get [zu::block_paths $d] signoff]
+        zu::so_spit [zu::block_report_built $d] "Block [dict get $d name]: no result: [lindex [split $err \n] 0]\n"
         error $err
     }
     set text [zu::block_report_text $d $sum]
-    zu::so_spit [dict get $d report] $text
-    zu::so_spit [file join [dict get [zu::block_paths $d] signoff] report.txt] $text
+    zu::so_spit [zu::block_report_built $d] $text
     set failed {}
     foreach g [zu::block_gates $d] { if {![dict get $sum $g pass]} { lappend failed $g } }
     if {[llength $failed]} { error "block [dict get $d name]: gates failed: [join $failed {, }]\n$text" }
     return $text
+}
+
+# ---------------------------------------------------------------- fault copies
+
+# A variant of the design (zu::block_variant) routed by the same flow and
+# extracted by Magic as the design is (zu::block_mg_extract), for the gates
+# that must catch it.  Returns {lvs c ext def}: the extraction's netlists,
+# its .ext (instance boxes) and the placement.
+proc zu::block_variant_run {d} {
+    zu::block_check_views $d
+    zu::block_write_inputs $d
+    zu::block_flow $d
+    set p [zu::block_paths $d]
+    set dir [file join [dict get $p work] [zu::block_variant $d] extract]
+    file delete -force $dir
+    file mkdir $dir
+    set name [dict get $d name]
+    zu::run_magic $dir [list zu::block_mg_extract [file normalize [dict get $p gds]] $name $dir]
+    return [dict create lvs [file join $dir $name.lvs.spice] c [file join $dir $name.c.spice] \
+        ext [file join $dir $name.ext] def [dict get $p def]]
+}
+
+# The report the last build wrote (build/block/<design>/signoff/report.txt).
+proc zu::block_report_built {d} {
+    return [file join [dict get [zu::block_paths $d] signoff] report.txt]
+}
+
+# The README's run-mode rows, from a block report: between the markers, a
+# table of the configuration clock's energy per cycle, ours beside the kit
+# flip-flop column.
+proc zu::block_readme_section {report} {
+    set t [zu::so_slurp $report]
+    if {![regexp -line {^runmode-100 clock energy per cycle \(last (\d+) cycles; wire from extraction: clock gate CLK (\S+) fF, word lines (\S+) fF\): zuloom column \(clkgate_1 \+ (\d+) cfglat_1\) (\S+) fJ \(clock source (\S+) \+ supply (\S+)\); \d+ x (\S+) (\S+) fJ \(clock source (\S+) \+ supply (\S+)\)$} $t \
+            -> cyc wclk wwl rows ours osrc osup kit theirs ksrc ksup]} {
+        error "$report has no runmode-100 energy line"
+    }
+    regexp -line {^runmode-100 \((\w+),} $t -> corner
+    set s "| run mode, $corner, one configuration column of $rows bits, configuration clock running, per cycle | clock source | supply | total |\n|---|---:|---:|---:|\n"
+    append s "| zuloom: clkgate_1 + $rows cfglat_1 (GATE low) | $osrc fJ | $osup fJ | **$ours fJ** |\n"
+    append s "| kit: $rows x $kit (each holding its bit) | $ksrc fJ | $ksup fJ | $theirs fJ |\n"
+    append s "\nMeasured in one ngspice run on the routed block's extraction ([file tail $report], `make macro`): the column's cells and nets with the wire capacitance Magic extracted (clock gate CLK $wclk fF, word lines $wwl fF; the kit column's clock on the same word-line wire), averaged over the last $cyc of 100 cycles."
+    return $s
+}
+
+proc zu::block_readme_markers {} {
+    return [list "<!-- runmode: written by zu::macro from reports/block_*.txt; do not edit -->" "<!-- end of runmode -->"]
+}
+
+proc zu::block_readme {report} {
+    set readme [file join $zu::root README.md]
+    set text [zu::so_slurp $readme]
+    lassign [zu::block_readme_markers] begin end
+    set a [string first $begin $text]; set b [string first $end $text]
+    if {$a < 0 || $b < $a} { error "README.md lacks the runmode markers" }
+    zu::so_spit $readme "[string range $text 0 [expr {$a + [string length $begin] - 1}]]\n[zu::block_readme_section $report]\n[string range $text $b end]"
+    return $readme
 }

@@ -36,7 +36,7 @@ proc zu::block_flowmk_text {d} {
     append t "# block/[dict get $d name]/config.mk; do not edit.  Corner $c.\n"
     foreach {k v} [list ZU_CORNER $c ZU_SDC [dict get $p sdc] ZU_RCX_RULES [zu::block_rcx_rules $c] \
             ZU_CELL_LEFS [join [dict get $d lefs]] ZU_CELL_LIBS [join [dict get $d libs $c]] \
-            ZU_CELL_GDS [join [dict get $d gds]]] {
+            ZU_CELL_GDS [join [dict get $d gds]] ZU_SYNTH_LIBS [join [zu::block_synth_libs $d]]] {
         append t [format "%-12s = %s\n" $k $v]
     }
     return $t
@@ -46,8 +46,41 @@ proc zu::block_write_inputs {d} {
     set p [zu::block_paths $d]
     file mkdir [dict get $p work]
     zu::so_spit [dict get $p sdc] [zu::block_sdc_text $d]
+    foreach l [dict get $d libs [dict get $d corner]] s [zu::block_synth_libs $d] { zu::block_synth_lib $l $s }
     zu::so_spit [dict get $p flowmk] [zu::block_flowmk_text $d]
     return [list [dict get $p sdc] [dict get $p flowmk]]
+}
+
+# Synthesis reads a copy of our Liberty in which every three-state output is
+# an inout: Yosys's `check -assert` (ORFS synth.tcl) takes two tri-state
+# drivers on one track for conflicting drivers, since its Liberty reader
+# ignores three_state (KIT-NOTES).  Only synthesis reads the copy; every
+# later step, and STA, reads the Liberty itself.
+proc zu::block_synth_libs {d} {
+    set w [dict get [zu::block_paths $d] work]
+    return [lmap l [dict get $d libs [dict get $d corner]] {file join $w synth_[file tail $l]}]
+}
+
+proc zu::block_synth_lib {in out} {
+    set t [zu::so_slurp $in]
+    set res ""; set pos 0; set n 0
+    foreach m [regexp -all -inline -indices {\mpin\s*\(\s*"?\w+"?\s*\)\s*\x7b} $t] {
+        set open [lindex $m 1]
+        if {$open < $pos} continue
+        set close [zu::lib::brace_end $t $open]
+        set body [string range $t $open $close]
+        if {[regexp {\mthree_state\s*:} $body]} {
+            if {![regsub {direction\s*:\s*"?output"?\s*;} $body {direction : "inout";} body]} {
+                error "$in: a three-state pin without direction output"
+            }
+            incr n
+        }
+        append res [string range $t $pos [expr {$open - 1}]] $body
+        set pos [expr {$close + 1}]
+    }
+    append res [string range $t $pos end]
+    zu::so_spit $out $res
+    return $n
 }
 
 # flow.mk read back: ZU_* name -> value.

@@ -72,6 +72,15 @@ proc zu::block_gds_real {bytes} {
 
 # ---------------------------------------------------------------- LVS
 
+# Inside Magic: one extraction of the merged GDS, written twice: devices and
+# nets for netgen (<top>.lvs.spice), and with every capacitance
+# (<top>.c.spice) for the clock walk's budget and the run-mode bench.
+proc zu::block_mg_extract {gds top dir} {
+    zu::extract_cell $gds $top $dir lvs
+    magic::ext2spice cthresh 0
+    magic::ext2spice -o [file join $dir $top.c.spice]
+}
+
 # The routed netlist with power, from the final database.
 proc zu::block_write_pwr_verilog {d out} {
     set p [zu::block_paths $d]
@@ -153,7 +162,18 @@ proc zu::block_verilog_swap {d in out} {
         error "$in: first $cell has no .$pd() or .$pr()"
     }
     if {$nd eq $nr} { error "$in: $pd and $pr of the first $cell share a net" }
-    set new [string map [list ".$pd\($nd\)" ".$pd\($nr\)" ".$pr\($nr\)" ".$pr\($nd\)"] $inst]
+    # each connection rewritten in place (an escaped name ends with a space:
+    # `.D(\bl_b[0] )`), the later one first so the earlier's indices hold
+    set new $inst
+    set at {}
+    foreach {pin net} [list $pd $nr $pr $nd] {
+        regexp -indices "\\.$pin\\((\[^)\]*)\\)" $new -> span
+        lappend at [list [lindex $span 0] [lindex $span 1] $net]
+    }
+    foreach a [lsort -integer -decreasing -index 0 $at] {
+        lassign $a i j net
+        set new [string replace $new $i $j "$net "]
+    }
     zu::so_spit $out [string replace $t {*}$m $new]
     return [list $nd $nr]
 }
@@ -234,9 +254,26 @@ proc zu::block_signoff {d} {
     set lv [file join $so lvs]
     file mkdir $lv
     set pwrv [zu::block_write_pwr_verilog $d [file join $lv $name.pwr.v]]
-    zu::run_magic $lv [list zu::extract_cell [file normalize [dict get $p gds]] $name $lv lvs]
+    zu::run_magic $lv [list zu::block_mg_extract [file normalize [dict get $p gds]] $name $lv]
     set l [zu::block_netgen $d [file join $lv $name.lvs.spice] $pwrv [file join $lv $name.lvs.txt]]
     dict set sum lvs [dict merge $l [dict create faults [expr {[dict get $l pass] ? {} : [list "netgen: [dict get $l final]" {*}[dict get $l failed]]}]]]
+
+    # The clock, in the same extraction: where it goes, what it costs.
+    set cnet [file join $lv $name.c.spice]
+    set names [zu::block_inst_names [file join $lv $name.ext] [dict get $p def] [zu::block_cellbox $d]]
+    set w [zu::block_clock_walk $cnet $d $names]
+    dict set sum clock_walk [dict create text [zu::block_walk_text $w] faults [dict get $w faults] pass [expr {![llength [dict get $w faults]]}]]
+    set b [zu::block_clock_budget $w [zu::block_net_caps $cnet $name] $d]
+    dict set sum clock_budget [dict merge $b [dict create pass [expr {![llength [dict get $b faults]]}]]]
+
+    # runmode-100: one column of the extraction in run mode beside kit
+    # flip-flops, in one ngspice run.
+    set rm [zu::blockrun::run $d [dict create c $cnet ext [file join $lv $name.ext] def [dict get $p def]] [file join $so runmode]]
+    set held [expr {[dict get $rm verdict] eq "held"}]
+    dict set sum runmode [dict merge $rm [dict create faults [expr {$held ? {} : [list [dict get $rm verdict]]}] pass $held]]
+
+    # The cells the routed netlist holds, by kind.
+    dict set sum cells [zu::block_cell_counts [dict get $p netlist] $name]
 
     # The merge saw a GDS for every LEF cell (ours included).
     set merge [file join [dict get $p logs] 6_1_merge.log]

@@ -56,6 +56,16 @@ foreach zu_i $zu_insts {
     report_checks -to $zu_d -path_delay max -format full -digits 4
     puts "ZU-END latch"
 }
+# Every pin of every zuloom instance: constrained (finite slack both ways)
+# or carrying a clock.
+foreach zu_x [get_cells -hierarchical -filter "ref_name =~ zuloom__*" *] {
+    foreach zu_p [get_pins -of_objects $zu_x] {
+        set zu_dir [get_property $zu_p direction]
+        if {$zu_dir ni {input output tristate}} continue
+        puts [list ZU-PIN [get_full_name $zu_x] [get_property $zu_x ref_name] [get_property $zu_p lib_pin_name] $zu_dir \
+            [get_property $zu_p slack_max] [get_property $zu_p slack_min] [llength [get_property $zu_p clocks]]]
+    }
+}
 # One arc of our cell, as STA computes it: proof it reads our Liberty.
 set zu_i [lindex [lsort [lmap zu_x $zu_insts {get_full_name $zu_x}]] 0]
 if {$zu_i ne ""} {
@@ -105,14 +115,19 @@ proc zu::block_finite {v} {
 # ({pin group slack}), unconstrained (endpoints in group unconstrained),
 # violators (lines), latches (count), latch (name -> {D {pin max min
 # clocks} RB {...} EN {...} margin m borrow b slack s}, by role), arc (the
-# delays STA gives one latch's EN->Q arc, rise and fall).
+# delays STA gives one latch's EN->Q arc, rise and fall), pins (every pin of
+# every zuloom instance: {inst cell pin dir max min clocks}).
 proc zu::block_sta_parse {out} {
     set r [dict create wns_max none wns_min none check_setup {} endpoints_max {} endpoints_min {} \
-        unconstrained {} violators {} latches 0 latch {} arc {}]
+        unconstrained {} violators {} latches 0 latch {} arc {} pins {}]
     if {[regexp -line {^worst slack max (\S+)} $out -> v]} { dict set r wns_max [zu::block_num $v] }
     if {[regexp -line {^worst slack min (\S+)} $out -> v]} { dict set r wns_min [zu::block_num $v] }
     if {[regexp -line {^ZU-LATCHES (\d+)} $out -> n]} { dict set r latches $n }
     foreach line [split $out \n] {
+        if {[string match "ZU-PIN *" $line]} {
+            lassign [lrange $line 1 end] inst ref pin dir mx mn nc
+            dict lappend r pins [dict create inst $inst cell $ref pin $pin dir $dir max [zu::block_num $mx] min [zu::block_num $mn] clocks $nc]
+        }
         if {[string match "ZU-LATCH *" $line]} {
             lassign [lrange $line 1 end] name role pin mx mn nc
             dict set r latch $name $role [dict create pin $pin max [zu::block_num $mx] min [zu::block_num $mn] clocks $nc]
@@ -179,6 +194,8 @@ proc zu::block_slack_verdict {what value} {
 #  - as many latches as the design has rows; each data (D) and clear (RB)
 #    pin constrained both ways (finite setup- and hold-side slack), each
 #    enable (EN) carrying a clock
+#  - every pin of every zuloom instance constrained both ways (finite
+#    setup- and hold-side slack through it) or reached by a clock
 #  - check_setup -verbose silent, no unconstrained endpoint, no violator
 # d: the design (its rows; its pins, by which each fault names a pin).
 proc zu::block_timing_faults {r d} {
@@ -205,6 +222,13 @@ proc zu::block_timing_faults {r d} {
         if {![dict exists $e margin]} { lappend bad "$n: no setup path to D reported"; continue }
         if {[catch {zu::block_slack_verdict "$n closing-edge margin" [dict get $e margin]} err]} { lappend bad $err }
     }
+    foreach p [dict get $r pins] {
+        if {[dict get $p clocks] > 0} continue
+        if {![zu::block_finite [dict get $p max]] || ![zu::block_finite [dict get $p min]]} {
+            lappend bad "[dict get $p inst]/[dict get $p pin] ([dict get $p cell]): unconstrained and unclocked (slack [dict get $p max] / [dict get $p min])"
+        }
+    }
+    if {![llength [dict get $r pins]]} { lappend bad "no pin of a zuloom cell timed" }
     foreach l [dict get $r check_setup] { lappend bad "check_setup: $l" }
     foreach p [lsort -unique [dict get $r unconstrained]] { lappend bad "unconstrained endpoint $p" }
     foreach l [dict get $r violators] { lappend bad "violator: $l" }

@@ -1,4 +1,4 @@
-# PRE_PDN_TCL / PRE_CTS_TCL of the configuration column: lift dont_touch from
+# PRE_PDN_TCL / PRE_CTS_TCL of the configuration slice: lift dont_touch from
 # every instance that has it, remembering which, so that the POST hook
 # (restore_dont_touch.tcl, same OpenROAD process) sets it back.  PDN's
 # global_connect skips dont_touch instances (they would get no power), and

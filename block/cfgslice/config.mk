@@ -1,11 +1,11 @@
-# block/cfgcol/config.mk -- OpenROAD-flow-scripts (sky130hd) set-up of the
-# configuration column.  Run through `make macro` (zu::macro in zu/block/flow.tcl),
+# block/cfgslice/config.mk -- OpenROAD-flow-scripts (sky130hd) set-up of the
+# configuration slice.  Run through `make macro` (zu::macro in zu/block/flow.tcl),
 # which first writes the SDC and flow.mk from spec.tcl into the build folder
 # and then runs the flow there, outside $FLOW_HOME:
-#   cd build/block/cfgcol && TMPDIR=/tmp make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/../../../block/cfgcol/config.mk
+#   cd build/block/cfgslice && TMPDIR=/tmp make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/../../../block/cfgslice/config.mk
 ZU_BLOCK_SRC   := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 ZU_ROOT        ?= $(abspath $(ZU_BLOCK_SRC)/../..)
-ZU_BLOCK_BUILD ?= $(ZU_ROOT)/build/block/cfgcol
+ZU_BLOCK_BUILD ?= $(ZU_ROOT)/build/block/cfgslice
 ifeq ($(wildcard $(ZU_BLOCK_BUILD)/flow.mk),)
   $(error no $(ZU_BLOCK_BUILD)/flow.mk: run `make macro`, which writes it from spec.tcl)
 endif
@@ -14,10 +14,10 @@ endif
 # corner's Liberty), ZU_CELL_GDS.
 include $(ZU_BLOCK_BUILD)/flow.mk
 
-export DESIGN_NAME     = cfgcol
-export DESIGN_NICKNAME = cfgcol
+export DESIGN_NAME     = cfgslice
+export DESIGN_NICKNAME = cfgslice
 export PLATFORM        = sky130hd
-export VERILOG_FILES   = $(ZU_BLOCK_SRC)/cfgcol.v
+export VERILOG_FILES   = $(ZU_BLOCK_SRC)/cfgslice.v
 export SDC_FILE        = $(ZU_SDC)
 
 # Our cell's views: LEF (views/zuloom.lef), Liberty (views/, the flow corner),
@@ -25,6 +25,10 @@ export SDC_FILE        = $(ZU_SDC)
 export ADDITIONAL_LEFS = $(ZU_CELL_LEFS)
 export ADDITIONAL_LIBS = $(ZU_CELL_LIBS)
 export ADDITIONAL_GDS  = $(ZU_CELL_GDS)
+# Synthesis alone reads a copy of our Liberty with tbuf_2's Z as an inout
+# (ZU_SYNTH_LIBS, zu::block_synth_lib): Yosys's `check -assert` takes the
+# two drivers of a track for conflicting drivers (it ignores three_state).
+do-yosys do-yosys-canonicalize: export LIB_FILES = $(PLATFORM_DIR)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $(ZU_SYNTH_LIBS)
 
 # The final SPEF is extracted with the kit's OpenRCX deck of the flow corner
 # (rules.openrcx.sky130A.<nom|max|min>.calibre).  The platform's config.mk,
