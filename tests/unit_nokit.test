@@ -68,13 +68,13 @@ foreach bad {unset empty} {
     # Not `make test` nor tests/all.tcl: they run this very file, and a
     # broken kit check would make them recurse.  `make test` needs the same
     # `kit` target as every target here.
-    foreach target {leaf leaves check char views macro all kit} {
+    foreach target {leaf leaves check char views macro block all kit} {
         test nokit-$bad-make-$target "PDK_ROOT $bad: make $target says nokit" -body {
             nokit_stops $bad make --no-print-directory $target
         } -result stops
     }
 
-    foreach cmd {kit_root {write_verilog views} {write_lef views} {char tt views} macro nosuchcommand} {
+    foreach cmd {kit_root {write_verilog views} {write_lef views} {char tt views} macro block_build nosuchcommand} {
         test nokit-$bad-cli-[lindex $cmd 0] "PDK_ROOT $bad: tclsh zu/cli.tcl $cmd says nokit" -body {
             nokit_stops $bad $nk_tclsh zu/cli.tcl {*}$cmd
         } -result stops
