@@ -109,15 +109,15 @@ proc zu::spice::measures {out} {
 }
 
 # The lines that load a corner's models and set its temperature (spec.tcl
-# corners; the kit's combined library, read where it lies).
+# corners; the kit's combined library, read where it lies, through a
+# cut-down library of the devices the decks use: zu/char/models.tcl).
 # models (combined or ngspice) and model (the process section) may be
 # given, else the corner's own: its temperature stays.
 proc zu::spice::corner_lines {corner {models {}} {model {}}} {
     set c [zu::spec::corner $corner]
     if {$models eq ""} { set models [expr {[dict exists $c models] ? [dict get $c models] : "combined"}] }
     if {$model eq ""} { set model [dict get $c model] }
-    set lib [dict get [list combined [zu::kit models] ngspice [zu::kit ngmodels]] $models]
-    return ".lib \"$lib\" $model\n.temp [dict get $c temp]\n"
+    return ".include \"[zu::spice::model_lib $models $model]\"\n.temp [dict get $c temp]\n"
 }
 
 # A PWL vector for `alter @src[pwl] = [ ... ]` from a start value and a list
