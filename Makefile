@@ -15,7 +15,7 @@ ZU      := tclsh zu/cli.tcl
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc zuloom.tcl
 CELLS   := $(notdir $(wildcard cells/*))
 
-.PHONY: all setup leaf leaves check char views macro test clean kit
+.PHONY: all setup leaf leaves check char views macro test clean kit rebuild-views test-rebuild test-macro
 
 # The main job: every library view, then the routed block.
 all: setup views macro
@@ -43,43 +43,53 @@ check: leaf build/views/.done
 # Each run prints the transients it ran and the time it took (by group: a
 # zuloom cell beside its kit peer), then its report: each cell beside its
 # peer, and how far each peer lands from the kit's own Liberty (the
-# characterizer's calibration).
+# characterizer's calibration).  Characterization is a pool of jobs (a
+# group at a corner, a group in a calibration model set), NUM_CORES at a
+# time, one ngspice thread each (zu/char/pool.tcl).
 char: leaves
 	$(ZU) char $(CORNER) views
 	@cat reports/char_$(CORNER).txt
 
 views: leaves
 	$(ZU) write_lef views
-	$(MAKE) -j3 $(addprefix char-,$(CORNERS)) OUT=views
+	$(ZU) char_corners "$(CORNERS)" views
+	@for c in $(CORNERS); do cat reports/char_$$c.txt; done
 	$(ZU) write_verilog views
 	$(ZU) datasheets
-
-# Corners side by side: one ngspice process (one thread) per corner.
-char-%:
-	$(ZU) char $* $(OUT)
-	@cat $(if $(filter views,$(OUT)),reports,$(OUT))/char_$*.txt
 
 # Rebuild every view into build/views; the rebuild gate compares it with views/.
 SOURCES := spec.tcl zuloom.tcl $(wildcard zu/*.tcl zu/*/*.tcl zu/*/*.py) $(wildcard cells/*/*.tcl cells/*/*.spice cells/*/*.v)
 build/views/.done: $(SOURCES)
 	$(MAKE) leaves
+	$(MAKE) rebuild-views
+
+# The views from the leaves as they are (build/views/.done makes them first).
+rebuild-views:
 	mkdir -p build/views
 	$(ZU) write_lef build/views
-	$(MAKE) -j3 $(addprefix char-,$(CORNERS)) OUT=build/views
+	$(ZU) char_corners "$(CORNERS)" build/views
+	@for c in $(CORNERS); do cat build/views/char_$$c.txt; done
 	$(ZU) write_verilog build/views
-	touch $@
+	touch build/views/.done
 
 macro: kit
 	$(ZU) macro
 
 # The gates check what the build left; a build that fails leaves files
 # missing, and the gates that need them fail by name, so the run always ends
-# with its count.
+# with its count.  The leaves first; then the view rebuild and the routed
+# block side by side (the block reads the committed views/ and the leaves,
+# not build/views), sharing the cores; then the gates.
 test: setup kit
 	rm -f build/views/.done
-	-$(MAKE) build/views/.done
-	-$(MAKE) macro
+	-$(MAKE) leaves
+	-$(MAKE) --no-print-directory -j2 --output-sync=target test-rebuild test-macro
 	tclsh tests/all.tcl
+
+test-rebuild:
+	-$(MAKE) rebuild-views
+test-macro:
+	-$(MAKE) macro
 
 clean:
 	rm -rf build

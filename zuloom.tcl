@@ -6,7 +6,8 @@
 #   layout/   row template, painting primitives, zu::leaf, extraction
 #   signoff/  DRC arrays, LVS, LEF and pin access, damage copies, benches
 #             after extraction (function, run mode), not-a-kit XOR
-#   char/     characterization (one ngspice session a corner), its report,
+#   char/     characterization (jobs over the cores, one ngspice session a
+#             group), its report,
 #             the independent benches' driver
 #   views/    Liberty, linear models, Verilog, datasheets
 #   block/    the routed block

@@ -1,13 +1,14 @@
 # zu/char/engine.tcl -- characterization: every zuloom leaf beside its kit
-# peer (zu/char/netlist.tcl), simulated in ngspice, one process (one
-# thread) at a time a corner.  Each leaf and its peer form a group with a
-# process and a circuit of its own, which loads the models once: a group's
-# transients simulate only its two cells, side by side, so that a corner
-# costs the sum of what each cell needs (a buffer needs no bisection of
-# constraints), not the number of cells times the longest cell's needs.
+# peer (zu/char/netlist.tcl), simulated in ngspice.  Each leaf and its peer
+# form a group with a process and a circuit of its own, which loads the
+# models once: a group's transients simulate only its two cells, side by
+# side, so that a corner costs the sum of what each cell needs (a buffer
+# needs no bisection of constraints), not the number of cells times the
+# longest cell's needs.  The groups (and a calibrated corner's model sets)
+# are jobs that run side by side over the cores (zu/char/pool.tcl).
 #
-#   zu::char corner outdir   -> outdir/<lib of corner> (zuloom cells only),
-#                               the figure report, build/char/<corner>/results.tcl
+#   zu::char corner outdir ?cells?  -> outdir/<lib of corner> (zuloom cells only),
+#                                      the figure report, build/char/<corner>/results.tcl
 #
 # How a group is characterized follows its leaf's kind (definition):
 # zu/char/latch.tcl, zu/char/combinational.tcl.  Conventions are the kit's (read from
@@ -18,7 +19,8 @@
 # seconds and farads; the Liberty writer converts to the kit's units.
 namespace eval zu::char {
     variable nsim 0
-    # The corner being characterized (set by zu::char::characterize).
+    # The corner being characterized (set by the job: zu::char::group_job,
+    # zu::char::scale_job).
     variable corner tt
     # Settling time over the spec's (zu::char::spacing): 1 but in calibration runs.
     variable window_scale 1.0
@@ -547,68 +549,106 @@ proc zu::char::grid {kitlib peer delay_arc {constraint_arc {}}} {
     return $g
 }
 
-# ---- the whole run -------------------------------------------------------------------
+# ---- the whole run: jobs -----------------------------------------------------------
+# A corner's characterization is a set of jobs, each an ngspice process (one
+# thread) and a run folder of its own, run side by side over the machine's
+# cores by zu::char::pool (zu/char/pool.tcl):
+#   <group>     one group at the corner: every figure of its kind
+#   <group>@<v> a corner calibrated by model ratios: the group's coarse delay
+#               grid in model set v of the corner's scale (after <group>,
+#               whose grid and sequence it reruns)
+# and a finishing step a corner (zu::char::assemble, zu::char::finish) that
+# merges them in group order.  One process a group, not one a corner: a deck
+# loaded into a process that has loaded others costs about 5 s more for
+# each of them (the library parsed again, remcirc or not).
 
-# Characterize the groups at a corner, one ngspice process a group; returns
-# {corner .. groups {name {...}} cells {full {...}}} in SI units.
-proc zu::char::characterize {corner dir groups} {
+# One group at a corner, in run folder dir.  Returns {res <the kind's
+# result> transients n seconds s}.
+proc zu::char::group_job {corner dir g} {
     variable nsim
     set ::zu::char::corner $corner
+    set vdd [zu::spec::corner $corner vdd]
+    set t0 [clock milliseconds]
+    # the circuits by group name, kept for a kind that selects its extra ones
+    lassign [zu::char::open_groups $dir $corner [list $g]] S circuits
+    variable circ $circuits
+    try {
+        set nsim 0
+        zu::char::select $S $circ $g
+        set kitlib [zu::lib::kit_cell $corner [dict get [lindex [dict get $g duts] 1] cell]]
+        # A cell whose characterization fails stops its corner by name;
+        # nothing of the corner is written (zu::char::pool), so every
+        # other cell's views stay as they were.
+        if {[catch {zu::char::[dict get $g kind]::characterize $S $g $kitlib $vdd} res]} {
+            error "characterization of [dict get $g name] at $corner failed: $res"
+        }
+    } finally {
+        zu::spice::close_session $S
+    }
+    return [dict create res $res transients $nsim seconds [expr {([clock milliseconds] - $t0) / 1000.0}]]
+}
+
+# Model set v of a corner's calibration for one group, in run folder dir;
+# res is the group's own job's result (its grid and sequence).  Returns
+# {grids <one list of coarse-grid points a cell> transients n seconds s}.
+proc zu::char::scale_job {corner dir g res v} {
+    variable nsim
+    set ::zu::char::corner $corner
+    set vdd [zu::spec::corner $corner vdd]
+    set models [dict get [zu::spec::corner $corner] scale $v]
+    set t0 [clock milliseconds]
+    set nsim 0
+    set grids [zu::char::scale::run $dir $corner $g $res $v $models $vdd]
+    return [dict create grids $grids transients $nsim seconds [expr {([clock milliseconds] - $t0) / 1000.0}]]
+}
+
+# The corner's results from its jobs' (jobs: job name -> what the job
+# returned), in group order: {corner .. groups {name {...}} cells {full
+# {...}}} in SI units, as the Liberty writer and the report read them.
+proc zu::char::assemble {corner groups jobs} {
     set c [zu::spec::corner $corner]
     set vdd [dict get $c vdd]
     set cells {}
     set gdata {}
+    set raw {}
     foreach g $groups {
-        # one ngspice process a group, one after another: a deck loaded
-        # into a process that has loaded others costs about 5 s more for
-        # each of them (the library parsed again, remcirc or not), so one
-        # process for a corner's six decks spent two minutes loading them
-        set t0 [clock milliseconds]
-        # the circuits by group name, kept for a kind that selects its extra ones
-        lassign [zu::char::open_groups $dir $corner [list $g]] S circuits
-        variable circ $circuits
-        try {
-            set nsim 0
-            zu::char::select $S $circ $g
-            set kitlib [zu::lib::kit_cell $corner [dict get [lindex [dict get $g duts] 1] cell]]
-            # A cell whose characterization fails stops the run by name;
-            # nothing of the corner is written (zu::char::finish), so every
-            # other cell's views stay as they were.
-            if {[catch {zu::char::[dict get $g kind]::characterize $S $g $kitlib $vdd} res]} {
-                error "characterization of [dict get $g name] at $corner failed: $res"
-            }
-            set gd [dict get $res group]
-            dict set gd transients $nsim
-            dict set gd seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
-            dict set gd kind [dict get $g kind]
-            dict set gd members [lmap d [dict get $g duts] {dict get $d cell}]
-            dict set gdata [dict get $g name] $gd
-            dict set raw [dict get $g name] $res
-            foreach d [dict get $g duts] r [dict get $res cells] {
-                dict set cells [dict get $d cell] [dict merge $r [dict create cell [dict get $d cell] \
-                    group [dict get $g name] kind [dict get $g kind] area [dict get $d area] kit [dict get $d kit] \
-                    source [dict get $d source] devices [dict get $d devices] pins [dict get $d pins]]]
-            }
-        } finally {
-            zu::spice::close_session $S
+        set name [dict get $g name]
+        set j [dict get $jobs $name]
+        set res [dict get $j res]
+        set gd [dict get $res group]
+        dict set gd transients [dict get $j transients]
+        dict set gd seconds [dict get $j seconds]
+        dict set gd kind [dict get $g kind]
+        dict set gd members [lmap d [dict get $g duts] {dict get $d cell}]
+        dict set gdata $name $gd
+        dict set raw $name $res
+        foreach d [dict get $g duts] r [dict get $res cells] {
+            dict set cells [dict get $d cell] [dict merge $r [dict create cell [dict get $d cell] \
+                group $name kind [dict get $g kind] area [dict get $d area] kit [dict get $d kit] \
+                source [dict get $d source] devices [dict get $d devices] pins [dict get $d pins]]]
         }
     }
-    # a corner calibrated by model ratios: each group's delay grid again in
-    # each other model set, one ngspice session a set (zu::char::scale)
+    # a corner calibrated by model ratios: each group's delay grid in each
+    # other model set (zu::char::scale), one job a group and set
     if {[dict exists $c scale]} {
-        set t0 [clock milliseconds]
-        set n0 $nsim
-        set nsim 0
-        set scaled [zu::char::scale::run $dir $corner $groups $raw $vdd]
+        set n 0
+        set secs 0.0
         foreach g $groups {
             set name [dict get $g name]
+            set grids {}
+            dict for {v models} [dict get $c scale] {
+                set j [dict get $jobs $name@$v]
+                dict set grids $v [dict get $j grids]
+                incr n [dict get $j transients]
+                set secs [expr {$secs + [dict get $j seconds]}]
+            }
             dict set gdata $name scaled [dict get $c scale]
-            foreach d [dict get $g duts] r [dict get $scaled $name] {
+            foreach d [dict get $g duts] r [zu::char::scale::rescale [dict get $raw $name] $grids] {
                 dict set cells [dict get $d cell] grid [dict get $r grid]
             }
         }
-        dict set gdata [lindex [dict keys $gdata] 0] calibration_transients $nsim
-        dict set gdata [lindex [dict keys $gdata] 0] calibration_seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
+        dict set gdata [lindex [dict keys $gdata] 0] calibration_transients $n
+        dict set gdata [lindex [dict keys $gdata] 0] calibration_seconds $secs
     }
     set total 0
     dict for {n gd} $gdata {
@@ -623,18 +663,23 @@ proc zu::char::characterize {corner dir groups} {
 
 # zu::char corner outdir ?cells?: extraction, simulation, Liberty, report.
 # cells: the leaves to characterize (every leaf by default).  Nothing in
-# outdir is written unless every cell was characterized.
+# outdir is written unless every cell was characterized.  The jobs run over
+# NUM_CORES processes (zu::char::pool).
 proc zu::char {corner outdir args} {
-    zu::spec::corner $corner
-    zu::need_tool ngspice magic
-    set cells [expr {[llength $args] ? $args : [zu::cells]}]
-    foreach cell $cells { zu::cell_dir $cell }
-    set dir [zu::build_dir char $corner]
-    set t0 [clock milliseconds]
-    set groups [zu::char::layout_groups $dir $cells]
-    set out [zu::char::finish $corner $outdir $dir $groups]
+    return [zu::char::pool [list $corner] $outdir $args]
+}
+
+# zu::char_corners {corners} outdir ?cells?: every corner named, their jobs
+# in one pool, so that the cores stay busy to the end of the last one.
+proc zu::char_corners {corners outdir args} {
+    return [zu::char::pool $corners $outdir $args]
+}
+
+# The lines a corner's run prints: its files, its transients, and each
+# group's transients and seconds (its job's own time, model load included).
+proc zu::char::summary {corner out wall} {
     set data [zu::char::results $corner]
-    set lines [list $out [format "zu::char %s: %d transients in %.1f s in all" $corner [dict get $data transients] [expr {([clock milliseconds] - $t0) / 1000.0}]]]
+    set lines [list $out [format "zu::char %s: %d transients in %.1f s in all" $corner [dict get $data transients] $wall]]
     dict for {n gd} [dict get $data groups] {
         lappend lines [format "  group %-10s (%s, %s): %d transients, %.1f s" $n [dict get $gd kind] [join [dict get $gd members] { beside }] [dict get $gd transients] [dict get $gd seconds]]
         if {[dict exists $gd calibration_transients]} {
@@ -652,8 +697,9 @@ proc zu::char::results {corner} {
     return $d
 }
 
-proc zu::char::finish {corner outdir dir groups} {
-    set data [zu::char::characterize $corner $dir $groups]
+# The Liberty and the report of a corner whose every job is done (data:
+# zu::char::assemble); its results are kept in dir/results.tcl.
+proc zu::char::finish {corner outdir dir data} {
     dict for {full c} [dict get $data cells] {
         dict set data cells $full lib [zu::char::[dict get $c kind]::derive $c [dict get $data groups [dict get $c group]] [dict get $data vdd]]
     }
@@ -749,19 +795,19 @@ proc zu::char::leakage_lib {states} {
 # grid of slews and loads (first, middle and last of each: the ratio
 # base x num / (den x main) is smooth over the grid), and each point's
 # ratio is interpolated bilinearly in log slew and log load.  Each model
-# set runs in ngspice sessions of its own, one a group (one library a
-# process: a session that had read the combined library found no ngspice
-# devices).
+# set runs in ngspice sessions of its own, one a group, each a job of its
+# own (one library a process: a session that had read the combined library
+# found no ngspice devices).
 namespace eval zu::char::scale {}
 
 # The coarse indices of a grid axis of n points.
 proc zu::char::scale::coarse {n} { return [lsort -integer -unique [list 0 [expr {$n / 2}] [expr {$n - 1}]]] }
 
-# Every model set of the corner's scale, every group's coarse delay grid.
-# Returns group name -> the cells' results with their grids scaled.
-proc zu::char::scale::run {dir corner groups raw vdd} {
-    set spec [dict get [zu::spec::corner $corner] scale]
-    set grids {}
+# Model set v (models: {set section}) of the corner's scale, one group's
+# coarse delay grid, in an ngspice session of its own; res is the group's
+# own result (its grid and sequence).  Returns one list of coarse points a
+# cell.
+proc zu::char::scale::run {dir corner g res v models vdd} {
     # The older models' ss drive an output more weakly than the combined
     # ss that settle_s_per_f was set by (cfglat_1's Q at 100 C and 333 fF
     # ended 3 % short of the rail): 1.5 times the load's settling time
@@ -770,39 +816,21 @@ proc zu::char::scale::run {dir corner groups raw vdd} {
     # the 20 % its enable's transition is measured from (ebufn_2 at ss,
     # with both doubled).  Only delays and transitions come from these runs.
     set zu::char::window_scale 1.5
+    set vg [dict replace [dict remove $g extra] name [dict get $g name]@$v models $models]
+    lassign [zu::char::open_groups $dir $corner [list $vg]] S circ
     try {
-        return [zu::char::scale::run_sets $dir $corner $groups $raw $vdd $spec]
+        zu::char::select $S $circ $vg
+        set gd [dict get $res group]
+        lassign [dict get $gd gridseq] seq out
+        set slews [dict get $gd slews]; set loads [dict get $gd loads]
+        if {[dict exists $gd load_offset]} { set loads [lmap l $loads {expr {max(0.0, $l - [dict get $gd load_offset])}}] }
+        set cs [lmap i [zu::char::scale::coarse [llength $slews]] {lindex $slews $i}]
+        set cl [lmap j [zu::char::scale::coarse [llength $loads]] {lindex $loads $j}]
+        return [zu::char::grid_runs $S $vg $seq $out $cs $cl $vdd]
     } finally {
+        zu::spice::close_session $S
         set zu::char::window_scale 1.0
     }
-}
-
-proc zu::char::scale::run_sets {dir corner groups raw vdd spec} {
-    set grids {}
-    dict for {v models} $spec {
-        foreach g $groups {
-            set vg [dict replace [dict remove $g extra] name [dict get $g name]@$v models $models]
-            lassign [zu::char::open_groups $dir $corner [list $vg]] S circ
-            try {
-                zu::char::select $S $circ $vg
-                set gd [dict get $raw [dict get $g name] group]
-                lassign [dict get $gd gridseq] seq out
-                set slews [dict get $gd slews]; set loads [dict get $gd loads]
-                if {[dict exists $gd load_offset]} { set loads [lmap l $loads {expr {max(0.0, $l - [dict get $gd load_offset])}}] }
-                set cs [lmap i [zu::char::scale::coarse [llength $slews]] {lindex $slews $i}]
-                set cl [lmap j [zu::char::scale::coarse [llength $loads]] {lindex $loads $j}]
-                dict set grids [dict get $g name] $v [zu::char::grid_runs $S $vg $seq $out $cs $cl $vdd]
-            } finally {
-                zu::spice::close_session $S
-            }
-        }
-    }
-    set out {}
-    foreach g $groups {
-        set name [dict get $g name]
-        dict set out $name [zu::char::scale::rescale [dict get $raw $name] [dict get $grids $name]]
-    }
-    return $out
 }
 
 proc zu::char::scale::rescale {res grids} {

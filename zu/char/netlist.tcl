@@ -60,42 +60,33 @@ proc zu::char::lef_area {lef macro} {
     return [expr {$w * $h}]
 }
 
-# The groups of a run: one a zuloom leaf, holding the leaf and its kit peer,
-# each extracted with capacitance into dir.  A group's members share one
-# stimulus program (the leaf's kind and pins; the peer's pins mapped by the
-# definition), and only they are simulated in its transients.  A leaf whose
-# layout or definition is missing stops the run with an error naming it.
-# Returns a list of group dicts {name kind ours roles duts}.
-proc zu::char::layout_groups {dir cells} {
-    set groups {}
-    set kitgds_done {}
-    foreach cell $cells {
-        if {[catch {zu::cell::get $cell} err]} { error "characterization of $cell: $err" }
-        set full [zu::full_name $cell]
-        set bdir [file join $zu::root build cells $cell]
-        set gds [file join $bdir $full.gds]
-        if {![file exists $gds]} { error "characterization of $cell: no layout $gds: run `make leaf CELL=$cell` first" }
-        zu::run_magic $dir [list zu::extract_cell $gds $full $dir c]
-        set roles [zu::char::roles $cell]
-        set ours [zu::char::dut $full [file join $dir $full.c.spice] $dir \
-            [zu::char::role_pins $roles {}] [zu::char::lef_area [file join $bdir $full.lef] $full] 0 \
-            "extracted from [string range $gds [expr {[string length $zu::root] + 1}] end]"]
-        set peer [zu::cell::peer $cell]
-        if {$peer ni $kitgds_done} {
-            zu::run_magic $dir [list zu::extract_cell [zu::kit hdgds] $peer $dir c]
-            lappend kitgds_done $peer
-        }
-        set kit [zu::char::dut $peer [file join $dir $peer.c.spice] $dir \
-            [zu::char::role_pins $roles [dict get [zu::cell::get $cell] peer pins]] \
-            [zu::char::lef_area [zu::kit hdlef] $peer] 1 "extracted from the kit GDS"]
-        set g [dict create name $cell kind [zu::cell::kind $cell] ours $full roles $roles duts [list $ours $kit]]
-        # a kind may add circuits of its own (zu::char::<kind>::extra)
-        if {[info commands ::zu::char::[dict get $g kind]::extra] ne ""} {
-            dict set g extra [zu::char::[dict get $g kind]::extra $g]
-        }
-        lappend groups $g
+# The group of a zuloom leaf in a run: the leaf and its kit peer, each
+# extracted with capacitance into xdir (zu::char_job extract), prepared into
+# the run's folder dir.  A group's members share one stimulus program (the
+# leaf's kind and pins; the peer's pins mapped by the definition), and only
+# they are simulated in its transients.  A leaf whose layout or definition is
+# missing stops the run with an error naming it.  Returns a group dict
+# {name kind ours roles duts ?extra?}.
+proc zu::char::layout_group {dir xdir cell} {
+    if {[catch {zu::cell::get $cell} err]} { error "characterization of $cell: $err" }
+    set full [zu::full_name $cell]
+    set bdir [file join $zu::root build cells $cell]
+    set gds [file join $bdir $full.gds]
+    if {![file exists $gds]} { error "characterization of $cell: no layout $gds: run `make leaf CELL=$cell` first" }
+    set roles [zu::char::roles $cell]
+    set ours [zu::char::dut $full [file join $xdir $full.c.spice] $dir \
+        [zu::char::role_pins $roles {}] [zu::char::lef_area [file join $bdir $full.lef] $full] 0 \
+        "extracted from [string range $gds [expr {[string length $zu::root] + 1}] end]"]
+    set peer [zu::cell::peer $cell]
+    set kit [zu::char::dut $peer [file join $xdir $peer.c.spice] $dir \
+        [zu::char::role_pins $roles [dict get [zu::cell::get $cell] peer pins]] \
+        [zu::char::lef_area [zu::kit hdlef] $peer] 1 "extracted from the kit GDS"]
+    set g [dict create name $cell kind [zu::cell::kind $cell] ours $full roles $roles duts [list $ours $kit]]
+    # a kind may add circuits of its own (zu::char::<kind>::extra)
+    if {[info commands ::zu::char::[dict get $g kind]::extra] ne ""} {
+        dict set g extra [zu::char::[dict get $g kind]::extra $g]
     }
-    return $groups
+    return $g
 }
 
 # The roles of a leaf's stimulus program: {role {pin <our pin> dir

@@ -48,7 +48,7 @@ block) and, beside them, what every stage shares.
 | **layout**: row template, painting primitives, `zu::leaf` (views of a cell), extraction (one way for ours and the kit's) | `zu/layout/template.tcl`, `paint.tcl`, `leaf.tcl`, `extract.tcl` |
 | **sign-off**: DRC on abutment arrays and KLayout, LVS, LEF check, pin access, damaged copies, one cell's whole run; their shared helpers | `zu/signoff/arrays.tcl`, `lvs.tcl`, `lef.tcl`, `pinaccess.tcl`, `damage.tcl`, `gates.tcl`; `shared.tcl` |
 | **sign-off after extraction**: transistor-level function and run-mode benches; not-a-kit-cell XOR | `zu/signoff/bench.tcl`, `function.tcl`, `runmode.tcl`; `notkit.tcl`, `notkit_xor.py` |
-| **characterization**: the run (one ngspice process and circuit a cell and its peer, one at a time a corner), the cells and their netlists, the kinds (latch, combinational, tristate, clockgate), the ngspice session | `zu/char/engine.tcl`, `netlist.tcl`, `latch.tcl`, `combinational.tcl`, `tristate.tcl`, `clockgate.tcl`, `ngspice.tcl` |
+| **characterization**: the run (one ngspice process and circuit a cell and its peer), its jobs over the cores, the cells and their netlists, the kinds (latch, combinational, tristate, clockgate), the ngspice session, the cut-down model libraries | `zu/char/engine.tcl`, `pool.tcl`, `netlist.tcl`, `latch.tcl`, `combinational.tcl`, `tristate.tcl`, `clockgate.tcl`, `ngspice.tcl`, `models.tcl` |
 | characterization report (each cell beside its kit peer, calibration of every peer) | `zu/char/charreport.tcl` → `reports/char_<corner>.txt` |
 | independent benches' driver | `zu/char/independent.tcl`, benches in `tests/cases/*.sp` |
 | **views**: Liberty reader and writer; its shape check; rebuild comparison; linear delay model beside every table | `zu/views/liberty.tcl`, `libcheck.tcl`, `libcompare.tcl`, `linmodel.tcl` |
@@ -111,14 +111,21 @@ the kit cell from the same run.
 ## Characterization: what it costs
 
 Each zuloom cell and its kit peer form a group with an ngspice process and
-a circuit of their own, run one after another (one thread), so a corner
-costs the sum of what each cell needs: a latch needs constraint bisections,
-a buffer a delay grid and its leakage.  A process a group, not one a corner:
-ngspice loads each further deck about 5 s slower for every deck it has
-loaded before, even after `remcirc` (measured at ff: 5.1, 10.0, 15.4, 23.3,
-29.4 s for five decks in one process), and one load a process costs 3.6 s
-(the combined models) or 14 s (libs.tech/ngspice).  `make char` prints the
-transients each group ran and the time it took.
+a circuit of their own (one thread), so a corner costs the sum of what each
+cell needs: a latch needs constraint bisections, a buffer a delay grid and
+its leakage.  A process a group, not one a corner: ngspice loads each
+further deck about 5 s slower for every deck it has loaded before, even
+after `remcirc` (measured at ff: 5.1, 10.0, 15.4, 23.3, 29.4 s for five
+decks in one process).  Every group at every corner, and at ss and ff every
+group in each model set of the calibration, is a job of its own; the jobs
+of every corner asked for run side by side, `NUM_CORES` at a time (the
+Makefile's, else every core), the longest first (`zu/char/pool.tcl`).  A
+deck loads a cut-down section of the kit's models, the devices the decks
+use, included from the kit's files: 0.4 s a load instead of 3.6 s (the
+combined models) or 14 s (libs.tech/ngspice) (`zu/char/models.tcl`; the
+small library files are written at run time under
+`${XDG_CACHE_HOME:-~/.cache}/zuloom/models`, never in the repository).
+`make char` prints the transients each group ran and the time it took.
 
 ## cfglat_1 beside the kit's dlrtp_1
 
@@ -338,8 +345,10 @@ through kit muxes into flops) is summed up in `reports/block_cfgcol.txt`.
 
 ## Gates
 
-`make test` rebuilds every view into `build/views` and the block into
-`build/block`, then runs `tests/all.tcl` (tcltest): rebuild (LEF and Verilog
+`make test` rebuilds every view into `build/views` and, beside it on the
+same cores, the block into `build/block`, then runs `tests/all.tcl`
+(tcltest; each test file in a tclsh of its own, `NUM_CORES` at a time, the
+counts added up): rebuild (LEF and Verilog
 equal, Liberty within 1 % or 0.5 ps), Magic `drc(full)` and the kit's
 `sky130A_mr.drc` on the cell between taps and in six abutment arrays, netgen
 LVS against the hand schematic, pin access, after-extraction function at tt
