@@ -2,6 +2,9 @@
 # stop with a clear error and a non-zero status, and lose nothing: views/ is
 # byte for byte what it was before the failed command.  Commands run as child
 # processes, the way a user types them.
+# tests/all.tcl: alone (it adds folders under cells/ for the length of a
+# test, and its `make char` remakes every leaf under build/cells, which the
+# other files read)
 package require tcltest 2
 namespace import -force ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. zuloom.tcl]

@@ -78,6 +78,16 @@ proc zu::short_name {full} {
     return [string range $full 8 end]
 }
 
+# The name of a test process's own scratch folders: tests/all.tcl runs the
+# test files side by side, each in a tclsh of its own with ZU_TEST_FILE set
+# to the file's name; a folder that several files would write at once (a
+# cell's extraction) is kept apart by it.
+proc zu::test_scratch {} {
+    global env
+    if {[info exists env(ZU_TEST_FILE)] && [regexp {^[A-Za-z0-9_.-]+$} $env(ZU_TEST_FILE)]} { return $env(ZU_TEST_FILE) }
+    return shared
+}
+
 proc zu::build_dir {args} {
     set d [file join $zu::root build {*}$args]
     file mkdir $d

@@ -161,7 +161,8 @@ proc zu::bench::probe {netlist piece inst {map {}}} {
 
 # The extracted netlist of one of our cells (mode lvs, c or rc, see
 # zu::extract_cell), made from its GDS under build/cells once per process
-# into build/tests/extract/<cell>/.
+# into build/tests/extract/<test file>/<cell>/: test files that run side by
+# side (tests/all.tcl) each extract into a folder of their own.
 namespace eval zu::bench { variable extracted {} }
 proc zu::bench::extracted {cell mode} {
     variable extracted
@@ -169,7 +170,7 @@ proc zu::bench::extracted {cell mode} {
     zu::cell_dir $cell
     set gds [file join $zu::root build cells $cell $full.gds]
     if {![file exists $gds]} { error "no layout $gds: run 'make leaf CELL=$cell' first" }
-    set dir [zu::build_dir tests extract $cell]
+    set dir [zu::build_dir tests extract [zu::test_scratch] $cell]
     set net [file join $dir $full.$mode.spice]
     if {![dict exists $extracted $cell $mode] || ![file exists $net]} {
         file delete -force $net
