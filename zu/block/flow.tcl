@@ -44,7 +44,10 @@ proc zu::block_flow {d} {
     set w [dict get $p work]
     foreach sub {results logs objects reports} { file delete -force [file join $w $sub] }
     set cores [expr {[info exists env(NUM_CORES)] && $env(NUM_CORES) ne "" ? $env(NUM_CORES) : 2}]
-    set cmd [list env TMPDIR=/tmp ZU_BLOCK_BUILD=$w NUM_CORES=$cores \
+    # The flow's make is a make of its own: none of a calling make's flags
+    # (`make test` runs this beside the view rebuild under -j2, whose
+    # jobserver would make the flow's stages run in parallel, out of order).
+    set cmd [list env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL TMPDIR=/tmp ZU_BLOCK_BUILD=$w NUM_CORES=$cores \
         make -f [file join $env(FLOW_HOME) Makefile] DESIGN_CONFIG=[file join [dict get $d src] config.mk]]
     set here [pwd]
     cd $w
