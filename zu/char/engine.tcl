@@ -118,6 +118,22 @@ proc zu::char::deck {path corner group} {
         append t "x_$k $conn [dict get $d cell]\n"
         incr k
     }
+    # Only what the measures read is kept of each transient (every role's
+    # node, every source's current): with every node of the extracted
+    # netlists kept, ngspice spent its time storing vectors no measure reads.
+    # What is kept does not change the time steps or the values.
+    set keep {}
+    for {set j 0} {$j < $k} {incr j} {
+        set d [lindex [dict get $group duts] $j]
+        lappend keep "i(vdd_$j)"
+        foreach role [zu::char::inputs $group] {
+            set r [string tolower $role]
+            lappend keep "v(${r}_$j)" "i(v${r}_$j)"
+            if {[lindex [dict get $d pins $role] 1]} { lappend keep "v(${r}_n_$j)" "i(v${r}_n_$j)" }
+        }
+        foreach role [zu::char::outputs $group] { lappend keep "v([string tolower $role]_$j)" }
+    }
+    append t ".save [join $keep { }]\n"
     append t ".end\n"
     set f [open $path w]; puts -nonewline $f $t; close $f
     return $path
