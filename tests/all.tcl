@@ -4,8 +4,9 @@
 #
 # Each test file runs in a tclsh of its own (this file, as a child: tcltest's
 # runAllTests on that one file), NUM_CORES of them at a time, the longest
-# first (their times in the last run, build/tests/seconds.tcl, else their
-# size); the counts are added up here.  A file that changes what every other
+# first (their times in the last run, build/tests/seconds.tcl, else the
+# files marked "# tests/all.tcl: long", then by size); the counts are added
+# up here.  A file that changes what every other
 # reads (folders under cells/, the leaves under build/cells) says so with a
 # line "# tests/all.tcl: alone" and runs when no other file does.  A child
 # whose folder under build/tests is shared with another file's takes its
@@ -32,14 +33,16 @@ tcltest::configure -testdir $here
 if {[llength $argv]} { tcltest::configure {*}$argv }
 set files [lsort [tcltest::GetMatchingFiles]]
 
-# The last run's seconds a file (kept by this file), else its size.
+# The last run's seconds a file (kept by this file), else its size, a file
+# marked "# tests/all.tcl: long" before every other.
 set seconds_file [file join [zu::build_dir tests] seconds.tcl]
 set last {}
 if {[file exists $seconds_file]} { catch { set f [open $seconds_file]; set last [read $f]; close $f; dict size $last } }
 proc weight {path} {
     set t [file tail $path]
     if {[dict exists $::last $t]} { return [expr {1e6 * [dict get $::last $t]}] }
-    return [file size $path]
+    set f [open $path]; set text [read $f]; close $f
+    return [expr {[file size $path] + ([regexp -line {^# tests/all.tcl: long\y} $text] ? 1e9 : 0)}]
 }
 set together {}; set alone {}
 foreach p $files {

@@ -8,6 +8,7 @@
 # checked over drc_min_rules categories.
 # Test bodies call procs (drc_*): tests run in the global scope that
 # tests/all.tcl shares, and must not touch its variables.
+# tests/all.tcl: long (about 200 s on 2 cores: 35 KLayout runs; it starts first)
 package require tcltest 2
 namespace import -force ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. zuloom.tcl]

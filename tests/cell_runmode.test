@@ -6,6 +6,7 @@
 # the extracted R+C netlist at every spec.tcl corner: every piece of the
 # storage nets A, XB and Q stays within runmode_rail_frac (5 %) of VDD of its
 # rail for the whole run, so none flips.
+# tests/all.tcl: long (about a minute of ngspice; it starts first)
 package require tcltest 2
 namespace import -force ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. zuloom.tcl]
