@@ -8,6 +8,7 @@
 # fail the walk; the fault copy of the design itself (column 0's word lines
 # on the ungated clock), routed by the same flow and extracted the same way,
 # fails both the walk and the budget.
+# tests/all.tcl: long (the fault copy's flow and extraction, about a minute; it starts first)
 package require tcltest 2
 namespace import -force ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. zuloom.tcl]
