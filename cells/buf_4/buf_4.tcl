@@ -202,24 +202,13 @@ proc zu::gen::buf_4 {} {
     # router's via on (0.23, 1.19).
     set ay [zu::tpl::y t3]
     $P\::li [expr {$ka - $lie}] $row $a_r [expr {$ay + 0.085}]
-    buf_4_label A 0 t3
+    $P\::track_pin A 0 t3
     # X: on its column k4 at t3.
-    buf_4_label X 4 t3
-    $P\::pin VGND    metal1 0.145 -0.085 0.315 0.085
-    $P\::pin VPWR    metal1 0.145 [expr {$h - 0.085}] 0.315 [expr {$h + 0.085}]
-    $P\::pin VNB     pwell  0.145 -0.085 0.315 0.085
-    $P\::pin VPB     nwell  0.145 [expr {$h - 0.085}] 0.315 [expr {$h + 0.085}]
+    $P\::track_pin X 4 t3
+    $P\::supply_pins
 
     # Bands the leaf writes as mask hints: NPC 0.1 around the one poly
     # contact row.
     set npc [list [expr {$row - 0.1}] [expr {$row + $lc + 0.1}]]
     return [dict create width $width npc $npc]
-}
-
-# A signal pin label: a 0.17 um li1 box centred on x track k and named y
-# track t; returns the centre {x y}.
-proc zu::gen::buf_4_label {name k t} {
-    set x [zu::tpl::xtrack $k]; set y [zu::tpl::y $t]
-    ::zu::paint::pin $name locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    return [list $x $y]
 }

@@ -209,14 +209,14 @@ proc zu::gen::cfglat_1 {} {
     # Q: stub left from its n contact, over the Q nfet's gate, to x 1.61.
     set qx [zu::tpl::xtrack 3]
     $P\::li [expr {$qx - 0.085}] [expr {[zu::tpl::y t1] - 0.085}] $k6 [expr {[zu::tpl::y t1] + 0.085}]
-    cfglat_1_label Q 3 t1
+    $P\::track_pin Q 3 t1
     # A second router access point for Q: the same stub on t6 (y 2.21), in
     # the free met1 band between the TU runs and the VPWR rail.
     $P\::li [expr {$qx - 0.085}] [expr {[zu::tpl::y t6] - 0.085}] $k6 [expr {[zu::tpl::y t6] + 0.085}]
     # D: stub right from its strip, under the pocket pad, to x 2.99 on t2.
     set dx [zu::tpl::xtrack 6]; set dy [zu::tpl::y t2]
     $P\::li $k10 [expr {$dy - 0.085}] [expr {$dx + 0.085}] [expr {$dy + 0.085}]
-    cfglat_1_label D 6 t2
+    $P\::track_pin D 6 t2
     # A second access point for D: a stub on t6 (y 2.21), 0.21 clear of the
     # WLB strip p6.
     $P\::li $k10 [expr {[zu::tpl::y t6] - 0.085}] [expr {$dx + 0.085}] [expr {[zu::tpl::y t6] + 0.085}]
@@ -228,16 +228,13 @@ proc zu::gen::cfglat_1 {} {
     set rx [zu::tpl::xtrack 2]; set ry [zu::tpl::y t3]
     $P\::li $cg2 $liL1 [expr {$cg2 + $lc}] [expr {$ry + 0.085}]
     $P\::li $cg2 [expr {$ry - 0.085}] [expr {$rx + 0.085}] [expr {$ry + 0.085}]
-    cfglat_1_label RESET_B 2 t3
+    $P\::track_pin RESET_B 2 t3
     # WL: its li1 widened right to x 3.91 from t3 to t4 (two access points:
     # y 1.19 and 1.53; 0.145 from the cell's right edge).
     set wx [zu::tpl::xtrack 8]; set wy [zu::tpl::y t3]
     $P\::li $p7 [expr {$wy - 0.085}] [expr {$wx + 0.085}] [expr {[zu::tpl::y t4] + 0.085}]
-    cfglat_1_label WL 8 t3
-    $P\::pin VGND    metal1 0.145 -0.085 0.315 0.085
-    $P\::pin VPWR    metal1 0.145 [expr {$h - 0.085}] 0.315 [expr {$h + 0.085}]
-    $P\::pin VNB     pwell  0.145 -0.085 0.315 0.085
-    $P\::pin VPB     nwell  0.145 [expr {$h - 0.085}] 0.315 [expr {$h + 0.085}]
+    $P\::track_pin WL 8 t3
+    $P\::supply_pins
 
     # Bands the leaf writes as mask hints: NPC over every poly contact row.
     set npc [list [expr {$rowL - 0.1}] [expr {$rowU + $lc + 0.1}]]
@@ -260,12 +257,4 @@ proc zu::gen::cfglat_1_run {y el ev xs {thin {}}} {
     foreach x $xs { ::zu::paint::m1 [expr {$x - $el}] [expr {$y - $ev}] [expr {$x + $lc + $el}] [expr {$y + $lc + $ev}] }
     set yc [expr {$y + $lc / 2.0}]
     ::zu::paint::m1 $x1 [expr {$yc - $thin / 2.0}] $x2 [expr {$yc + $thin / 2.0}]
-}
-
-# A signal pin label: a 0.17 um li1 box centred on x track k and named y
-# track t; returns the centre {x y}.
-proc zu::gen::cfglat_1_label {name k t} {
-    set x [zu::tpl::xtrack $k]; set y [zu::tpl::y $t]
-    ::zu::paint::pin $name locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    return [list $x $y]
 }

@@ -294,13 +294,10 @@ proc zu::gen::clkgate_1 {} {
     $P\::m1 [expr {$k7 - $e}] [expr {$tC - 0.07}] [expr {$k7 + $lc + $e}] [expr {$yC + $lc / 2}]
 
     # ---- pins ---------------------------------------------------------------
-    clkgate_1_label GATE 1 t4
-    clkgate_1_label CLK 7 t4
-    clkgate_1_label GCLK 9 t4
-    $P\::pin VGND    metal1 0.145 -0.085 0.315 0.085
-    $P\::pin VPWR    metal1 0.145 [expr {$h - 0.085}] 0.315 [expr {$h + 0.085}]
-    $P\::pin VNB     pwell  0.145 -0.085 0.315 0.085
-    $P\::pin VPB     nwell  0.145 [expr {$h - 0.085}] 0.315 [expr {$h + 0.085}]
+    $P\::track_pin GATE 1 t4
+    $P\::track_pin CLK 7 t4
+    $P\::track_pin GCLK 9 t4
+    $P\::supply_pins
 
     # NPC over every poly contact, 0.1 past the lowest and highest licons.
     set npc [list [expr {$yL - 0.1}] [expr {$y3 + $lc + 0.1}]]
@@ -321,13 +318,4 @@ proc zu::gen::clkgate_1_run {y el ev xs thin {shift 0.0}} {
     set x2 [expr {[tcl::mathfunc::max {*}$xs] + $lc + $el}]
     set yc [expr {$y + $lc / 2.0 + $shift}]
     ::zu::paint::m1 $x1 [expr {$yc - $thin / 2.0}] $x2 [expr {$yc + $thin / 2.0}]
-}
-
-# A pin label (signal or clock): a 0.17 um li1 box centred on x track k and
-# named y track t, on plain li1 (Magic clips a label that overlaps an mcon);
-# returns the centre {x y}.
-proc zu::gen::clkgate_1_label {name k t} {
-    set x [zu::tpl::xtrack $k]; set y [zu::tpl::y $t]
-    ::zu::paint::pin $name locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    return [list $x $y]
 }

@@ -201,20 +201,11 @@ proc zu::gen::tbuf_2 {} {
     }
 
     # ---- pins --------------------------------------------------------------
-    tbuf_2_label A 1 t3
-    tbuf_2_label EN 2 t3
-    tbuf_2_label Z 6 t3
-    $P\::pin VGND    metal1 0.145 -0.085 0.315 0.085
-    $P\::pin VPWR    metal1 0.145 [expr {$h - 0.085}] 0.315 [expr {$h + 0.085}]
-    $P\::pin VNB     pwell  0.145 -0.085 0.315 0.085
-    $P\::pin VPB     nwell  0.145 [expr {$h - 0.085}] 0.315 [expr {$h + 0.085}]
+    $P\::track_pin A 1 t3
+    $P\::track_pin EN 2 t3
+    $P\::track_pin Z 6 t3
+    $P\::supply_pins
 
     set npc [list [expr {$row - 0.1}] [expr {$row + $lc + 0.1}]]
     return [dict create width $width npc $npc]
-}
-
-proc zu::gen::tbuf_2_label {name k t} {
-    set x [zu::tpl::xtrack $k]; set y [zu::tpl::y $t]
-    ::zu::paint::pin $name locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    return [list $x $y]
 }

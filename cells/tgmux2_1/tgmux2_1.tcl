@@ -226,25 +226,14 @@ proc zu::gen::tgmux2_1 {} {
     $P\::m1 [expr {$m6 - 0.06}] [expr {$row - 0.03}] [expr {$m6 + $lc + 0.06}] [expr {$my}]
 
     # ---- pins --------------------------------------------------------------
-    tgmux2_1_label S 1 t3
-    tgmux2_1_label A0 2 t3
-    tgmux2_1_label A1 $t t6
-    tgmux2_1_label X $xt t2
-    $P\::pin VGND    metal1 0.145 -0.085 0.315 0.085
-    $P\::pin VPWR    metal1 0.145 [expr {$h - 0.085}] 0.315 [expr {$h + 0.085}]
-    $P\::pin VNB     pwell  0.145 -0.085 0.315 0.085
-    $P\::pin VPB     nwell  0.145 [expr {$h - 0.085}] 0.315 [expr {$h + 0.085}]
+    $P\::track_pin S 1 t3
+    $P\::track_pin A0 2 t3
+    $P\::track_pin A1 $t t6
+    $P\::track_pin X $xt t2
+    $P\::supply_pins
 
     # NPC: one full-width band over the band's contacts (S_R and the row);
     # Magic adds its own around the two top contacts, far from the edges.
     set npc [list [expr {$srow - 0.1}] [expr {$row + $lc + 0.1}]]
     return [dict create width $width npc $npc]
-}
-
-# A signal pin label: a 0.17 um li1 box centred on x track k and named y
-# track t.
-proc zu::gen::tgmux2_1_label {name k t} {
-    set x [zu::tpl::xtrack $k]; set y [zu::tpl::y $t]
-    ::zu::paint::pin $name locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    return [list $x $y]
 }

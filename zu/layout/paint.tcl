@@ -141,6 +141,25 @@ proc zu::paint::pin {name layer x1 y1 x2 y2} {
     ::magic::label $name FreeSans 0.1um 0 0 0 c $layer
 }
 
+# A signal pin label: a 0.17 um li1 box centred on x track k and named y
+# track t (zu::tpl::xtrack, zu::tpl::y), on plain li1 (Magic clips a label
+# that overlaps an mcon); returns the centre {x y}.
+proc zu::paint::track_pin {name k t} {
+    set x [zu::tpl::xtrack $k]; set y [zu::tpl::y $t]
+    pin $name locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    return [list $x $y]
+}
+
+# The supply pins every cell has, the kit's way: VGND and VPWR on the met1
+# rails, VNB and VPB on the wells, each labelled at the left end of its rail.
+proc zu::paint::supply_pins {} {
+    set h $zu::tpl::height
+    pin VGND metal1 0.145 -0.085 0.315 0.085
+    pin VPWR metal1 0.145 [expr {$h - 0.085}] 0.315 [expr {$h + 0.085}]
+    pin VNB  pwell  0.145 -0.085 0.315 0.085
+    pin VPB  nwell  0.145 [expr {$h - 0.085}] 0.315 [expr {$h + 0.085}]
+}
+
 # Full-width bands (NSDM, PSDM, HVTP from the template; NPC from the
 # generator as {y1 y2}, or empty) of a cell w um wide, as a dict
 # layer -> {x1 y1 x2 y2} in um, for zu::leaf to write as MASKHINTS_<layer>.
