@@ -577,6 +577,47 @@ proc zu::lib::cell_text_combinational {cell L g} {
     return $t
 }
 
+# The input pin group of a sequential cell (a latch's D, EN, RB; a clock
+# gate's CLK, GATE): capacitance, clock or not, internal power, and the
+# constraint and pulse-width arcs that end on it (arcs: the kind's pin_arcs;
+# out: the output a pulse width relates to; con/vio: the constraint and
+# violation templates; deg: the delay degradation).  flag: an attribute set
+# "true" first (a clock gate's clock_gate_clock_pin / clock_gate_enable_pin).
+proc zu::lib::input_pin_text {L pin clock arcs out con vio deg {flag {}}} {
+    set caps [dict get $L caps $pin]
+    set tables [dict get $L tables]
+    set t "        pin ([zu::lib::q $pin]) \{\n"
+    if {$flag ne ""} { append t "            $flag : \"true\";\n" }
+    append t "            capacitance : [dict get $caps capacitance];\n"
+    append t "            clock : [zu::lib::q [expr {$clock ? "true" : "false"}]];\n"
+    append t "            direction : \"input\";\n"
+    append t "            fall_capacitance : [dict get $caps fall];\n"
+    append t "            internal_power () \{\n"
+    foreach w {fall_power rise_power} {
+        append t [zu::lib::table_text "                " $w power_inputs_1 [dict get $L power [list $pin {} $w]]]
+    }
+    append t "            \}\n"
+    append t "            max_transition : [dict get $L input_max_transition];\n"
+    append t "            related_ground_pin : \"VGND\";\n            related_power_pin : \"VPWR\";\n"
+    append t "            rise_capacitance : [dict get $caps rise];\n"
+    foreach a $arcs {
+        lassign $a apin rel type sense tnames
+        if {$apin ne $pin || $apin eq $out} continue
+        append t "            timing () \{\n"
+        foreach tn [lsort $tnames] {
+            set tpl [expr {$type eq "min_pulse_width" ? $con : $vio}]
+            append t [zu::lib::table_text "                " $tn $tpl [dict get $tables [list $pin $rel $type $tn]]]
+        }
+        if {$type eq "min_pulse_width"} { append t "                related_output_pin : [zu::lib::q $out];\n" }
+        append t "                related_pin : [zu::lib::q $rel];\n"
+        append t "                timing_type : [zu::lib::q $type];\n"
+        append t "                violation_delay_degrade_pct : [zu::lib::q $deg];\n"
+        append t "            \}\n"
+    }
+    append t "        \}\n"
+    return $t
+}
+
 # A latch, in the kit's form for dlrtp_1 (pin names by role, L pins).
 proc zu::lib::cell_text_latch {cell L g} {
     set P [dict get $L pins]
@@ -589,36 +630,7 @@ proc zu::lib::cell_text_latch {cell L g} {
     append t [zu::lib::pg_pins]
     # inputs, in the kit's order (alphabetical)
     foreach pin [lsort [list $D $EN $RB]] {
-        set caps [dict get $L caps $pin]
-        append t "        pin ([zu::lib::q $pin]) \{\n"
-        append t "            capacitance : [dict get $caps capacitance];\n"
-        append t "            clock : [zu::lib::q [expr {$pin eq $EN ? "true" : "false"}]];\n"
-        append t "            direction : \"input\";\n"
-        append t "            fall_capacitance : [dict get $caps fall];\n"
-        append t "            internal_power () \{\n"
-        foreach w {fall_power rise_power} {
-            append t [zu::lib::table_text "                " $w power_inputs_1 [dict get $L power [list $pin {} $w]]]
-        }
-        append t "            \}\n"
-        append t "            max_transition : [dict get $L input_max_transition];\n"
-        append t "            related_ground_pin : \"VGND\";\n            related_power_pin : \"VPWR\";\n"
-        append t "            rise_capacitance : [dict get $caps rise];\n"
-        # constraint and pulse-width arcs of this pin
-        foreach a [zu::char::latch::pin_arcs $P] {
-            lassign $a apin rel type sense tnames
-            if {$apin ne $pin || $apin eq $Q} continue
-            append t "            timing () \{\n"
-            foreach tn [lsort $tnames] {
-                set tpl [expr {$type eq "min_pulse_width" ? $con : $vio}]
-                append t [zu::lib::table_text "                " $tn $tpl [dict get $tables [list $pin $rel $type $tn]]]
-            }
-            if {$type eq "min_pulse_width"} { append t "                related_output_pin : [zu::lib::q $Q];\n" }
-            append t "                related_pin : [zu::lib::q $rel];\n"
-            append t "                timing_type : [zu::lib::q $type];\n"
-            append t "                violation_delay_degrade_pct : [zu::lib::q $deg];\n"
-            append t "            \}\n"
-        }
-        append t "        \}\n"
+        append t [zu::lib::input_pin_text $L $pin [expr {$pin eq $EN}] [zu::char::latch::pin_arcs $P] $Q $con $vio $deg]
     }
     # the output
     append t "        pin ([zu::lib::q $Q]) \{\n"
@@ -705,37 +717,8 @@ proc zu::lib::cell_text_clockgate {cell L g} {
     set t [zu::lib::cell_head $cell $L]
     append t "        clock_gating_integrated_cell : \"latch_posedge\";\n"
     append t [zu::lib::pg_pins]
-    foreach {pin flag clock} [list $CLK clock_gate_clock_pin true $GATE clock_gate_enable_pin false] {
-        set caps [dict get $L caps $pin]
-        append t "        pin ([zu::lib::q $pin]) \{\n"
-        append t "            $flag : \"true\";\n"
-        append t "            capacitance : [dict get $caps capacitance];\n"
-        append t "            clock : [zu::lib::q $clock];\n"
-        append t "            direction : \"input\";\n"
-        append t "            fall_capacitance : [dict get $caps fall];\n"
-        append t "            internal_power () \{\n"
-        foreach w {fall_power rise_power} {
-            append t [zu::lib::table_text "                " $w power_inputs_1 [dict get $L power [list $pin {} $w]]]
-        }
-        append t "            \}\n"
-        append t "            max_transition : [dict get $L input_max_transition];\n"
-        append t "            related_ground_pin : \"VGND\";\n            related_power_pin : \"VPWR\";\n"
-        append t "            rise_capacitance : [dict get $caps rise];\n"
-        foreach a [zu::char::clockgate::pin_arcs $P] {
-            lassign $a apin rel type sense tnames
-            if {$apin ne $pin || $apin eq $GCLK} continue
-            append t "            timing () \{\n"
-            foreach tn [lsort $tnames] {
-                set tpl [expr {$type eq "min_pulse_width" ? $con : $vio}]
-                append t [zu::lib::table_text "                " $tn $tpl [dict get $tables [list $pin $rel $type $tn]]]
-            }
-            if {$type eq "min_pulse_width"} { append t "                related_output_pin : [zu::lib::q $GCLK];\n" }
-            append t "                related_pin : [zu::lib::q $rel];\n"
-            append t "                timing_type : [zu::lib::q $type];\n"
-            append t "                violation_delay_degrade_pct : [zu::lib::q $deg];\n"
-            append t "            \}\n"
-        }
-        append t "        \}\n"
+    foreach {pin flag clock} [list $CLK clock_gate_clock_pin 1 $GATE clock_gate_enable_pin 0] {
+        append t [zu::lib::input_pin_text $L $pin $clock [zu::char::clockgate::pin_arcs $P] $GCLK $con $vio $deg $flag]
     }
     append t "        pin ([zu::lib::q $GCLK]) \{\n"
     append t "            clock_gate_out_pin : \"true\";\n"
