@@ -393,7 +393,8 @@ equal, Liberty within 1 % or 0.5 ps), Magic `drc(full)` and the kit's
 LVS against the hand schematic, pin access, after-extraction function at tt
 and ss against the Verilog model in iverilog, run-mode retention, Liberty
 read by OpenSTA and Yosys, linear models, specify against Liberty,
-independent benches for every Liberty entry type of every kind, honest edge
+independent benches for every Liberty entry type of every kind (the constraint
+sweeps also centred off their boundaries, where a wrong value must still be caught), honest edge
 and clock energy (the driving source counted), each cell's figures against
 its kit peer, the calibration of every corner against the kit's Liberty, a
 tri-state driver on a shared net (after extraction, and in OpenSTA), a clock
