@@ -86,8 +86,9 @@ proc zu::block_spice_value {v} {
 proc zu::block_ext_boxes {ext cellbox} {
     set text [zu::so_slurp $ext]
     if {![regexp -line {^scale\s+(\S+)\s+(\S+)\s+(\S+)} $text -> rs cs ls]} { error "$ext: no scale line" }
-    # lscale: centimicrons per unit
-    set um [expr {$ls / 100.0 / 1000.0 / $rs * 1.0}]
+    # one unit: lscale / rscale / 1e5 um (0.005 um from the flow's GDS);
+    # a wrong scale would match no placement and stop zu::block_inst_names
+    set um [expr {double($ls) / $rs / 1e5}]
     set out [dict create]
     foreach {- cell name a b c d e f} [regexp -all -inline -line {^use\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $text] {
         if {![dict exists $cellbox $cell]} continue
