@@ -1,6 +1,8 @@
 # The leaf writer: pin order from the hand schematic, signal pins on router
 # tracks (with must-fail copies just off a track), and the library LEF
 # rebuilt byte for byte.
+# tests/all.tcl: alone (zu::write_lef remakes every leaf under build/cells,
+# which the other files read)
 package require tcltest 2
 namespace import -force ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. zuloom.tcl]

@@ -67,8 +67,12 @@ proc zu::block_variant {d} { return [expr {[dict exists $d variant] ? [dict get 
 
 # The fault-ungated copy (BRIEF): one latch column's word lines wired to the
 # ungated clock (block/<design>/<design>.v, ZU_FAULT_UNGATED).
+# A variant builds in a folder of its own (build/block/<design>-<variant>),
+# so that its inputs and results never touch the design's while the gates
+# read those.
 proc zu::block_fault_ungated {d} {
-    return [dict replace $d variant ungated define ZU_FAULT_UNGATED]
+    return [dict replace $d variant ungated define ZU_FAULT_UNGATED \
+        work [file join [file dirname [dict get $d work]] [dict get $d name]-ungated]]
 }
 
 proc zu::block_pin {d role} { return [dict get $d pins $role] }
