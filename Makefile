@@ -17,7 +17,7 @@ ZU      := tclsh zu/cli.tcl
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc zuloom.tcl
 CELLS   := $(notdir $(wildcard cells/*))
 
-.PHONY: all setup leaf leaves check char views macro block test clean kit rebuild-views test-rebuild test-block
+.PHONY: all setup leaf leaves check char views macro block test clean kit rebuild-lef rebuild-char test-char test-block
 
 # The main job: every library view, then the routed block.
 all: setup views macro
@@ -62,13 +62,18 @@ views: leaves
 # Rebuild every view into build/views; the rebuild gate compares it with views/.
 SOURCES := spec.tcl zuloom.tcl $(wildcard zu/*.tcl zu/*/*.tcl zu/*/*.py) $(wildcard cells/*/*.tcl cells/*/*.spice cells/*/*.v)
 build/views/.done: $(SOURCES)
-	$(MAKE) leaves
-	$(MAKE) rebuild-views
+	$(MAKE) rebuild-lef
+	$(MAKE) rebuild-char
 
-# The views from the leaves as they are (build/views/.done makes them first).
-rebuild-views:
+# The library LEF into build/views; zu::write_lef remakes every leaf under
+# build/cells on the way, so nothing else may read build/cells meanwhile.
+rebuild-lef: kit
 	mkdir -p build/views
 	$(ZU) write_lef build/views
+
+# The Liberty at every corner and the Verilog from the leaves as they are
+# (rebuild-lef made them).
+rebuild-char:
 	$(ZU) char_corners "$(CORNERS)" build/views
 	@for c in $(CORNERS); do cat build/views/char_$$c.txt; done
 	$(ZU) write_verilog build/views
@@ -82,19 +87,20 @@ block: leaves
 
 # The gates check what the build left; a build that fails leaves files
 # missing, and the gates that need them fail by name, so the run always ends
-# with its count.  The leaves first; then the view rebuild and the routed
-# block side by side (the block reads the committed views/ and the leaves,
-# not build/views), sharing the cores; then the gates.
+# with its count.  The leaves and the LEF first (the only step that writes
+# build/cells); then characterization and the routed block side by side
+# (the block reads the committed views/ and the leaves, not build/views),
+# sharing the cores; then the gates.
 test: setup kit
 	rm -f build/views/.done
-	-$(MAKE) leaves
-	-$(MAKE) --no-print-directory -j2 --output-sync=target test-rebuild test-block
+	-$(MAKE) rebuild-lef
+	-$(MAKE) --no-print-directory -j2 --output-sync=target test-char test-block
 	tclsh tests/all.tcl
 
-test-rebuild:
-	-$(MAKE) rebuild-views
+test-char:
+	-$(MAKE) rebuild-char
 test-block:
-	-$(MAKE) block
+	-$(ZU) block_build
 
 clean:
 	rm -rf build
