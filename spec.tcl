@@ -20,7 +20,7 @@ namespace eval zu::spec {
             scale {base {combined tt} num {ngspice ff} den {ngspice tt}}}
     }
 
-    # Block constraints (the routed configuration column).
+    # Block constraints (the routed configuration slice).
     variable sdc {
         clock_name clk  clock_port clk  period 10.0  uncertainty 0.10
         input_delay 2.0  output_delay 2.0  input_transition 0.10
