@@ -110,6 +110,12 @@ test block-clock-damage-gate "a clock gate's CLK moved off the clock: the clock 
     lsearch -inline -glob $faults "the clock reaches * clock gates*"
 } -result "the clock reaches [expr {[dict get $blk columns] - 1}] clock gates, the design has [dict get $blk columns] columns"
 
+test block-clock-limit-gates "a design of one column fewer than the extraction holds: the clock reaches one clock gate too many" -body {
+    set d1 [dict replace $blk columns [expr {[dict get $blk columns] - 1}]]
+    set faults [dict get [zu::block_clock_walk $cnet $d1 [names]] faults]
+    lsearch -inline -glob $faults "the clock reaches * clock gates*"
+} -result "the clock reaches [dict get $blk columns] clock gates, the design has [expr {[dict get $blk columns] - 1}] columns"
+
 test block-clock-damage-unlisted "a latch's word line on the ungated clock: the walk names the pin, the budget grows by its capacitance" -body {
     set w [zu::block_clock_walk $cnet $blk [names]]
     set lat [extracted "col\[0\].row\[0\].u_lat"]

@@ -57,19 +57,24 @@ test block-runmode-held "every storage node of the column and its word line held
     list [dict get $rm verdict] [llength [dict get $rm nodes]] [expr {[dict get $rm cycles] + $zu::blockrun::skip}]
 } -result [list held [expr {3 * $rows + 1}] [zu::bench::bench_value runmode_cycles]]
 
-test block-runmode-limit "the worst node moved just past the rail band fails, to the band's edge passes" -body {
+test block-runmode-limit "a node moved just past the rail band, toward the other rail or beyond its own, fails; to the band's edge passes" -body {
     set nodes [dict get $rm nodes]
     set band [expr {[dict get $zu::spec::limits runmode_rail_frac] * $vdd}]
     set out {}
-    foreach over {0.001 0.0} {
-        set n [lindex $nodes 0]
-        lassign $n name level mn mx
-        set v [expr {$level ? $vdd - $band - $over : $band + $over}]
-        set moved [lreplace $nodes 0 0 [list $name $level [expr {min($mn, $v)}] [expr {max($mx, $v)}]]]
-        lappend out [catch {zu::runmode::judge $moved $vdd}]
+    # side 1: toward the other rail; side -1: beyond its own rail
+    foreach side {1 -1} {
+        foreach over {0.001 0.0} {
+            set n [lindex $nodes 0]
+            lassign $n name level mn mx
+            set rail [expr {$level ? $vdd : 0.0}]
+            set dir [expr {($level ? -1 : 1) * $side}]
+            set v [expr {$rail + $dir * ($band + $over)}]
+            set moved [lreplace $nodes 0 0 [list $name $level [expr {min($mn, $v)}] [expr {max($mx, $v)}]]]
+            lappend out [catch {zu::runmode::judge $moved $vdd}]
+        }
     }
     set out
-} -result {1 0}
+} -result {1 0 1 0}
 
 test block-runmode-figure "our column's clock energy per cycle stands below the kit flip-flop column's" -body {
     puts [format "  ours %.2f fJ (source %.2f + supply %.2f); %d x %s %.2f fJ (source %.2f + supply %.2f)" \

@@ -192,12 +192,17 @@ proc zu::block_walk {np root allowed {driver {}}} {
     return [dict create nets $nets sinks $sinks buffers $buffers others $others faults $faults]
 }
 
-# The net on pin of instance inst.
+# The nets of instance inst: pin -> net.
+proc zu::block_inst_pins {np inst} {
+    set out [dict create]
+    dict for {n ps} $np { foreach p $ps { if {[lindex $p 0] eq $inst} { dict set out [lindex $p 2] $n } } }
+    return $out
+}
+
+# The net on pin of instance inst ("" when it has none).
 proc zu::block_inst_net {np inst pin} {
-    dict for {n ps} $np {
-        foreach p $ps { if {[lindex $p 0] eq $inst && [lindex $p 2] eq $pin} { return $n } }
-    }
-    return ""
+    set pins [zu::block_inst_pins $np $inst]
+    return [expr {[dict exists $pins $pin] ? [dict get $pins $pin] : ""}]
 }
 
 # The whole clock check of an extracted block.

@@ -84,20 +84,14 @@ proc zu::blockrun::column {d ex col} {
     set names [zu::block_inst_names [dict get $ex ext] [dict get $ex def] [zu::block_cellbox $d]]
     set byname [dict create]
     dict for {i n} $names { dict set byname $n $i }
-    # pin -> net of an extracted instance
-    set pins_of {{np inst} {
-        set out [dict create]
-        dict for {n ps} $np { foreach p $ps { if {[lindex $p 0] eq $inst} { dict set out [lindex $p 2] $n } } }
-        return $out
-    }}
     set gname "col\[$col\].u_cg"
     if {![dict exists $byname $gname]} { error "block [dict get $d name]: no $gname in the extraction" }
-    set gate [dict create inst [dict get $byname $gname] nets [apply $pins_of $np [dict get $byname $gname]]]
+    set gate [dict create inst [dict get $byname $gname] nets [zu::block_inst_pins $np [dict get $byname $gname]]]
     set lats {}
     for {set r 0} {$r < [dict get $d rows_per_column]} {incr r} {
         set ln "col\[$col\].row\[$r\].u_lat"
         if {![dict exists $byname $ln]} { error "block [dict get $d name]: no $ln in the extraction" }
-        lappend lats [dict create name $ln inst [dict get $byname $ln] nets [apply $pins_of $np [dict get $byname $ln]]]
+        lappend lats [dict create name $ln inst [dict get $byname $ln] nets [zu::block_inst_pins $np [dict get $byname $ln]]]
     }
     return [dict create gate $gate latches $lats caps $caps]
 }
