@@ -97,10 +97,13 @@ namespace eval zu::spec {
     # beside a rail, one space_under closer than the met1 spacing rule
     # (met1.2 / m1.2, 0.14 um) and one exactly at it; an inner li1 wire cut
     # by a band cut_h high; a LEF pin rectangle moved by lef_shift (one li1
-    # track).  Microns.
+    # track).  Microns.  lvs_past: how far past (and, for the twin that must
+    # pass, inside) the tolerance of the kit's netgen set-up a device's W or
+    # L is moved, as a fraction of that tolerance (the tolerance itself is
+    # read from the set-up at run time, zu::netgen_tolerance).
     variable signoff {
         met1_space 0.14  space_under 0.01  probe_w 0.60  probe_h 0.17
-        cut_h 0.17  lef_shift 0.46
+        cut_h 0.17  lef_shift 0.46  lvs_past 0.01
     }
 
     # The point of the tt Liberty the library Verilog's specify numbers are

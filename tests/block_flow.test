@@ -5,7 +5,9 @@
 # from KLayout, a unique LVS match; and the damaged copies that show each
 # gate catches what it guards: our Liberty with delays halved moves STA's
 # arc, an SDC without a bit-line delay leaves latches unconstrained, a met1
-# sliver draws DRC errors, a swapped latch pin breaks LVS, a netgen report
+# sliver draws DRC errors, a swapped latch pin breaks LVS, so does our
+# cell's CDL with one W or L just past the kit's netgen tolerance (and
+# not just inside it), a netgen report
 # whose top matches while a subcircuit does not match uniquely fails (a
 # report excerpt in tests/cases).  The limits: slack -0.001 fails and 0
 # passes, one DRC error fails.
@@ -174,26 +176,47 @@ test block-flow-damage-lvs "the routed netlist with one latch's data (D) and cle
     list [dict get $r pass] [string match "Circuits match uniquely.*" [dict get $r final]]
 } -result {0 0}
 
-test block-flow-damage-lvs-cell "our cell's hand SPICE with one W changed, or one device rewired, fails the block's LVS" -body {
+# Our cell's CDL (a copy of the one under build/cells) as the block's
+# reference for that cell, with one device's W just past the kit's netgen
+# tolerance above, its L just past below (the tolerance read from the
+# set-up, the distance past it spec signoff lvs_past), each beside its twin
+# just inside; and with one device rewired.
+test block-flow-damage-lvs-cell "our cell's CDL with one device's W or L just past the set-up's tolerance, or one device rewired, fails the block's LVS; just inside passes" -body {
     set lv [file join $so lvs]
-    set src [lindex [dict get $blk spice] 0]
-    set lines [split [zu::so_slurp $src] \n]
-    set k [lsearch -regexp $lines {^[Xx]\S*\s}]
-    set dev [lindex $lines $k]
-    regexp {\mw=([0-9.]+)} $dev -> w
-    set wider [regsub {\mw=[0-9.]+} $dev "w=[expr {$w + 0.04}]"]
+    set cell [zu::short_name [dict get $blk cell]]
+    set files [zu::signoff_files $cell]
+    set full [zu::full_name $cell]
+    set k [lsearch -exact [dict get $blk spice] [dict get $files schematic]]
+    if {$k < 0} { error "the block reads no schematic of $cell" }
+    set src [dict get $files cdl]
+    set pick [zu::lvs_device_pick $src $full single]
+    set tol [zu::netgen_tolerance [dict get $pick model]]
+    set past [zu::so_param lvs_past]
+    set copies {}
+    foreach {key updown} {w up l down} {
+        foreach where {past inside} {
+            set d [expr {[dict get $tol $key] * ($where eq "past" ? 1 + $past : 1 - $past)}]
+            set v [zu::lvs_moved_value $pick $key $updown $d]
+            set tag $key-$updown-$where
+            lappend copies $tag [zu::lvs_copy_device_set $src [file join $scratch cdl_$tag $full.cdl] $full [dict get $pick device] $key $v]
+            puts [format "  %s: %s of %s %s -> %.7g" $tag $key [dict get $pick device] [dict get $pick $key] $v]
+        }
+    }
     # drain and gate swapped: the same devices, another circuit.
+    set lines [split [zu::so_slurp $src] \n]
+    set j [lsearch -regexp $lines {^[Xx]\S*\s}]
+    set dev [lindex $lines $j]
     set rewired [lreplace $dev 1 2 [lindex $dev 2] [lindex $dev 1]]
+    lappend copies rewired [zu::so_spit [file join $scratch cdl_rewired $full.cdl] [join [lreplace $lines $j $j [join $rewired]] \n]]
     set out {}
-    foreach {tag line} [list wider $wider rewired [join $rewired]] {
-        set f [zu::so_spit [file join $scratch [file rootname [file tail $src]].$tag.spice] [join [lreplace $lines $k $k $line] \n]]
+    foreach {tag f} $copies {
         set d2 $blk
-        dict set d2 spice [list $f]
+        dict set d2 spice [lreplace [dict get $blk spice] $k $k $f]
         set r [zu::block_netgen $d2 [file join $lv $bname.lvs.spice] [file join $lv $bname.pwr.v] [file join $scratch lvs_cell_$tag.txt]]
         lappend out $tag [dict get $r pass] [dict get $r property_errors] [expr {[dict get $r subcell_mismatches] > 0 || ![string match "Circuits match uniquely.*" [dict get $r final]]}]
     }
     set out
-} -result {wider 0 1 0 rewired 0 0 1}
+} -result {w-up-past 0 1 0 w-up-inside 1 0 0 l-down-past 0 1 0 l-down-inside 1 0 0 rewired 0 0 1}
 
 # ---- limits: the slack floor (spec block slack_min_ns) and the DRC ceiling
 

@@ -42,7 +42,7 @@ proc zu::signoff_files {cell} {
         if {![file exists $gds]} { error "signoff: zu::leaf $cell wrote no $gds" }
     }
     return [dict create cell $cell full $full gds $gds \
-        lef [file join $b $full.lef] mag [file join $b $full.mag] \
+        lef [file join $b $full.lef] mag [file join $b $full.mag] cdl [file join $b $full.cdl] \
         schematic [file join $cdir $full.spice] \
         viewslef [file join $zu::root views zuloom.lef] \
         out [zu::build_dir signoff $cell]]
