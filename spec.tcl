@@ -34,12 +34,13 @@ namespace eval zu::spec {
     # Characterization conventions: the kit's own (50 % delay, 20-80 % slew).
     variable thresholds {delay 0.5 slew_lower 0.2 slew_upper 0.8}
 
-    # The items of ../shared/BRIEF.md built and gated, besides the cells
-    # (a cell is built when cells/<cell>/ holds its definition): each with
-    # the test file and the test that gates it.  An item neither here, nor a
-    # cell, nor in reports/unmet.txt (a row `brief <item> built`) fails
-    # tests/brief.test, and so does one both built and listed.
-    variable brief_built {
+    # The items of the specification (../shared/SPEC.md) built and gated,
+    # besides the cells (a cell is built when cells/<cell>/ holds its
+    # definition): each with the test file and the test that gates it.  An
+    # item neither here, nor a cell, nor in reports/unmet.txt (a row
+    # `spec <item> built`) fails tests/spec_items.test, and so does one both
+    # built and listed.
+    variable spec_built {
         track-ratio    {tests/template.test template-1}
         fault-dwl-swap {tests/cell_function.test function-$c-damage-1}
         fault-sel-cut  {tests/cell_function.test function-$c-damage-cut-inverter}

@@ -402,7 +402,8 @@ gate picked by Yosys's `clockgate` pass and checked by OpenSTA, the
 select-inverter cut of a mux and the feedback cut of a clock gate,
 not-a-kit-cell XOR, the routed block (timing, DRC, LVS, the clock walk and
 its budget with the ungated fault, run mode beside kit flip-flops), the spec
-comparison, the brief item by item against the unmet list, and `nokit` and
+comparison, the specification item by item against the unmet list
+(`tests/spec_items.test`), and `nokit` and
 bad-input errors.
 Each gate with a limit has cases just past it that must fail, and damaged
 copies under `build/damage` that its gate must catch.  A figure that misses
