@@ -1,7 +1,7 @@
-# zu/block/runmode.tcl -- runmode-100 (BRIEF): one whole configuration
-# column of the routed block in run mode, beside a column of the same number
-# of kit flip-flops (sky130_fd_sc_hd__dfxtp_1: the bits as users build them
-# today), in one ngspice run with the same clock.
+# zu/block/runmode.tcl -- the specification's runmode-100: one whole
+# configuration column of the routed block in run mode, beside a column of
+# the same number of kit flip-flops (sky130_fd_sc_hd__dfxtp_1: the bits as
+# users build them today), in one ngspice run with the same clock.
 #
 # Ours: the column's clock gate and its latches, each cell the netlist
 # characterization uses (Magic, capacitance only, the kit's stress
