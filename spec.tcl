@@ -62,8 +62,8 @@ namespace eval zu::spec {
     # against the kit's own Liberty is at most calibration_max_pct (the
     # goal calibration_goal_pct is a figure: a miss is listed); each cell's
     # ss/tt and ff/tt delay ratios within corner_ratio_rel of its peer's.
-    # Independent re-simulation (tests/cell_independent.test, hand-written
-    # benches): delays and transitions within independent_rel or
+    # Independent re-simulation (tests/cell_independent.test, the independent
+    # benches, written apart from the characterizer): delays and transitions within independent_rel or
     # independent_abs_ps; constraints and pulse widths within
     # independent_constraint_ps (the bench sweeps in 2 ps steps, the
     # characterizer bisects to < 1 ps: both resolutions and 1 ps of numerics);

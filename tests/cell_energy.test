@@ -5,8 +5,9 @@
 # the pin on the rise and takes part of it back on the fall; the pair's mean
 # is the pin's 1/2 C V^2 and their difference what the pin's charge burns in
 # the cell.  That mean is checked against 1/2 C V^2 of the WL capacitance
-# measured on its own by a hand-written bench (tests/cases/energy_wl_cap.sp:
-# the whole settled charge of an edge), within spec limits energy_rel.
+# measured on its own by a bench written apart from the characterizer
+# (tests/cases/energy_wl_cap.sp: the whole settled charge of an edge),
+# within spec limits energy_rel.
 # Damage: the supply part alone (the source forgotten) must fail.
 # The energy per write is re-simulated by tests/cases/indep_write_energy.sp.
 package require tcltest 2
@@ -65,7 +66,7 @@ foreach c $ecells {
     set en [zu::cell::role $c EN]
     # Each part of the writing enable edge (the supply's, the enable
     # source's, the other inputs' sources') against the same parts
-    # integrated by the hand-written write bench over the same edge.
+    # integrated by the independent write bench over the same edge.
     test energy-$c-edge-parts "$c: each part of the $en rise writing a 1 (supply, $en source, the other sources) and their sum agree with the write bench's integrals" -body {
         set r [dict get [zu::indep::run [zu::indep::folder $corner $c] [dict get [zu::cell::bench $c independent] write_energy]] -]
         set e [dict get [char_results [results_path $corner]] cells [zu::full_name $c] lib energy en_rise_write]
@@ -106,7 +107,7 @@ foreach c $ecells {
         set ok
     } -result 0
 
-    # The datasheet's energy per write against a hand-written bench that
+    # The datasheet's energy per write against an independent bench that
     # writes a 1 and a 0 and integrates what every source delivered
     # (its definition's write_energy bench), within the independent energy
     # tolerance.  A write energy that counts only the supply and the edge's

@@ -2,7 +2,7 @@
 # library's views/zuloom.lef, every PIN RECT lies on layout paint of its own
 # net and layer (li1 pins on the li1 carrying the pin's label, rails on met1
 # across the cell, pwell ports off nwell), SIZE equals the cell boundary,
-# SITE is the row's, the width is whole sites and the pins are the hand
+# SITE is the row's, the width is whole sites and the pins are the reference
 # schematic's.  Damaged LEF copies must fail: a pin rectangle moved by one li1
 # track, SIZE one site wider, half a site wider, another SITE.
 # Test bodies call procs (lef_*): tests run in the global scope that

@@ -34,7 +34,7 @@ test verilog-1 "every specify number in views/zuloom.v agrees with the tt Libert
     expr {[llength [split $report \n]] == $want && $want > 0}
 } -result 1
 
-test verilog-2 "views/zuloom.v is exactly what zu::write_verilog writes from views/ now (no hand edit, not stale)" -body {
+test verilog-2 "views/zuloom.v is exactly what zu::write_verilog writes from views/ now (edited nowhere else, not stale)" -body {
     set now [zu::verilog::library_text $vlib]
     set committed [zu::verilog::read_text $vfile]
     expr {$now eq $committed}

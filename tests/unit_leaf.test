@@ -1,4 +1,4 @@
-# The leaf writer: pin order from the hand schematic, signal pins on router
+# The leaf writer: pin order from the reference schematic, signal pins on router
 # tracks (with must-fail copies just off a track), and the library LEF
 # rebuilt byte for byte.
 # tests/all.tcl: alone (zu::write_lef remakes every leaf under build/cells,
@@ -10,7 +10,7 @@ source [file join [file dirname [file normalize [info script]]] .. zuloom.tcl]
 set ul_dir [zu::build_dir tests unit_leaf]
 
 foreach cell [zu::cells] {
-    test leaf-pins-$cell "$cell: the hand schematic's pins are the definition's and the four supplies" -body {
+    test leaf-pins-$cell "$cell: the reference schematic's pins are the definition's and the four supplies" -body {
         lsort [zu::schematic_pins $cell]
     } -result [lsort [concat [zu::cell::pins $cell] {VGND VNB VPB VPWR}]]
 }

@@ -40,7 +40,7 @@
 #             function_swap {a b}   two nets whose swap the function bench
 #                                   must catch (damage)
 #             contact {pins}        the pins the only-contact damage tries
-#             independent {role file ...}   hand-written benches in
+#             independent {role file ...}   independent benches in
 #                                   tests/cases, by what each is for (the
 #                                   gates of tests/cell_independent.test
 #                                   read them by role)

@@ -1,6 +1,6 @@
 # cells/buf_4/definition.tcl -- what zuloom__buf_4 is, for every stage (read
 # as data by zu/cell.tcl; the format is described there and in the README).
-# Pins in the order of the hand schematic's .subckt line.
+# Pins in the order of the reference schematic's .subckt line.
 summary {buffer, drive 4: the fabric's bit-line and reset-net driver}
 kind combinational
 pins {

@@ -1,5 +1,6 @@
-* zuloom__buf_4 -- buffer, drive 4, hand schematic (written by hand, never
-* derived from the layout; LVS compares the extracted layout with it).
+* zuloom__buf_4 -- buffer, drive 4, reference schematic (written apart from
+* the layout, never derived from it; LVS compares the extracted layout with
+* it).
 *   X = A: an input inverter A -> AN, then an output inverter AN -> X of four
 *   parallel fingers (each finger its own device: netgen merges parallel
 *   devices before it compares).

@@ -1,6 +1,6 @@
 # cells/cfglat_1/definition.tcl -- what zuloom__cfglat_1 is, for every stage
 # (read as data by zu/cell.tcl; the format is described there and in the
-# README).  Pins in the order of the hand schematic's .subckt line.
+# README).  Pins in the order of the reference schematic's .subckt line.
 summary {configuration latch: written through a word line, asynchronous active-low clear, no clock in run mode}
 kind latch
 pins {

@@ -1,5 +1,6 @@
-* zuloom__cfglat_1 -- configuration latch, hand schematic (written by hand,
-* never derived from the layout; LVS compares the extracted layout with it).
+* zuloom__cfglat_1 -- configuration latch, reference schematic (written apart
+* from the layout, never derived from it; LVS compares the extracted layout
+* with it).
 *   WL=1: Q follows D.  WL=0: Q holds.  RESET_B=0: Q=0 whatever WL and D.
 * Internal node names: WLB = inverted WL, A = storage node (input of the
 * NAND), XB = NAND2(A, RESET_B) = inverted Q, M = node between the NAND's

@@ -15,7 +15,8 @@
 // index_1[2], load index_2[2]; constraints at slews index [0][0]) and noted
 // the slews and load after "@".  The tag names the Liberty table:
 //   zu:lib <pin> <related_pin> <timing_type> <table> <point kind>
-// so that the numbers are read, never typed, and cannot drift by hand.
+// so that the numbers are read from the Liberty, never typed, and cannot
+// drift from it.
 
 `timescale 1ns / 1ps
 `default_nettype none

@@ -56,7 +56,7 @@
 # NPC: one full-width band over every poly contact (0.745..1.93); every
 # diffusion contact lies 0.09 or more outside it (licon.4): n contacts at
 # 0.335..0.505, p contacts at 2.19..2.36, one a device.
-# The devices' widths are the hand schematic's; why each is what it is: see
+# The devices' widths are the reference schematic's; why each is what it is: see
 # the README.
 namespace eval zu::gen {}
 

@@ -1,6 +1,6 @@
 # cells/clkgate_1/definition.tcl -- what zuloom__clkgate_1 is, for every stage
 # (read as data by zu/cell.tcl; the format is described there and in the
-# README).  Pins in the order of the hand schematic's .subckt line.
+# README).  Pins in the order of the reference schematic's .subckt line.
 summary {latch-based clock gate: one per configuration column, so that the configuration clock stops at its CLK pin in run mode}
 kind clockgate
 pins {

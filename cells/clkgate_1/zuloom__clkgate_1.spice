@@ -1,6 +1,6 @@
-* zuloom__clkgate_1 -- latch-based clock gate, hand schematic (written by
-* hand, never derived from the layout; LVS compares the extracted layout
-* with it).
+* zuloom__clkgate_1 -- latch-based clock gate, reference schematic (written
+* apart from the layout, never derived from it; LVS compares the extracted
+* layout with it).
 *   CLK=0: the latch is transparent, Q follows GATE; GCLK=0.
 *   CLK=1: Q holds the GATE it had when CLK rose; GCLK = Q.
 *   So GCLK = CLK & (GATE latched while CLK is low).

@@ -1,6 +1,6 @@
 # cells/tbuf_2/definition.tcl -- what zuloom__tbuf_2 is, for every stage
 # (read as data by zu/cell.tcl; the format is described there and in the
-# README).  Pins in the order of the hand schematic's .subckt line.
+# README).  Pins in the order of the reference schematic's .subckt line.
 summary {configuration-enabled tri-state driver, drive 2: the switch box's track driver}
 kind tristate
 pins {

@@ -1,6 +1,6 @@
-* zuloom__tbuf_2 -- configuration-enabled tri-state driver, drive 2, hand
-* schematic (written by hand, never derived from the layout; LVS compares
-* the extracted layout with it).
+* zuloom__tbuf_2 -- configuration-enabled tri-state driver, drive 2,
+* reference schematic (written apart from the layout, never derived from
+* it; LVS compares the extracted layout with it).
 *   Z = A while EN = 1; Z floats while EN = 0.
 * Internal nodes: AB = inverted A (the output devices' data gate), ENB =
 * inverted EN (the pull-up's enable gate), N = the node between the

@@ -1,6 +1,6 @@
 # cells/tgmux2_1/definition.tcl -- what zuloom__tgmux2_1 is, for every stage
 # (read as data by zu/cell.tcl; the format is described there and in the
-# README).  Pins in the order of the hand schematic's .subckt line.
+# README).  Pins in the order of the reference schematic's .subckt line.
 summary {transmission-gate 2:1 mux with its own select inverter: the fabric's LUT tree and connection boxes}
 kind combinational
 pins {

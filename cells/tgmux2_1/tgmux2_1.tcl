@@ -11,8 +11,8 @@
 #           select inv   A0 inv    A0 gate  A1 gate   A1 inv     output inv
 # The two transmission gates cross: g3 is SB under S, g4 is S under SB, with
 # M's strip k3 between them.  In poly and li1 alone one of the four gate
-# halves is always shut in (proved while planning: the SB and S paths cross,
-# and M's strip splits the pair), so:
+# halves is always shut in (the SB and S paths cross, and M's strip splits
+# the pair), so:
 #   - SB, band bar:  g3n rises, runs right under M's strip into g4p (which
 #     continues up through its pfet); SB reaches it from the select
 #     inverter's k0 strip over met1 on the top track, dropped onto a poly

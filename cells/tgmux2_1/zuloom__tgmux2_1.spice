@@ -1,6 +1,6 @@
 * zuloom__tgmux2_1 -- transmission-gate 2:1 mux with its own select
-* inverter, hand schematic (written by hand, never derived from the layout;
-* LVS compares the extracted layout with it).
+* inverter, reference schematic (written apart from the layout, never
+* derived from it; LVS compares the extracted layout with it).
 *   X = S ? A1 : A0: each data input is inverted (A0B, A1B), one of the two
 *   transmission gates passes its inverted input onto M, and an output
 *   inverter drives X = !M from the rails.

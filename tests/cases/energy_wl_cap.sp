@@ -1,10 +1,10 @@
-* energy_wl_cap.sp -- hand-written bench for tests/cell_energy.test: the
-* capacitance the WL pin of zuloom__cfglat_1 presents, measured on its own as
-* the whole charge WL's source delivers on an edge (until everything has
-* settled) over the supply, with the latch released and empty (RESET_B 1,
-* D 0, Q 0), WL rising at 3 ns and falling at 7 ns with 0.0531329 ns slews,
-* Q loaded with 0.00340191 pF (the characterizer's report point at tt).
-* Run from a folder holding params.sp and dut.spice.
+* energy_wl_cap.sp -- a bench for tests/cell_energy.test, written apart from
+* the characterizer: the capacitance the WL pin of zuloom__cfglat_1 presents,
+* measured on its own as the whole charge WL's source delivers on an edge
+* (until everything has settled) over the supply, with the latch released and
+* empty (RESET_B 1, D 0, Q 0), WL rising at 3 ns and falling at 7 ns with
+* 0.0531329 ns slews, Q loaded with 0.00340191 pF (the characterizer's report
+* point at tt).  Run from a folder holding params.sp and dut.spice.
 .include params.sp
 .include dut.spice
 .options method=gear

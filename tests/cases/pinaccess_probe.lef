@@ -1,4 +1,4 @@
-# A hand-made macro for the pin access gate (tests/cell_pinaccess.test), one
+# A macro written for the pin access gate (tests/cell_pinaccess.test), one
 # li1 pin per case, each on its own track crossing (x 0.23 + 0.46k,
 # y 0.17 + 0.34j); microns.  Router via: mcon 0.17, met1 pad H 0.29 x 0.23,
 # V 0.23 x 0.29; met1 spacing 0.14.

@@ -1,9 +1,10 @@
-# zu/char/independent.tcl -- the independent re-simulation gate's machinery: the
-# hand-written benches of tests/cases/indep_*.sp run in ngspice batch mode
-# from a folder holding the extracted netlist the characterizer used
-# (dut.spice), the corner (params.sp) and any centres; their .meas results
-# are read back per run; and the comparison that judges a Liberty figure
-# against the bench's (tolerances in spec limits).
+# zu/char/independent.tcl -- the independent re-simulation gate's machinery:
+# the independent benches of tests/cases/indep_*.sp (written apart from the
+# characterizer) run in ngspice batch mode from a folder holding the
+# extracted netlist the characterizer used (dut.spice), the corner
+# (params.sp) and any centres; their .meas results are read back per run;
+# and the comparison that judges a Liberty figure against the bench's
+# (tolerances in spec limits).
 #
 #   zu::indep::folder corner cell   -> build/tests/independent/<corner>/<cell>, set up
 #   zu::indep::run folder bench     -> {label {name value ...} ...}: one dict a run
@@ -39,10 +40,10 @@ proc zu::indep::folder {corner cell} {
     set dir [zu::build_dir tests independent $corner $cell]
     set net [file join $zu::root build char $corner [zu::full_name $cell].char.spice]
     if {![file exists $net]} { error "no characterized netlist $net: run `make test` (or zu::char $corner) first" }
-    # The benches instantiate the cell with its hand schematic's pin order.
+    # The benches instantiate the cell with its reference schematic's pin order.
     set ports [zu::spice_ports $net [zu::full_name $cell]]
     set want [zu::spice_ports [file join [zu::cell_dir $cell] [zu::full_name $cell].spice] [zu::full_name $cell]]
-    if {$ports ne $want} { error "$net: pins '$ports', the benches expect the hand schematic's '$want'" }
+    if {$ports ne $want} { error "$net: pins '$ports', the benches expect the reference schematic's '$want'" }
     file copy -force $net [file join $dir dut.spice]
     set c [zu::spec::corner $corner]
     set f [open [file join $dir params.sp] w]

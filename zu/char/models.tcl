@@ -22,7 +22,7 @@
 # its own and renamed into place, so processes that make it at once (the
 # characterization jobs) each read a whole file.
 namespace eval zu::spice {
-    # The devices the decks instantiate (extracted cells, hand schematics,
+    # The devices the decks instantiate (extracted cells, reference schematics,
     # the kit peers: special_* are the W 0.36 um keepers of some kit cells).
     # Per model set: the file names, matched on the include's tail, that
     # define them; and the files opened to find those includes.

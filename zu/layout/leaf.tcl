@@ -4,15 +4,15 @@
 # Sourced by tclsh too, for zu::write_lef; only zu::leaf needs Magic.
 # The generator (cells/<cell>/<cell>.tcl, proc zu::gen::<cell>) paints into
 # the edit cell and labels the pins; this file makes the labels ports in the
-# order of the hand schematic, sets the LEF properties, writes the mask hints
-# (full-width implant and NPC bands) and writes every view.
+# order of the reference schematic, sets the LEF properties, writes the mask
+# hints (full-width implant and NPC bands) and writes every view.
 #
 # Also here, for tclsh: zu::write_lef outdir (one LEF holding every cell).
 
-# Pins of a cell in the order of its hand schematic's .subckt line.
+# Pins of a cell in the order of its reference schematic's .subckt line.
 proc zu::schematic_pins {cell} {
     set sch [file join [zu::cell_dir $cell] [zu::full_name $cell].spice]
-    if {![file exists $sch]} { error "zu::schematic_pins: no hand schematic $sch" }
+    if {![file exists $sch]} { error "zu::schematic_pins: no reference schematic $sch" }
     return [zu::spice_ports $sch [zu::full_name $cell]]
 }
 
@@ -24,10 +24,10 @@ proc zu::leaf {cell} {
     if {![file exists $gen]} { error "zu::leaf: no generator $gen" }
     set out [zu::build_dir cells $cell]
     set pins [zu::schematic_pins $cell]
-    # The hand schematic and the definition must name the same signal pins.
+    # The reference schematic and the definition must name the same signal pins.
     set sig [lsearch -all -inline -not -regexp $pins {^(VGND|VNB|VPB|VPWR)$}]
     if {[lsort $sig] ne [lsort [zu::cell::pins $cell]]} {
-        error "zu::leaf $cell: the hand schematic's pins {$sig} are not the definition's {[zu::cell::pins $cell]}"
+        error "zu::leaf $cell: the reference schematic's pins {$sig} are not the definition's {[zu::cell::pins $cell]}"
     }
 
     # A fresh cell: never pick up an old .mag from the search path.

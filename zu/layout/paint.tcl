@@ -135,7 +135,7 @@ proc zu::paint::mcon {x y} {
 }
 
 # A pin label on layer over box x1 y1 x2 y2; zu::leaf makes it a port (it
-# knows order, class and use from the cell's hand schematic).
+# knows order, class and use from the cell's reference schematic).
 proc zu::paint::pin {name layer x1 y1 x2 y2} {
     ::magic::box values ${x1}um ${y1}um ${x2}um ${y2}um
     ::magic::label $name FreeSans 0.1um 0 0 0 c $layer

@@ -1,6 +1,6 @@
 # zu/views/datasheet.tcl -- a cell's one-page datasheet (cells/<cell>/README.md)
 # and its layout picture, made from the views and the characterization report
-# so that no figure on it is typed by hand.
+# so that every figure on it is read from a run's output, never typed.
 
 # A cell's layout picture, drawn from its built GDS (or the given one) into
 # cells/<cell>/<cell>.png (or the given path).
@@ -15,7 +15,7 @@ proc zu::picture {cell {png {}} {gds {}}} {
 }
 
 # The figures section of a cell's datasheet, between the two markers below in
-# cells/<cell>/README.md; the prose around it is written by hand.  Figures
+# cells/<cell>/README.md; the prose around it is not generated.  Figures
 # come from the characterization report of the tt corner (our cell and its
 # kit peer in the same ngspice run) and from the LEF.
 namespace eval zu::datasheet {

@@ -1,6 +1,6 @@
 # zu/views/verilog.tcl -- the library Verilog: every cell's functional model
 # (cells/<cell>/zuloom__<cell>.v) with its specify numbers read from the tt
-# Liberty, so that they never drift from it by hand.
+# Liberty, so that they are never typed and never drift from it.
 #
 # A cell model marks each number it wants with a tag on its specparam line:
 #     specparam tpd_D_Q_rise = 0.0;  // zu:lib Q D combinational cell_rise delay

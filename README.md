@@ -64,16 +64,17 @@ block) and, beside them, what every stage shares.
 | **views**: Liberty reader and writer; its shape check; rebuild comparison; linear delay model beside every table | `zu/views/liberty.tcl`, `libcheck.tcl`, `libcompare.tcl`, `linmodel.tcl` |
 | library Verilog writer (specify from the tt Liberty); datasheet figures and layout picture | `zu/views/verilog.tcl`; `zu/views/datasheet.tcl`, `picture.py` |
 | **block**: design, SDC and RC decks, flow, timing, sign-off (DRC, LVS), the clock walk and its budget, run mode beside kit flip-flops, report | `zu/block/design.tcl`, `sdc.tcl`, `flow.tcl`, `sta.tcl`, `signoff.tcl`, `clockwalk.tcl`, `runmode.tcl`, `report.tcl`; `block/cfgslice/` → `reports/block_cfgslice.txt` |
-| a cell: generator, hand schematic, functional model, definition, datasheet | `cells/<cell>/` |
+| a cell: generator, reference schematic (written apart from the layout), functional model, definition, datasheet | `cells/<cell>/` |
 | the library's views: LEF, Liberty per corner, Verilog | `views/` |
-| gates | `tests/*.test`; inputs we wrote in `tests/cases/` |
+| gates | `tests/*.test`; inputs written for the tests in `tests/cases/` |
 
 Add a cell by adding one folder under `cells/` with its generator
-(`<cell>.tcl`, defining `zu::gen::<cell>`), hand schematic
-(`zuloom__<cell>.spice`), functional model (`zuloom__<cell>.v`), datasheet
+(`<cell>.tcl`, defining `zu::gen::<cell>`), reference schematic
+(`zuloom__<cell>.spice`, written apart from the layout: LVS compares the
+layout with it), functional model (`zuloom__<cell>.v`), datasheet
 (`README.md`) and definition (`definition.tcl`), and its benches under
-`tests/cases/` (the vectors of its function bench and the hand-written
-independent benches its definition names).  Nothing in `zu/` names a cell or
+`tests/cases/` (the vectors of its function bench and the independent
+benches, written apart from the characterizer, that its definition names).  Nothing in `zu/` names a cell or
 a pin: every stage reads the definition.
 
 ## A cell's definition
@@ -90,7 +91,7 @@ a pin: every stage reads the definition.
 | `peer` | the kit cell characterized beside it in the same run, and how their pins map (`!P` where the peer's sense is the other) | characterization, calibration, report, datasheet, abutment arrays (the peer is the kit neighbour) |
 | `stores` | `{yes\|no <why>}`: whether run-mode retention applies | run-mode gate |
 | `figures` | the targets it is held to: `{max\|min <number\|peer> ?measure {delay <pin> <related> <type> <table>}\|{cap <pin>}?}`; a miss stands in `reports/unmet.txt` | `tests/cell_figures.test` |
-| `benches` | `vectors` (function bench, in `tests/cases`), `function_swap` (the two nets whose swap it must catch), `contact` (pins the only-contact damage tries), `cut_inverter` (an input whose inverter's output a damage cuts: a mux's select), `independent` (hand-written benches in `tests/cases`, by role) | function, LVS damage, independent and energy gates |
+| `benches` | `vectors` (function bench, in `tests/cases`), `function_swap` (the two nets whose swap it must catch), `contact` (pins the only-contact damage tries), `cut_inverter` (an input whose inverter's output a damage cuts: a mux's select), `independent` (independent benches, written apart from the characterizer, in `tests/cases`, by role) | function, LVS damage, independent and energy gates |
 
 A folder without a complete definition stops `make leaf`, `make char` and the
 gates with an error that names the cell; a cell whose characterization fails
@@ -390,7 +391,7 @@ same cores, the block into `build/block`, then runs `tests/all.tcl`
 counts added up): rebuild (LEF and Verilog
 equal, Liberty within 1 % or 0.5 ps), Magic `drc(full)` and the kit's
 `sky130A_mr.drc` on the cell between taps and in six abutment arrays, netgen
-LVS against the hand schematic, pin access, after-extraction function at tt
+LVS against the reference schematic, pin access, after-extraction function at tt
 and ss against the Verilog model in iverilog, run-mode retention, Liberty
 read by OpenSTA and Yosys, linear models, specify against Liberty,
 independent benches for every Liberty entry type of every kind (the constraint

@@ -21,7 +21,7 @@ slower and an A capacitance no larger.
 | 0 | 0 |
 | 1 | 1 |
 
-**Circuit** (10 transistors, [hand schematic](zuloom__buf_4.spice)): an input
+**Circuit** (10 transistors, [reference schematic](zuloom__buf_4.spice)): an input
 inverter makes AN from A (nfet_01v8 W 0.65, pfet_01v8_hvt W 1.00, as the
 kit's buf_4); an output inverter of four parallel fingers makes X from AN
 (nfet_01v8 4 × W 0.63, pfet_01v8_hvt 4 × W 0.98: 2.52 and 3.92 um in all,

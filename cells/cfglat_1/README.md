@@ -21,7 +21,7 @@ is held by a closed loop, not re-sampled every cycle as a kit flip-flop's is.
 | 1 | 1 | d | d (transparent) |
 | 1 | 0 | x | Q held |
 
-**Circuit** (12 transistors, [hand schematic](zuloom__cfglat_1.spice)): an
+**Circuit** (12 transistors, [reference schematic](zuloom__cfglat_1.spice)): an
 inverter makes WLB from WL; a transmission gate writes D onto the storage node
 A while WL is high; XB = NAND2(A, RESET_B); Q = INV(XB); a second transmission
 gate, on while WL is low, closes the loop Q → A.  The two gates are never on

@@ -31,7 +31,7 @@ A change of GATE while CLK is high never reaches GCLK: it is taken when CLK
 falls and shows on the next CLK rise.  GATE must be settled before CLK rises
 (setup) and for a moment after (hold), as for any latch-based clock gate.
 
-**Circuit** (15 transistors, [hand schematic](zuloom__clkgate_1.spice),
+**Circuit** (15 transistors, [reference schematic](zuloom__clkgate_1.spice),
 nfet_01v8 and pfet_01v8_hvt, all L 0.15):
 
 - an inverter makes X = !GATE (n 0.42, p 0.42), so that the latch's one

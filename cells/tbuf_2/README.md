@@ -22,7 +22,7 @@ most 7 sites, an A→Z delay no slower.
 | 1 | 0 | 0 |
 | 1 | 1 | 1 |
 
-**Circuit** (12 transistors, [hand schematic](zuloom__tbuf_2.spice)): an A
+**Circuit** (12 transistors, [reference schematic](zuloom__tbuf_2.spice)): an A
 inverter makes AB (nfet_01v8 W 0.65, pfet_01v8_hvt W 1.00), an EN inverter
 makes ENB (n 0.42, p 0.64, as the kit's); the output is two stacks of two
 fingers, VPWR — pfets gated by ENB (2 × 0.94) — pfets gated by AB (2 × 1.00) —

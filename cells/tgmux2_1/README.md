@@ -26,7 +26,7 @@ capacitance no larger.
 | 1 | x | 0 | 0 |
 | 1 | x | 1 | 1 |
 
-**Circuit** (12 transistors, [hand schematic](zuloom__tgmux2_1.spice)): a
+**Circuit** (12 transistors, [reference schematic](zuloom__tgmux2_1.spice)): a
 select inverter makes SB from S (nfet_01v8 W 0.42, pfet_01v8_hvt W 0.42);
 each data input has its own inverter (A0 → A0B, A1 → A1B; n 0.65, p 0.42); two
 transmission gates (all four devices W 0.42) pass A0B while S = 0 or A1B while
