@@ -11,7 +11,8 @@ namespace eval zu::spec {
     # transitions are the combined models' tt carried to its process by the
     # older models' ratio (libs.tech/ngspice corner over tt), all at the
     # corner's temperature and supply, because the kit's ss and ff Liberty
-    # follow the older models' spread (KIT-NOTES, Corners; zu::char::scale).
+    # follow the older models' spread (KIT-NOTES, "Corners: which models the
+    # kit's Liberty follows"; zu::char::scale).
     variable corners {
         tt {model tt temp 25  vdd 1.80 rc rules.openrcx.sky130A.nom.calibre lib zuloom__tt_025C_1v80.lib kitlib sky130_fd_sc_hd__tt_025C_1v80.lib}
         ss {model ss temp 100 vdd 1.60 rc rules.openrcx.sky130A.max.calibre lib zuloom__ss_100C_1v60.lib kitlib sky130_fd_sc_hd__ss_100C_1v60.lib

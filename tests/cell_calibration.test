@@ -4,9 +4,10 @@
 # Liberty of that corner: the median |error| of every peer's delays and
 # transitions together must be at most calibration_max_pct (spec.tcl limits)
 # at every corner; the goal calibration_goal_pct is a figure (a miss stands
-# in reports/unmet.txt).  Leakage is left out (KIT-NOTES: the models cannot
-# reach the kit's hot-corner leakage; the report shows ours beside the kit
-# cell from the same run).  And each of our cells' delays move across the
+# in reports/unmet.txt).  Leakage is left out (KIT-NOTES, "Corners: which
+# models the kit's Liberty follows": the models cannot reach the kit's
+# hot-corner leakage; the report shows ours beside the kit cell from the
+# same run).  And each of our cells' delays move across the
 # corners as its peer's do: the ss/tt and ff/tt ratios of its delays at the
 # report point within corner_ratio_rel of the peer's.  Each ratio is a
 # figure of the cell (ratio_<corner>/<arc>): a miss stands in reports/unmet.txt

@@ -1,4 +1,4 @@
-# Gate 4: function after extraction.  The Magic-extracted netlist with
+# Gate: function after extraction.  The Magic-extracted netlist with
 # parasitic R and C (zu::extract_cell ... rc) runs in ngspice at tt and ss
 # (models, temperature, supply from spec.tcl) under tests/cases/<cell>.vectors;
 # the output read after every step must equal the file's expected column and the

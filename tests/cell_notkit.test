@@ -1,4 +1,4 @@
-# Gate 11: not a kit cell.  KLayout XOR (zu/notkit_xor.py) of diff, tap,
+# Gate: not a kit cell.  KLayout XOR (zu/notkit_xor.py) of diff, tap,
 # poly, li1 and met1 of each cell against every sky130_fd_sc_hd cell of the
 # kit GDS (read where it lies) in R0, MX, MY and R180; pass when none is
 # equal (empty XOR).  It reports the nearest kit cell and its XOR area, exact

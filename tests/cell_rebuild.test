@@ -1,6 +1,6 @@
-# Gate 1 (LEF and Verilog): every view is regenerated from source into
-# build/views by `make test`; the committed views must equal what the source
-# makes now.  (The Liberty figures are compared within tolerance in
+# Gate: the LEF and Verilog rebuild.  Every view is regenerated from source
+# into build/views by `make test`; the committed views must equal what the
+# source makes now.  (The Liberty figures are compared within tolerance in
 # cell_rebuild_lib.test.)
 package require tcltest 2
 namespace import -force ::tcltest::*

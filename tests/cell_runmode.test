@@ -1,4 +1,4 @@
-# Gate 5: retention in run mode, for every cell that stores (its definition):
+# Gate: retention in run mode, for every cell that stores (its definition):
 # its enable (a latch's EN: cfglat_1's WL) low, its clear released, its data
 # input a square wave of
 # runmode_period_ns (10 ns: one rise and one fall a cycle) for

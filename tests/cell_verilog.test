@@ -1,4 +1,4 @@
-# Gate 8: the library Verilog.  views/zuloom.v holds every cell's functional
+# Gate: the library Verilog.  views/zuloom.v holds every cell's functional
 # model with specify numbers read from the tt Liberty at spec.tcl's
 # verilog_point; they must agree with views/<tt Liberty> within specify_rel,
 # the file must be what zu::write_verilog writes now, iverilog must compile

@@ -1,4 +1,4 @@
-# Gate 16 (bad input): an unknown cell, a bad corner and a missing tool each
+# Gate: bad input: an unknown cell, a bad corner and a missing tool each
 # stop with a clear error and a non-zero status, and lose nothing: views/ is
 # byte for byte what it was before the failed command.  Commands run as child
 # processes, the way a user types them.

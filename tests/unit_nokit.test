@@ -1,4 +1,4 @@
-# Gate 16: no kit.  With PDK_ROOT unset, and with PDK_ROOT naming a folder
+# Gate: no kit.  With PDK_ROOT unset, and with PDK_ROOT naming a folder
 # without sky130A, every entry point stops with an error containing "nokit"
 # and a non-zero status, and leaves views/ as it was.  Each entry point runs
 # as a child process, the way a user types it.

@@ -54,8 +54,9 @@ proc zu::block_write_inputs {d} {
 # Synthesis reads a copy of our Liberty in which every three-state output is
 # an inout: Yosys's `check -assert` (ORFS synth.tcl) takes two tri-state
 # drivers on one track for conflicting drivers, since its Liberty reader
-# ignores three_state (KIT-NOTES).  Only synthesis reads the copy; every
-# later step, and STA, reads the Liberty itself.
+# ignores three_state (KIT-NOTES, "OpenROAD-flow-scripts (sky130hd)").
+# Only synthesis reads the copy; every later step, and STA, reads the
+# Liberty itself.
 proc zu::block_synth_libs {d} {
     set w [dict get [zu::block_paths $d] work]
     return [lmap l [dict get $d libs [dict get $d corner]] {file join $w synth_[file tail $l]}]

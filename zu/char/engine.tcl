@@ -800,7 +800,8 @@ proc zu::char::leakage_lib {states} {
 # ---- a corner calibrated by model ratios -------------------------------------------
 # The kit's ss and ff Liberty follow the older models of libs.tech/ngspice
 # in their spread from tt, and the combined models (libs.tech/combined) in
-# their tt (KIT-NOTES, "Corners").  A corner whose spec names
+# their tt (KIT-NOTES, "Corners: which models the kit's Liberty follows").
+# A corner whose spec names
 #   scale {base {combined tt} num {ngspice ss} den {ngspice tt}}
 # writes its delays and transitions as base x num / den: the combined
 # models' tt carried to the corner's process by the older models' ratio,

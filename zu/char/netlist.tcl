@@ -4,7 +4,8 @@
 # parameters the extraction leaves out, in one canonical line order.
 
 # Add the kit CDL's stress parameters (zu::tpl sa sb sd) to every transistor
-# of an extracted netlist: Magic's extraction leaves them out (KIT-NOTES).
+# of an extracted netlist: Magic's extraction leaves them out (KIT-NOTES,
+# "Magic, batch Tcl").
 # Devices and capacitors are also put in one canonical order (sorted by what
 # they connect, renumbered): Magic writes the coupling capacitors in an order
 # that changes from run to run, and the order of a netlist's lines changes

@@ -2,7 +2,8 @@
 # that the two are compared on equal terms.  Runs inside Magic.
 #   mode lvs : devices and nets only (for netgen)
 #   mode c   : devices and every coupling/ground capacitance (cthresh 0);
-#              the sound base for delay tables (see KIT-NOTES on extresist)
+#              the sound base for delay tables (KIT-NOTES, "Magic, batch
+#              Tcl", on extresist)
 #   mode rc  : devices, C and the parasitic resistance of extresist
 # The netlist is written to outdir/<cell>.<mode>.spice.
 proc zu::extract_cell {gds cell outdir mode} {

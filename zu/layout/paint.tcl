@@ -3,7 +3,7 @@
 # transistor, a contact, a wire); these procs know the layer names, the
 # enclosures and the kit's quirks, so that no generator repeats them.
 #
-# Magic quirks handled here (see /work/shared/KIT-NOTES.md):
+# Magic quirks handled here (KIT-NOTES, "Magic, batch Tcl"):
 #  - `units microns` then `snap internal`, so that `box values` is in microns
 #    and every 0.005 um coordinate is exact;
 #  - the standard-cell device types are locked until `tech unlock`, and a gate

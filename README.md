@@ -101,9 +101,10 @@ stops its corner by name, and nothing of that corner is written.
 
 The kit's own ss and ff Liberty follow the older models of
 `libs.tech/ngspice` in their spread from tt, while the combined models match
-the kit at tt (KIT-NOTES, "Corners").  At ss and ff our delays and
-transitions are therefore the combined models' tt carried to the corner by
-the older models' ratio, point by point, at the corner's temperature and
+the kit at tt (KIT-NOTES, "Corners: which models the kit's Liberty
+follows").  At ss and ff our delays and transitions are therefore the
+combined models' tt carried to the corner by the older models' ratio, point
+by point, at the corner's temperature and
 supply; constraints, power, capacitance and leakage are the combined models'
 own corner.  Each corner's calibration is every kit peer, characterized in
 the same run, against the kit's own Liberty (`tests/cell_calibration.test`

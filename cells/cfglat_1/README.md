@@ -25,8 +25,9 @@ is held by a closed loop, not re-sampled every cycle as a kit flip-flop's is.
 inverter makes WLB from WL; a transmission gate writes D onto the storage node
 A while WL is high; XB = NAND2(A, RESET_B); Q = INV(XB); a second transmission
 gate, on while WL is low, closes the loop Q → A.  The two gates are never on
-together, so a write never fights a keeper (the failure of a single-nfet write,
-see KIT-NOTES).  nfet_01v8 at W 0.42–0.48, pfet_01v8_hvt at W 0.42–0.50, L 0.15.
+together, so a write never fights a keeper (the failure of a single-nfet
+write, KIT-NOTES, "ngspice").  nfet_01v8 at W 0.42–0.48, pfet_01v8_hvt at
+W 0.42–0.50, L 0.15.
 
 **Size**: in the figures below.  The target is 6 sites: not met, and listed in
 [reports/unmet.txt](../../reports/unmet.txt) with why.

@@ -64,8 +64,8 @@ inverts; the NAND's n(CLK) sits beside Y, so that with Q=0 N3 charges to
 VPWR-Vt once and that channel stays off (and with Q=1, N3 is already low
 when CLK rises: the fast GCLK rise).  Q's pull-up and pull-down are
 complementary in every state (no ratioed write, no keeper fighting a write:
-KIT-NOTES' failed single-nfet write does not arise) in every state the cell
-reaches, and the latch is static in all of them.  The keeper of Q=0 takes N3, not Y: Y is still high for a
+the failed single-nfet write of KIT-NOTES, "ngspice", does not arise) in
+every state the cell reaches, and the latch is static in all of them.  The keeper of Q=0 takes N3, not Y: Y is still high for a
 moment after CLK rises on Q=1, and a keeper enabled by Y and CLK would pull
 Q down in that race (worse with slow CLK edges); N3 is low whenever Q is 1.
 Without that keeper, Q=0 floats while CLK is high after GATE has risen, and
