@@ -575,8 +575,8 @@ proc zu::char::grid {kitlib peer delay_arc {constraint_arc {}}} {
 #               whose grid and sequence it reruns)
 # and a finishing step a corner (zu::char::assemble, zu::char::finish) that
 # merges them in group order.  One process a group, not one a corner: a deck
-# loaded into a process that has loaded others costs about 5 s more for
-# each of them (the library parsed again, remcirc or not).
+# loaded into a process that has loaded others costs more for each of them
+# (the library parsed again, remcirc or not).
 
 # One group at a corner, in run folder dir.  Returns {res <the kind's
 # result> transients n seconds s}.

@@ -2,10 +2,10 @@
 # model library (libs.tech/combined or libs.tech/ngspice) that loads only
 # the devices zuloom's decks instantiate.
 #
-# Loading a whole section costs 3.6 s (combined) or 14 s (ngspice) of every
-# ngspice process, and characterization starts one process a group and a
-# model set (about 40 a `make test`); the decks need four devices of the
-# dozens a section defines.  A cut-down library keeps, in the kit's own
+# Loading a whole section costs seconds of every ngspice process (KIT-NOTES,
+# "ngspice", and "Corners: which models the kit's Liberty follows", give the
+# load times), and characterization starts one process a group and a model
+# set; the decks need four devices of the dozens a section defines.  A cut-down library keeps, in the kit's own
 # order, the section's .param and .option lines and the .include lines of
 # the files that define those devices (by absolute path: the model text is
 # read from the kit, never copied), and drops the rest.  With MC_MM_SWITCH

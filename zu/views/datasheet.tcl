@@ -91,7 +91,7 @@ proc zu::datasheet::section {cell {report {}}} {
     lassign [dict get $macros $full size] w h
     set size [format "Size: %d sites, %.2f x %.2f um (views/zuloom.lef)." [expr {round($w / $zu::tpl::site)}] $w $h]
     return [join [list $size "" \
-        "[string trim $corner]; both cells extracted from their layouts the same way (capacitance, kit stress parameters) and simulated in the same ngspice run." \
+        "From [zu::datasheet::report_name $report]: [string trim $corner]; both cells extracted from their layouts the same way (capacitance, kit stress parameters) and simulated in the same ngspice run." \
         "" {*}$out "" \
         [join $conditions " "] "" \
         "Calibration of the characterizer, our $peer against the kit's own Liberty: [string trim [lindex $lines $cal]]." \
@@ -99,11 +99,28 @@ proc zu::datasheet::section {cell {report {}}} {
         ] \n]
 }
 
+# A report named as the run that wrote it: its path in the repository and
+# the command (`make char CORNER=<corner>`, zu::char), so that every figure
+# the datasheets show names its run.
+proc zu::datasheet::report_name {report} {
+    set path [file normalize $report]
+    set root [file normalize $zu::root]
+    if {[string first $root/ $path] == 0} { set path [string range $path [string length $root/] end] }
+    if {![regexp {^char_([a-z]+)\.txt$} [file tail $report] -> corner]} { error "$report is not a characterization report (char_<corner>.txt)" }
+    return "$path, written by `make char CORNER=$corner` (or `make views`)"
+}
+
 # Which models each corner uses and the calibration it reached (every kit
 # peer's delays and transitions against the kit's own Liberty), from the
-# corners' reports in dir: a table for the datasheets and the README.
+# corners' reports in dir: a table for the datasheets and the README, under
+# a line naming the reports and the runs that wrote them.
 proc zu::datasheet::corners {dir} {
-    set out [list "| corner | models | calibration: every peer's delays and transitions, median \\|err\\| |" "|---|---|---:|"]
+    set names [lmap c [dict keys $zu::spec::corners] {file tail [file join $dir char_$c.txt]}]
+    set root [file normalize $zu::root]
+    set where [file normalize $dir]
+    if {[string first $root/ $where] == 0} { set where [string range $where [string length $root/] end] }
+    set out [list "Models and calibration of each corner, from $where/[join $names {, }] (`make char CORNER=<corner>`, or `make views` for every corner):" ""]
+    lappend out "| corner | models | calibration: every peer's delays and transitions, median \\|err\\| |" "|---|---|---:|"
     foreach corner [dict keys $zu::spec::corners] {
         set path [file join $dir char_$corner.txt]
         if {![file exists $path]} { error "no characterization report $path" }

@@ -113,6 +113,8 @@ the models cannot reach the kit's numbers, and each report shows ours beside
 the kit cell from the same run.
 
 <!-- corners: written by zu::datasheets from reports/char_*.txt; do not edit -->
+Models and calibration of each corner, from reports/char_tt.txt, char_ss.txt, char_ff.txt (`make char CORNER=<corner>`, or `make views` for every corner):
+
 | corner | models | calibration: every peer's delays and transitions, median \|err\| |
 |---|---|---:|
 | tt | libs.tech/combined section tt for every figure | 3.1 % |
@@ -125,18 +127,19 @@ the kit cell from the same run.
 Each zuloom cell and its kit peer form a group with an ngspice process and
 a circuit of their own (one thread), so a corner costs the sum of what each
 cell needs: a latch needs constraint bisections, a buffer a delay grid and
-its leakage.  A process a group, not one a corner: ngspice loads each
-further deck about 5 s slower for every deck it has loaded before, even
-after `remcirc` (measured at ff: 5.1, 10.0, 15.4, 23.3, 29.4 s for five
-decks in one process).  Every group at every corner, and at ss and ff every
-group in each model set of the calibration, is a job of its own; the jobs
-of every corner asked for run side by side, `NUM_CORES` at a time (the
-Makefile's, else every core), the longest first (`zu/char/pool.tcl`).  A
-deck loads a cut-down section of the kit's models, the devices the decks
-use, included from the kit's files: 0.4 s a load instead of 3.6 s (the
-combined models) or 14 s (libs.tech/ngspice) (`zu/char/models.tcl`; the
+its leakage.  A process a group, not one a corner: ngspice parses the model
+library again for every further deck a process loads, even after
+`remcirc`, so each deck loads more slowly than the one before.  Every group
+at every corner, and at ss and ff every group in each model set of the
+calibration, is a job of its own; the jobs of every corner asked for run
+side by side, `NUM_CORES` at a time (the Makefile's, else every core), the
+longest first (`zu/char/pool.tcl`).  A deck loads a cut-down section of the
+kit's models (`zu/char/models.tcl`): the devices the decks use, included
+from the kit's files, which load in a fraction of the time a whole section
+takes (KIT-NOTES, "ngspice", gives the load times of both model libraries
+and of such a cut-down one; no run in this repository measures them).  The
 small library files are written at run time under
-`${XDG_CACHE_HOME:-~/.cache}/zuloom/models`, never in the repository).
+`${XDG_CACHE_HOME:-~/.cache}/zuloom/models`, never in the repository.
 `make char` prints the transients each group ran and the time it took.
 
 ## cfglat_1 beside the kit's dlrtp_1
@@ -147,7 +150,7 @@ The 6-site target is not met (`reports/unmet.txt`).  The cell's
 <!-- figures of cfglat_1: written by zu::datasheet from reports/char_tt.txt; do not edit -->
 Size: 9 sites, 4.14 x 2.72 um (views/zuloom.lef).
 
-zuloom characterization, corner tt (model tt, 25 C, 1.80 V); both cells extracted from their layouts the same way (capacitance, kit stress parameters) and simulated in the same ngspice run.
+From reports/char_tt.txt, written by `make char CORNER=tt` (or `make views`): zuloom characterization, corner tt (model tt, 25 C, 1.80 V); both cells extracted from their layouts the same way (capacitance, kit stress parameters) and simulated in the same ngspice run.
 
 | figure | zuloom__cfglat_1 | sky130_fd_sc_hd__dlrtp_1 | unit |
 |---|---:|---:|---|
@@ -178,6 +181,8 @@ The peer's pins: WL=GATE. Delays at input slew 0.0531 ns, load 0.0034 pF; constr
 
 Calibration of the characterizer, our sky130_fd_sc_hd__dlrtp_1 against the kit's own Liberty: delays, transitions and pin capacitances together: median |err| 2.3 %, worst 14.9 % over 496 numbers.
 
+Models and calibration of each corner, from reports/char_tt.txt, char_ss.txt, char_ff.txt (`make char CORNER=<corner>`, or `make views` for every corner):
+
 | corner | models | calibration: every peer's delays and transitions, median \|err\| |
 |---|---|---:|
 | tt | libs.tech/combined section tt for every figure | 3.1 % |
@@ -193,7 +198,7 @@ The fabric's bit-line and reset-net driver.  Its
 <!-- figures of buf_4: written by zu::datasheet from reports/char_tt.txt; do not edit -->
 Size: 6 sites, 2.76 x 2.72 um (views/zuloom.lef).
 
-zuloom characterization, corner tt (model tt, 25 C, 1.80 V); both cells extracted from their layouts the same way (capacitance, kit stress parameters) and simulated in the same ngspice run.
+From reports/char_tt.txt, written by `make char CORNER=tt` (or `make views`): zuloom characterization, corner tt (model tt, 25 C, 1.80 V); both cells extracted from their layouts the same way (capacitance, kit stress parameters) and simulated in the same ngspice run.
 
 | figure | zuloom__buf_4 | sky130_fd_sc_hd__buf_4 | unit |
 |---|---:|---:|---|
@@ -211,6 +216,8 @@ Delays at input slew 0.0531 ns, load 0.0052 pF.
 
 Calibration of the characterizer, our sky130_fd_sc_hd__buf_4 against the kit's own Liberty: delays, transitions and pin capacitances together: median |err| 3.4 %, worst 17.4 % over 198 numbers.
 
+Models and calibration of each corner, from reports/char_tt.txt, char_ss.txt, char_ff.txt (`make char CORNER=<corner>`, or `make views` for every corner):
+
 | corner | models | calibration: every peer's delays and transitions, median \|err\| |
 |---|---|---:|
 | tt | libs.tech/combined section tt for every figure | 3.1 % |
@@ -226,7 +233,7 @@ The fabric's transmission-gate 2:1 mux, with its own select inverter.  Its
 <!-- figures of tgmux2_1: written by zu::datasheet from reports/char_tt.txt; do not edit -->
 Size: 9 sites, 4.14 x 2.72 um (views/zuloom.lef).
 
-zuloom characterization, corner tt (model tt, 25 C, 1.80 V); both cells extracted from their layouts the same way (capacitance, kit stress parameters) and simulated in the same ngspice run.
+From reports/char_tt.txt, written by `make char CORNER=tt` (or `make views`): zuloom characterization, corner tt (model tt, 25 C, 1.80 V); both cells extracted from their layouts the same way (capacitance, kit stress parameters) and simulated in the same ngspice run.
 
 | figure | zuloom__tgmux2_1 | sky130_fd_sc_hd__mux2_1 | unit |
 |---|---:|---:|---|
@@ -262,6 +269,8 @@ Delays at input slew 0.0531 ns, load 0.0035 pF.
 
 Calibration of the characterizer, our sky130_fd_sc_hd__mux2_1 against the kit's own Liberty: delays, transitions and pin capacitances together: median |err| 4.4 %, worst 29.4 % over 790 numbers.
 
+Models and calibration of each corner, from reports/char_tt.txt, char_ss.txt, char_ff.txt (`make char CORNER=<corner>`, or `make views` for every corner):
+
 | corner | models | calibration: every peer's delays and transitions, median \|err\| |
 |---|---|---:|
 | tt | libs.tech/combined section tt for every figure | 3.1 % |
@@ -278,7 +287,7 @@ that a cleared configuration turns every driver off).  Its
 <!-- figures of tbuf_2: written by zu::datasheet from reports/char_tt.txt; do not edit -->
 Size: 9 sites, 4.14 x 2.72 um (views/zuloom.lef).
 
-zuloom characterization, corner tt (model tt, 25 C, 1.80 V); both cells extracted from their layouts the same way (capacitance, kit stress parameters) and simulated in the same ngspice run.
+From reports/char_tt.txt, written by `make char CORNER=tt` (or `make views`): zuloom characterization, corner tt (model tt, 25 C, 1.80 V); both cells extracted from their layouts the same way (capacitance, kit stress parameters) and simulated in the same ngspice run.
 
 | figure | zuloom__tbuf_2 | sky130_fd_sc_hd__ebufn_2 | unit |
 |---|---:|---:|---|
@@ -304,6 +313,8 @@ The peer's pins: EN=TE_B. Delays at input slew 0.0531 ns, load 0.0059 pF.
 
 Calibration of the characterizer, our sky130_fd_sc_hd__ebufn_2 against the kit's own Liberty: delays, transitions and pin capacitances together: median |err| 5.4 %, worst 571.9 % over 494 numbers.
 
+Models and calibration of each corner, from reports/char_tt.txt, char_ss.txt, char_ff.txt (`make char CORNER=<corner>`, or `make views` for every corner):
+
 | corner | models | calibration: every peer's delays and transitions, median \|err\| |
 |---|---|---:|
 | tt | libs.tech/combined section tt for every figure | 3.1 % |
@@ -321,7 +332,7 @@ Its [datasheet](cells/clkgate_1/README.md) has the layout picture.
 <!-- figures of clkgate_1: written by zu::datasheet from reports/char_tt.txt; do not edit -->
 Size: 10 sites, 4.60 x 2.72 um (views/zuloom.lef).
 
-zuloom characterization, corner tt (model tt, 25 C, 1.80 V); both cells extracted from their layouts the same way (capacitance, kit stress parameters) and simulated in the same ngspice run.
+From reports/char_tt.txt, written by `make char CORNER=tt` (or `make views`): zuloom characterization, corner tt (model tt, 25 C, 1.80 V); both cells extracted from their layouts the same way (capacitance, kit stress parameters) and simulated in the same ngspice run.
 
 | figure | zuloom__clkgate_1 | sky130_fd_sc_hd__dlclkp_1 | unit |
 |---|---:|---:|---|
@@ -344,6 +355,8 @@ zuloom characterization, corner tt (model tt, 25 C, 1.80 V); both cells extracte
 Delays at input slew 0.0531 ns, load 0.0034 pF; constraints and pulse widths at 0.01 ns slews, load 0.0005 pF; violation: 10 % delay degradation (setup, recovery, pulse width), GCLK moving > 10 % of the supply (hold, removal).
 
 Calibration of the characterizer, our sky130_fd_sc_hd__dlclkp_1 against the kit's own Liberty: delays, transitions and pin capacitances together: median |err| 2.1 %, worst 15.9 % over 200 numbers.
+
+Models and calibration of each corner, from reports/char_tt.txt, char_ss.txt, char_ff.txt (`make char CORNER=<corner>`, or `make views` for every corner):
 
 | corner | models | calibration: every peer's delays and transitions, median \|err\| |
 |---|---|---:|
@@ -389,28 +402,58 @@ Liberty itself.
 `make test` rebuilds every view into `build/views` and, beside it on the
 same cores, the block into `build/block`, then runs `tests/all.tcl`
 (tcltest; each test file in a tclsh of its own, `NUM_CORES` at a time, the
-counts added up): rebuild (LEF and Verilog
-equal, Liberty within 1 % or 0.5 ps), Magic `drc(full)` and the kit's
-`sky130A_mr.drc` on the cell between taps and in six abutment arrays, netgen
-LVS against the reference schematic, pin access, after-extraction function at tt
-and ss against the Verilog model in iverilog, run-mode retention, Liberty
-read by OpenSTA and Yosys, linear models, specify against Liberty,
-independent benches for every Liberty entry type of every kind (the constraint
-sweeps also centred off their boundaries, where a wrong value must still be caught), honest edge
-and clock energy (the driving source counted), each cell's figures against
-its kit peer, the calibration of every corner against the kit's Liberty, a
-tri-state driver on a shared net (after extraction, and in OpenSTA), a clock
-gate picked by Yosys's `clockgate` pass and checked by OpenSTA, the
-select-inverter cut of a mux and the feedback cut of a clock gate,
-not-a-kit-cell XOR, the routed block (timing, DRC, LVS, the clock walk and
-its budget with the ungated fault, run mode beside kit flip-flops), the spec
-comparison, the specification item by item against the unmet list
-(`tests/spec_items.test`), and `nokit` and
-bad-input errors.
-Each gate with a limit has cases just past it that must fail, and damaged
-copies under `build/damage` that its gate must catch.  A figure that misses
-its target passes only while it has a row in `reports/unmet.txt`; CI prints
-that list, and no release is cut while it holds a row.
+counts added up): rebuild (LEF and Verilog equal, Liberty within 1 % or
+0.5 ps), Magic `drc(full)` and the kit's `sky130A_mr.drc` on the cell
+between taps and in six abutment arrays, netgen LVS against the reference
+schematic, pin access, after-extraction function at tt and ss against the
+Verilog model in iverilog, run-mode retention, Liberty read by OpenSTA and
+Yosys, linear models, specify against Liberty, independent benches (below),
+honest edge and clock energy (the driving source counted), each cell's
+figures against its kit peer, the calibration of every corner against the
+kit's Liberty, a tri-state driver on a shared net (after extraction, and in
+OpenSTA), a clock gate picked by Yosys's `clockgate` pass and checked by
+OpenSTA, the select-inverter cut of a mux and the feedback cut of a clock
+gate, not-a-kit-cell XOR, the routed block (timing, DRC, LVS, the clock walk
+and its budget with the ungated fault, run mode beside kit flip-flops), the
+spec comparison, the specification item by item against the unmet list
+(`tests/spec_items.test`), and `nokit` and bad-input errors.
+
+The independent benches (`tests/cell_independent.test`; its header lists
+them by kind) re-simulate each cell at tt only, from the extracted netlist
+the characterizer used, and compare these entries of the tt Liberty: every
+input pin's rise and fall capacitance; the leakage of every state and the
+mean; the timing sense of every arc but the clock gate's; every arc's delays
+and transitions at one point of its table (slew index 2, load index 2; the
+combinational cells also at load index 5; cfglat_1's WL->Q cell_rise and
+rise_transition at all 49 points), the tri-state disable arcs' delays only;
+the internal power of the combinational cells' arcs, of tbuf_2's data arc,
+of clkgate_1's clock arc and of cfglat_1's D and WL arcs and WL's own fall;
+setup, hold, recovery, removal and pulse widths at one point of their tables,
+by a sweep that is also centred off its boundary, where a wrong value must
+still be caught; and clkgate_1's clock-cycle energy.  They compare nothing
+at ss or ff, no other point of a table, no other input pin's own internal
+power, and not the internal power of cfglat_1's RESET_B arc or of tbuf_2's
+enable and disable arcs.
+
+Cases just past a limit, which must fail, exist for these gates: the
+Liberty rebuild (1 %, 0.5 ps and the floors of capacitance, energy and
+leakage), the datasheet's report against its rebuild, the independent
+benches' tolerances, the calibration (its 5 % and the corner ratios),
+specify against Liberty, honest energy (energy_rel), run-mode retention
+(the rail band, in the cell and in the block) and the block's run-mode
+energy against its references, DRC (one error; KLayout's rule count; a met1
+spacing 0.01 um under the rule, and one at it), pin access (a shape 0.005 um
+inside the spacing), the LEF check's pin coverage (a one-unit gap or
+overhang), pins on router tracks (a grid step off), each figure against its
+target, and the routed block's slack, unclocked pins, DRC count, SDC numbers
+(0.0001 over and under spec.tcl's) and clock-pin budget (0.01 fF).  Not
+every gate has them: netgen LVS has none at its W and L tolerance yet
+(`fault-lvs-wl`, listed in `reports/unmet.txt`), and the function, tri-state
+bus and clock-gate benches, which judge logic levels, have none.  Most gates
+also have damaged copies under `build/damage` that they must catch.  A
+figure that misses its target passes only while it has a row in
+`reports/unmet.txt`; CI prints that list, and no release is cut while it
+holds a row.
 
 ## Packages
 

@@ -27,21 +27,23 @@ kit's buf_4); an output inverter of four parallel fingers makes X from AN
 (nfet_01v8 4 × W 0.63, pfet_01v8_hvt 4 × W 0.98: 2.52 and 3.92 um in all,
 against the kit's 2.60 and 4.00); all L 0.15.  The fingers share their
 diffusion (X, VGND/VPWR, X alternating), and the input inverter shares the
-first rail column with them, so each row is one unbroken diffusion.  With the
-kit's own finger widths the extracted cell's A→X delays at the report point
-came within 0.2 % of the kit buf_4's, either side as the wiring moved: too
-close for a figure it must not exceed.  The fingers are 3 % (n) and 2 % (p)
-narrower so that AN, the first stage's load, is lighter, which makes both
-edges about 0.8 % faster there.  Into large loads the output is
-correspondingly a little weaker: at 0.174 pF both edges came out about 1.2 %
-slower than the kit's.  The A pin has one router access point, (0.23, 1.19): a second on a stub to
-(0.23, 1.53) would have added 2 % to A's capacitance, most of it coupling to
-AN, which swings against A.
+first rail column with them, so each row is one unbroken diffusion.  The
+fingers are 3 % (n) and 2 % (p) narrower than the kit's so that AN, the
+first stage's load, is lighter and A→X at the report point no slower than
+the kit buf_4's (the A->X rows of the figures below); with the kit's own
+widths the two cells would differ only by their wiring, too close for a
+figure the cell must not exceed.  Into large loads the narrower output is
+correspondingly a little weaker; no figure holds it there.  The A pin has
+one router access point, (0.23, 1.19): a second, on a stub to (0.23, 1.53),
+would add to A's capacitance, mostly as coupling to AN, which swings
+against A.
 
-**Size**: 6 sites, 2.76 × 2.72 um, the target (at most 6 sites) and the
+**Size**: 6 sites, 2.76 × 2.72 um (views/zuloom.lef), the target (at most 6 sites) and the
 kit's buf_4's.  **Figures held** (definition): A→X rise and fall delay no
 slower than sky130_fd_sc_hd__buf_4 and A capacitance no larger, both cells
-extracted from their layouts and simulated in the same run (figures below).
+extracted from their layouts and simulated in the same run (the figures
+below, from `make char CORNER=tt`, reports/char_tt.txt; tests/cell_figures.test
+holds them).
 
 **Source and views**: generator [buf_4.tcl](buf_4.tcl) (`zu::leaf buf_4`),
 functional model [zuloom__buf_4.v](zuloom__buf_4.v); library views in
@@ -52,7 +54,7 @@ functional model [zuloom__buf_4.v](zuloom__buf_4.v); library views in
 <!-- figures of buf_4: written by zu::datasheet from reports/char_tt.txt; do not edit -->
 Size: 6 sites, 2.76 x 2.72 um (views/zuloom.lef).
 
-zuloom characterization, corner tt (model tt, 25 C, 1.80 V); both cells extracted from their layouts the same way (capacitance, kit stress parameters) and simulated in the same ngspice run.
+From reports/char_tt.txt, written by `make char CORNER=tt` (or `make views`): zuloom characterization, corner tt (model tt, 25 C, 1.80 V); both cells extracted from their layouts the same way (capacitance, kit stress parameters) and simulated in the same ngspice run.
 
 | figure | zuloom__buf_4 | sky130_fd_sc_hd__buf_4 | unit |
 |---|---:|---:|---|
@@ -69,6 +71,8 @@ zuloom characterization, corner tt (model tt, 25 C, 1.80 V); both cells extracte
 Delays at input slew 0.0531 ns, load 0.0052 pF.
 
 Calibration of the characterizer, our sky130_fd_sc_hd__buf_4 against the kit's own Liberty: delays, transitions and pin capacitances together: median |err| 3.4 %, worst 17.4 % over 198 numbers.
+
+Models and calibration of each corner, from reports/char_tt.txt, char_ss.txt, char_ff.txt (`make char CORNER=<corner>`, or `make views` for every corner):
 
 | corner | models | calibration: every peer's delays and transitions, median \|err\| |
 |---|---|---:|

@@ -41,7 +41,7 @@ functional model [zuloom__cfglat_1.v](zuloom__cfglat_1.v); library views in
 <!-- figures of cfglat_1: written by zu::datasheet from reports/char_tt.txt; do not edit -->
 Size: 9 sites, 4.14 x 2.72 um (views/zuloom.lef).
 
-zuloom characterization, corner tt (model tt, 25 C, 1.80 V); both cells extracted from their layouts the same way (capacitance, kit stress parameters) and simulated in the same ngspice run.
+From reports/char_tt.txt, written by `make char CORNER=tt` (or `make views`): zuloom characterization, corner tt (model tt, 25 C, 1.80 V); both cells extracted from their layouts the same way (capacitance, kit stress parameters) and simulated in the same ngspice run.
 
 | figure | zuloom__cfglat_1 | sky130_fd_sc_hd__dlrtp_1 | unit |
 |---|---:|---:|---|
@@ -72,6 +72,8 @@ The peer's pins: WL=GATE. Delays at input slew 0.0531 ns, load 0.0034 pF; constr
 
 Calibration of the characterizer, our sky130_fd_sc_hd__dlrtp_1 against the kit's own Liberty: delays, transitions and pin capacitances together: median |err| 2.3 %, worst 14.9 % over 496 numbers.
 
+Models and calibration of each corner, from reports/char_tt.txt, char_ss.txt, char_ff.txt (`make char CORNER=<corner>`, or `make views` for every corner):
+
 | corner | models | calibration: every peer's delays and transitions, median \|err\| |
 |---|---|---:|
 | tt | libs.tech/combined section tt for every figure | 3.1 % |
@@ -79,9 +81,11 @@ Calibration of the characterizer, our sky130_fd_sc_hd__dlrtp_1 against the kit's
 | ff | libs.tech/combined section ff for constraints, power, capacitance and leakage; delays and transitions are libs.tech/combined tt times libs.tech/ngspice ff over tt, point by point, all at -40 C and 1.95 V | 3.9 % |
 <!-- end of figures -->
 
-Q's pull-up is half the width of dlrtp_1's (0.50 against 1.00 um), so Q rises
-about twice as slowly into a load; the cell drives configuration inputs (mux
-selects), not long wires.  D is not buffered: its pin capacitance includes the
-write gate's diffusion, and the bit line's driver pays part of each write (on
-the WL rise it charges the storage node through the write gate: the "+D" part
-of the enable-edge rows, counted in the energy per write).
+Q's pull-up is half the width of dlrtp_1's (0.50 um in the reference
+schematic against 1.00 um in the kit's `sky130_fd_sc_hd.spice`), so Q rises
+about twice as slowly into a load (the Q rise transition row above); the cell
+drives configuration inputs (mux selects), not long wires.  D is not buffered:
+its pin capacitance includes the write gate's diffusion, and the bit line's
+driver pays part of each write (on the WL rise it charges the storage node
+through the write gate: the "others" part of the WL rise row, counted in the
+energy per write).

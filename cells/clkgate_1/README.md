@@ -8,9 +8,10 @@ clock pays at the CLK pin: the capacitance it sees and the energy each CLK
 cycle costs with GATE=0.  The kit's sky130_fd_sc_hd__dlclkp_1 inverts CLK
 twice inside the cell and clocks its latch with both phases, so two internal
 clock nodes swing on every cycle even when the gate is closed; clkgate_1
-inverts CLK nowhere, and with GATE=0 held no node of it switches with CLK.
-It is held to dlclkp_1: at most 10 sites, a CLK capacitance no larger and a
-CLK->GCLK delay no slower.
+inverts CLK nowhere, and with GATE=0 held no node of it switches with CLK
+(the supply's part of the GATE-low CLK cycle, in the figures below).  It is
+held to dlclkp_1: at most 10 sites, a CLK capacitance no larger, a
+CLK->GCLK delay no slower and a GATE-low CLK cycle's energy no larger.
 
 ![layout of zuloom__clkgate_1](clkgate_1.png)
 
@@ -43,13 +44,12 @@ nfet_01v8 and pfet_01v8_hvt, all L 0.15):
   only while CLK is high and Q is 0.  All seven devices 0.42;
 - Y = NAND2(CLK, Q): p(Q) and p(CLK) in parallel (0.87 each), n(CLK) on top
   of n(Q) (0.60 each).  Y carries, besides the output inverter, the latch's
-  two Y gates and a met1 run from the NAND to them (1.68 fF of wiring against
-  dlclkp_1's 0.83 fF on its NAND output), so the NAND is wider than
-  dlclkp_1's (p 0.64, n 0.42): in an earlier layout, nfets of 0.42 made GCLK
-  rise 12 % slower than dlclkp_1's, and a p(CLK) of 0.64 made it fall 13 %
-  slower (0.74: 3 %).  0.87 and 0.60 are the widest the
-  layout's band allows; p(Q) is as wide as p(CLK) only because they share one
-  diffusion height.  While CLK is high, Y = !Q, and the latch takes Y as
+  two Y gates and a met1 run from the NAND to them, more than dlclkp_1's
+  NAND output carries, so the NAND is wider than dlclkp_1's (p 0.64, n 0.42
+  in the kit's `sky130_fd_sc_hd.spice`): GCLK's edges are held no slower
+  than dlclkp_1's (the CLK->GCLK rows of the figures below).  0.87 and 0.60
+  are the widest the layout's band allows; p(Q) is as wide as p(CLK) only
+  because they share one diffusion height.  While CLK is high, Y = !Q, and the latch takes Y as
   its feedback; N3, the node between the NAND's nfets, is high only while CLK
   is high and Q is 0 (n(CLK) charges it from Y) and is held low by n(Q)
   whenever Q is 1;
@@ -69,41 +69,26 @@ every state the cell reaches, and the latch is static in all of them.  The keepe
 moment after CLK rises on Q=1, and a keeper enabled by Y and CLK would pull
 Q down in that race (worse with slow CLK edges); N3 is low whenever Q is 1.
 Without that keeper, Q=0 floats while CLK is high after GATE has risen, and
-leakage (the hvt pfets' against the nfet's) pulled it up: 0.36 V at tt in 1
-ms, and to 1.8 V, GCLK rising, within 20 us at ff and fs 100 C (schematic
-simulation), hence the two extra devices.
+leakage (the hvt pfets' against the nfet's) pulls it up, the faster the
+hotter and the faster the corner, until GCLK rises: hence the two extra
+devices.
 
-**Size**: 10 sites, 4.60 x 2.72 um (12.51 um2), the target; dlclkp_1 is 14
-sites (17.52 um2).  The n row needs one diffusion break (its graph has four
+**Size**: 10 sites, 4.60 x 2.72 um (views/zuloom.lef; 12.51 um2), the target; dlclkp_1 is 14
+sites (17.52 um2 in reports/char_tt.txt).  The n row needs one diffusion break (its graph has four
 odd nodes: X, VGND, Y, GCLK); the floor plan and every pitch that is not the
 minimum are explained in the generator's header ([clkgate_1.tcl](clkgate_1.tcl)).
 
 **Figures held** (definition): CLK->GCLK rise and fall delay no slower than
-dlclkp_1's and CLK capacitance no larger, both cells extracted from their
-layouts and simulated in the same run (figures below, written by the
-characterization).  Measured by hand the same way (Magic extraction with
-capacitance and the kit's sa/sb/sd, as `zu::char::layout_groups` does; the
-combined models; CLK slew 0.0531 ns, GCLK load 0.0034 pF; CLK pin capacitance
-= charge the CLK source delivers during its own ramp / VDD; energy per CLK
-cycle = the supply's and the CLK source's energy over one whole 4 ns period,
-netted as an ideal source returns on the fall what it gave on the rise; the
-report below counts instead what a real driver of CLK burns, C V^2 of the
-pin, the rise's share less the fall's):
-
-| tt, 25 C, 1.80 V | clkgate_1 | dlclkp_1 | unit |
-|---|---:|---:|---|
-| CLK->GCLK rise / fall | 120.8 / 117.8 | 127.6 / 123.6 | ps |
-| GCLK rise / fall transition | 50.4 / 31.4 | 51.3 / 32.4 | ps |
-| CLK capacitance rise / fall, GATE=1 | 3.56 / 3.58 | 4.25 / 4.00 | fF |
-| CLK capacitance rise / fall, GATE=0 | 3.26 / 3.26 | 4.17 / 4.01 | fF |
-| energy per CLK cycle, GATE=0 (supply + CLK) | 0.02 + 0.29 = 0.31 | 26.27 + 1.25 = 27.51 | fJ |
-| energy per CLK cycle, GATE=1 (supply + CLK) | 37.31 + 2.19 = 39.50 | 59.17 + 2.26 = 61.43 | fJ |
-
-At ss (100 C, 1.60 V) the delays are 183.7 / 166.8 ps against 210.5 / 178.2
-ps; at ff (-40 C, 1.95 V) 89.6 / 93.3 ps against 92.0 / 93.0 ps (the fall
-0.3 ps slower there).  With GATE=0 held no node switches: CLK's edges kick Q
-by at most 60 mV (through the overlaps of its two clocked gates), Y by 0.13 V,
-and N3, which floats while CLK is low, by 0.33 V.
+dlclkp_1's, CLK capacitance no larger, and the energy of a CLK cycle with
+GATE low no larger, both cells extracted from their layouts and simulated in
+the same run (the figures below, from `make char CORNER=tt`,
+reports/char_tt.txt; tests/cell_figures.test holds them).  The CLK cycle
+rows count what a real driver of CLK burns: the supply's energy over the
+cycle and C V^2 of the CLK pin, the rise's share less the fall's.  The same
+figures at ss and ff stand in reports/char_ss.txt and reports/char_ff.txt
+(`make char CORNER=ss`, `make char CORNER=ff`), where no target holds them.
+With GATE low and CLK running, GCLK stays low at every corner
+(tests/cell_runmode.test, on the extracted netlist).
 
 **Source and views**: generator [clkgate_1.tcl](clkgate_1.tcl) (`zu::leaf clkgate_1`),
 functional model [zuloom__clkgate_1.v](zuloom__clkgate_1.v); library views in
@@ -114,7 +99,7 @@ functional model [zuloom__clkgate_1.v](zuloom__clkgate_1.v); library views in
 <!-- figures of clkgate_1: written by zu::datasheet from reports/char_tt.txt; do not edit -->
 Size: 10 sites, 4.60 x 2.72 um (views/zuloom.lef).
 
-zuloom characterization, corner tt (model tt, 25 C, 1.80 V); both cells extracted from their layouts the same way (capacitance, kit stress parameters) and simulated in the same ngspice run.
+From reports/char_tt.txt, written by `make char CORNER=tt` (or `make views`): zuloom characterization, corner tt (model tt, 25 C, 1.80 V); both cells extracted from their layouts the same way (capacitance, kit stress parameters) and simulated in the same ngspice run.
 
 | figure | zuloom__clkgate_1 | sky130_fd_sc_hd__dlclkp_1 | unit |
 |---|---:|---:|---|
@@ -138,6 +123,8 @@ Delays at input slew 0.0531 ns, load 0.0034 pF; constraints and pulse widths at 
 
 Calibration of the characterizer, our sky130_fd_sc_hd__dlclkp_1 against the kit's own Liberty: delays, transitions and pin capacitances together: median |err| 2.1 %, worst 15.9 % over 200 numbers.
 
+Models and calibration of each corner, from reports/char_tt.txt, char_ss.txt, char_ff.txt (`make char CORNER=<corner>`, or `make views` for every corner):
+
 | corner | models | calibration: every peer's delays and transitions, median \|err\| |
 |---|---|---:|
 | tt | libs.tech/combined section tt for every figure | 3.1 % |
@@ -147,11 +134,9 @@ Calibration of the characterizer, our sky130_fd_sc_hd__dlclkp_1 against the kit'
 
 clkgate_1 stores GATE while CLK is high (its definition says `stores yes`).
 Its function bench (tests/cases/clkgate_1.vectors) catches a copy with CLK
-and GATE exchanged (first at step 4) and a copy whose latch no longer gets its
-feedback Y (steps 1, 9-11 with Y's two latch devices cut or held low, steps 7
-and 14 with Y held high).  A copy with only the keeper devices cut (p(Y),
-or n(CLK)-n(N3)) passes it: Q then floats while CLK is high, but keeps its
-charge far longer than a 5 ns step; held for 200 us with CLK high and GATE
-against it (extracted netlist), a floating Q=1 sagged 0.09 V at tt and 0.18
-V at ss, a floating Q=0 rose 0.11 V at tt and 0.04 V at ss, and GCLK did
-not move.
+and GATE exchanged and a copy whose latch no longer gets its feedback Y (the
+gates Y drives inside the latch tied low): tests/cell_function.test,
+function-clkgate_1-damage-1 and function-clkgate_1-damage-feedback, print
+the steps that catch them.  No gate checks the keeper devices alone (p(Y), or n(CLK)-n(N3)): with them
+cut, Q floats while CLK is high, and a floating node's slow leak does not
+show within the bench's 5 ns steps.

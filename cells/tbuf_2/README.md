@@ -4,8 +4,8 @@ The switch box's track driver: several of these hang on one routing track,
 and the configuration bit on EN decides which one drives it.  EN is active
 high, so a cleared configuration (every bit 0 after reset) leaves every
 driver off and no track contended.  It is held to the kit's
-sky130_fd_sc_hd__ebufn_2 (enable TE_B, active low): at least its drive, at
-most 7 sites, an A→Z delay no slower.
+sky130_fd_sc_hd__ebufn_2 (enable TE_B, active low): at most 7 sites and an
+A→Z delay no slower; its output stacks have ebufn_2's widths.
 
 ![layout of zuloom__tbuf_2](tbuf_2.png)
 
@@ -27,14 +27,14 @@ inverter makes AB (nfet_01v8 W 0.65, pfet_01v8_hvt W 1.00), an EN inverter
 makes ENB (n 0.42, p 0.64, as the kit's); the output is two stacks of two
 fingers, VPWR — pfets gated by ENB (2 × 0.94) — pfets gated by AB (2 × 1.00) —
 Z — nfets gated by AB (2 × 0.65) — nfets gated by EN (2 × 0.65) — VGND:
-ebufn_2's widths, so the same drive.  All L 0.15.  The data devices sit on Z
-and the enable devices on the rails: with the order turned round the
-schematics simulated 32 % slower A→Z rising (126.9 against 96.3 ps), as Z
-then shares its charge with the stack's middle node.  The A inverter is
-larger than the kit's (0.65/1.00 against 0.42/0.64): it drives the four data
-gates, 3.3 um, and its edge sets most of A→Z.
+ebufn_2's widths (the kit's `sky130_fd_sc_hd.spice`), so the same drive.
+All L 0.15.  The data devices sit on Z and the enable devices on the rails:
+with the order turned round, Z would share its charge with the stack's
+middle node on every data edge.  The A inverter is larger than the kit's
+(0.65/1.00 against 0.42/0.64): it drives the four data gates, 3.3 um, and
+its edge sets most of A→Z.
 
-**Size**: 9 sites, 4.14 × 2.72 um — ebufn_2's size; the target of 7 sites is
+**Size**: 9 sites, 4.14 × 2.72 um (views/zuloom.lef) — ebufn_2's size; the target of 7 sites is
 not met.  The enable devices have different gates in the two rows (EN on the
 nfets, ENB on the pfets), and each pair's gates can be joined by one poly bar
 only where the pair sits side by side.  In one unbroken diffusion (the only
@@ -42,7 +42,8 @@ chain of all twelve devices) the two enable fingers sit at the stack's two
 ends, and the one beside the A inverter has no way in for EN or ENB but a
 contact on each half of its gate, which the 0.6 um band between 0.65 nfets
 and 0.94 pfets cannot stack: those halves would have to sit 0.48 apart
-sideways, for each finger, 4.27 um in all (10 sites).  So the stack is its
+sideways, for each finger, 4.27 um in all (10 sites; the generator's
+header, [tbuf_2.tcl](tbuf_2.tcl)).  So the stack is its
 own island beside the two inverters: the EN bar runs under the band from the
 EN inverter's gate into both enable nfets, the ENB bar over it from a poly
 contact in the gap (0.235 from every pdiff), and the stack's shared nodes N
@@ -50,28 +51,15 @@ and P, which then have a contact at each end, are joined over met1; AB
 reaches the data pair over met1 on the t4 track.
 
 **Figures held** (definition): at most 7 sites (not met); A→Z rise and fall no
-slower than sky130_fd_sc_hd__ebufn_2.  Both cells extracted from their
-layouts the same way (capacitance, the kit's stress parameters), simulated
-side by side in ngspice (tt, 25 C, 1.80 V, input slew 0.0531 ns 20–80 %,
-delays 50 %–50 %; the kit's TE_B driven as the complement of EN):
-
-| load | A→Z rise | A→Z fall | Z rise transition | Z fall transition | unit |
-|---|---:|---:|---:|---:|---|
-| 0.0033 pF | 101.9 / 119.2 | 112.2 / 141.8 | 55.6 / 59.4 | 29.0 / 36.0 | ps |
-| 0.0059 pF (the kit's report point) | 121.4 / 138.6 | 122.6 / 153.3 | 80.9 / 84.3 | 38.7 / 45.7 | ps |
-| 0.0107 pF | 155.3 / 172.6 | 138.9 / 171.0 | 126.0 / 129.2 | 55.8 / 62.8 | ps |
-| 0.1 pF | 760.5 / 778.4 | 397.7 / 432.8 | 963.0 / 966.3 | 391.7 / 395.7 | ps |
-
-(each cell: zuloom__tbuf_2 / sky130_fd_sc_hd__ebufn_2; transitions 20–80 %)
-
-The output transitions at 0.1 pF, which the output stack alone sets, match
-the kit's within 1 %: the same drive.  A draws 2.27 fF against the kit's
-1.79 (the larger inverter); EN 3.65 fF against TE_B's 3.81.  Turning Z on
-from EN takes longer than the kit's (z→1 108 against 80 ps at 0.0033 pF:
-EN reaches the pull-up through the inverter, where the kit's TE_B drives the
-enable pfets itself); these arcs are configuration-time, not timed paths in
-run mode.  The library's own figures, from the characterizer, stand below
-once it has run.
+slower than sky130_fd_sc_hd__ebufn_2, both cells extracted from their
+layouts the same way (capacitance, the kit's stress parameters) and
+simulated in the same run, the kit's TE_B driven as the complement of EN
+(the figures below, from `make char CORNER=tt`, reports/char_tt.txt;
+tests/cell_figures.test holds them).  A draws more than the kit's A (the
+larger inverter; the pin cap rows below).  Turning Z on to 1 from EN takes
+longer than the kit's (the EN->Z enable to 1 row): EN reaches the pull-up
+through the inverter, where the kit's TE_B drives the enable pfets itself;
+these arcs are configuration-time, not timed paths in run mode.
 
 tbuf_2 stores nothing: Z follows A while EN is high and floats while it is
 low, so the run-mode retention gate, which checks that a cell holds its
@@ -90,7 +78,7 @@ in [views/](../../views): `zuloom.lef`,
 <!-- figures of tbuf_2: written by zu::datasheet from reports/char_tt.txt; do not edit -->
 Size: 9 sites, 4.14 x 2.72 um (views/zuloom.lef).
 
-zuloom characterization, corner tt (model tt, 25 C, 1.80 V); both cells extracted from their layouts the same way (capacitance, kit stress parameters) and simulated in the same ngspice run.
+From reports/char_tt.txt, written by `make char CORNER=tt` (or `make views`): zuloom characterization, corner tt (model tt, 25 C, 1.80 V); both cells extracted from their layouts the same way (capacitance, kit stress parameters) and simulated in the same ngspice run.
 
 | figure | zuloom__tbuf_2 | sky130_fd_sc_hd__ebufn_2 | unit |
 |---|---:|---:|---|
@@ -115,6 +103,8 @@ zuloom characterization, corner tt (model tt, 25 C, 1.80 V); both cells extracte
 The peer's pins: EN=TE_B. Delays at input slew 0.0531 ns, load 0.0059 pF.
 
 Calibration of the characterizer, our sky130_fd_sc_hd__ebufn_2 against the kit's own Liberty: delays, transitions and pin capacitances together: median |err| 5.4 %, worst 571.9 % over 494 numbers.
+
+Models and calibration of each corner, from reports/char_tt.txt, char_ss.txt, char_ff.txt (`make char CORNER=<corner>`, or `make views` for every corner):
 
 | corner | models | calibration: every peer's delays and transitions, median \|err\| |
 |---|---|---:|

@@ -35,25 +35,25 @@ output sizes) drives X = !M from the rails.  All L 0.15.
 
 *Why these stages.*  The other arrangement, the gates straight on the pins
 into M and two inverters after them, puts the driver of A0 in series with the
-gate that charges M: simulated from the schematics (tt, slew 0.053 ns), A0's
-pin then draws 1.77 fF while selected and 0.27 fF while not, a capacitance
-that moves with S and is partly reached through the gate's resistance, which
-a Liberty pin capacitance cannot state.  With input inverters A0 and A1 see
-only an inverter's gates (1.71 fF extracted, whatever S is), and every path to
-X ends in the output inverter.  It is also one unbroken diffusion a row (its
+gate that charges M: A0's pin then draws M's charge while selected and
+little while not, a capacitance that moves with S and is partly reached
+through the gate's resistance, which a Liberty pin capacitance cannot
+state.  With input inverters A0 and A1 see only an inverter's gates,
+whatever S is (the pin cap rows of the figures below), and every path to X
+ends in the output inverter.  It is also one unbroken diffusion a row (its
 graph has two odd nodes, SB and X, against six for the other arrangement,
-which needs three diffusion islands).  At an ideal input the other was as
-fast rising (102.4 against 103.3 ps, A0→X, both with 0.42 input devices,
-schematics at tt, 0.0034 pF) and faster falling (119.2 against 163.2 ps),
-but that speed is the ideal source charging M through the gate, which a real
-driver of A0 does not give.
+which needs three diffusion islands).  At an ideal input the other
+arrangement can be as fast or faster, but that speed is the ideal source
+charging M through the gate, which a real driver of A0 does not give.
+
 *Why these sizes.*  S drives the select inverter and one device of each
 gate: four 0.42 gates, as the kit's S, so its capacitance stays under the
-kit's.  A0→X rising is the slow path (A0B pulls M down through the gate): the
-input nfets at 0.65 make it 11 % faster than the kit's, where 0.42 left it
-0.5 % slower after extraction (135.1 against 134.4 ps).
+kit's (the S capacitance figure below).  A0→X rising has the least margin
+against the kit's (A0B pulls M down through the gate): the input inverters' nfets are 0.65 (the
+select inverter's 0.42) so that it stays no slower than the kit's (the A0->X
+rise figure below).
 
-**Size**: 9 sites, 4.14 × 2.72 um — the kit mux2_1's size; the target of 7
+**Size**: 9 sites, 4.14 × 2.72 um (views/zuloom.lef) — the kit mux2_1's size; the target of 7
 sites is not met.  The two gates' halves cross (SB under S, S under SB) with
 M's n-to-p strip between them, so one of the four halves is always shut in
 by the others in poly and li1.  Here SB's half under S runs as a poly bar
@@ -65,28 +65,19 @@ and the contacts that sit beside the 0.65 and 1.00 diffusions (0.19 to ndiff,
 0.235 to pdiff) set a chain of li1 strips and clearances across the band
 (A0 — A0B's jog — M's jog — the S contact — A1's nfet — A1's contact — the
 output pfet); with the pins on their router tracks (S 0.69, A0 1.15, A1 2.99,
-X 3.91) it ends at 4.08 um.  8 sites (3.68 um) would need 0.4 um of it gone:
+X 3.91) it ends at 4.08 um (the coordinates of the generator,
+[tgmux2_1.tcl](tgmux2_1.tcl)).  8 sites (3.68 um) would need 0.4 um of it gone:
 the track alignment of A1 and S gives back 0.38 only if their labels can
 leave their contacts, which the neighbouring strips do not allow.
 
 **Figures held** (definition): at most 7 sites (not met); A0→X and S→X rise
 and fall delay no slower than sky130_fd_sc_hd__mux2_1, and S capacitance no
 larger, both cells extracted from their layouts the same way (capacitance,
-the kit's stress parameters) and simulated side by side in ngspice (tt, 25 C,
-1.80 V, input slew 0.0531 ns 20–80 %, delays 50 %–50 %):
-
-| at load 0.0034 pF | zuloom__tgmux2_1 | sky130_fd_sc_hd__mux2_1 | unit |
-|---|---:|---:|---|
-| A0→X rise / fall | 119.4 / 225.0 | 134.4 / 253.8 | ps |
-| A1→X rise / fall | 117.0 / 233.9 | 137.1 / 259.8 | ps |
-| S→X, X follows A1 − A0 (S rise: X rise / S fall: X fall) | 108.1 / 212.2 | 141.0 / 306.0 | ps |
-| S→X, X against S (S fall: X rise / S rise: X fall) | 184.1 / 194.7 | 207.9 / 308.7 | ps |
-| S capacitance (charge during its ramp, largest edge) | 3.26 | 3.65 | fF |
-| A0 capacitance | 1.71 | 1.55 | fF |
-
-At 0.005 pF every delay of ours stays 10–30 % under the kit's (A0→X
-130.5/237.0 against 146.0/267.4 ps).  The library's own figures, from the
-characterizer, stand below once it has run.
+the kit's stress parameters) and simulated in the same run (the figures
+below, from `make char CORNER=tt`, reports/char_tt.txt;
+tests/cell_figures.test holds them).  S→X has two arcs, positive (A1 high,
+A0 low: X follows S) and negative (A0 high, A1 low: X against S); each row
+names its sense.
 
 tgmux2_1 stores nothing: X is a function of A0, A1 and S, so the run-mode
 retention gate, which checks that a cell holds its state while its inputs
@@ -103,7 +94,7 @@ views in [views/](../../views): `zuloom.lef`,
 <!-- figures of tgmux2_1: written by zu::datasheet from reports/char_tt.txt; do not edit -->
 Size: 9 sites, 4.14 x 2.72 um (views/zuloom.lef).
 
-zuloom characterization, corner tt (model tt, 25 C, 1.80 V); both cells extracted from their layouts the same way (capacitance, kit stress parameters) and simulated in the same ngspice run.
+From reports/char_tt.txt, written by `make char CORNER=tt` (or `make views`): zuloom characterization, corner tt (model tt, 25 C, 1.80 V); both cells extracted from their layouts the same way (capacitance, kit stress parameters) and simulated in the same ngspice run.
 
 | figure | zuloom__tgmux2_1 | sky130_fd_sc_hd__mux2_1 | unit |
 |---|---:|---:|---|
@@ -138,6 +129,8 @@ zuloom characterization, corner tt (model tt, 25 C, 1.80 V); both cells extracte
 Delays at input slew 0.0531 ns, load 0.0035 pF.
 
 Calibration of the characterizer, our sky130_fd_sc_hd__mux2_1 against the kit's own Liberty: delays, transitions and pin capacitances together: median |err| 4.4 %, worst 29.4 % over 790 numbers.
+
+Models and calibration of each corner, from reports/char_tt.txt, char_ss.txt, char_ff.txt (`make char CORNER=<corner>`, or `make views` for every corner):
 
 | corner | models | calibration: every peer's delays and transitions, median \|err\| |
 |---|---|---:|
