@@ -1,11 +1,12 @@
 # zu/signoff/gates.tcl -- per-cell sign-off, each gate printing its figure:
 #   Magic DRC (drc(full)) on abutment arrays built with kit cells read from the
 #   kit GDS at run time; the kit's KLayout sign-off deck on the lone cell and
-#   every array; LVS (Magic extraction against the reference schematic, netgen);
-#   a LEF check (every pin rectangle on layout paint of its own net and layer,
-#   SIZE = cell box, SITE, whole sites); router pin access (every signal pin
-#   has an on-track li1->met1 via spot clear of the cell's met1, from the
-#   LEF); and the damaged copies that show each gate catches what it guards.
+#   every array; LVS (Magic extraction against the reference schematic,
+#   netgen); a LEF check (every pin rectangle on layout paint of its own net
+#   and layer, SIZE = cell box, SITE, whole sites); router pin access (every
+#   signal pin has an on-track li1->met1 via spot clear of the cell's met1,
+#   from the LEF); and the damaged copies that show each gate catches what it
+#   guards.
 # This file holds the whole run of one cell (zu::signoff), the cells the
 # gates run on and the files they read.  The gates are in arrays.tcl (DRC),
 # lvs.tcl, lef.tcl and pinaccess.tcl, the damaged copies in damage.tcl, what
