@@ -11,7 +11,8 @@ namespace eval zu::spec {
     # transitions are the combined models' tt carried to its process by the
     # older models' ratio (libs.tech/ngspice corner over tt), all at the
     # corner's temperature and supply, because the kit's ss and ff Liberty
-    # follow the older models' spread (KIT-NOTES, Corners; zu::char::scale).
+    # follow the older models' spread (KIT-NOTES, "Corners: which models the
+    # kit's Liberty follows"; zu::char::scale).
     variable corners {
         tt {model tt temp 25  vdd 1.80 rc rules.openrcx.sky130A.nom.calibre lib zuloom__tt_025C_1v80.lib kitlib sky130_fd_sc_hd__tt_025C_1v80.lib}
         ss {model ss temp 100 vdd 1.60 rc rules.openrcx.sky130A.max.calibre lib zuloom__ss_100C_1v60.lib kitlib sky130_fd_sc_hd__ss_100C_1v60.lib
@@ -34,12 +35,13 @@ namespace eval zu::spec {
     # Characterization conventions: the kit's own (50 % delay, 20-80 % slew).
     variable thresholds {delay 0.5 slew_lower 0.2 slew_upper 0.8}
 
-    # The items of ../shared/BRIEF.md built and gated, besides the cells
-    # (a cell is built when cells/<cell>/ holds its definition): each with
-    # the test file and the test that gates it.  An item neither here, nor a
-    # cell, nor in reports/unmet.txt (a row `brief <item> built`) fails
-    # tests/brief.test, and so does one both built and listed.
-    variable brief_built {
+    # The items of the specification (../shared/SPEC.md) built and gated,
+    # besides the cells (a cell is built when cells/<cell>/ holds its
+    # definition): each with the test file and the test that gates it.  An
+    # item neither here, nor a cell, nor in reports/unmet.txt (a row
+    # `spec <item> built`) fails tests/spec_items.test, and so does one both
+    # built and listed.
+    variable spec_built {
         track-ratio    {tests/template.test template-1}
         fault-dwl-swap {tests/cell_function.test function-$c-damage-1}
         fault-sel-cut  {tests/cell_function.test function-$c-damage-cut-inverter}
@@ -61,8 +63,8 @@ namespace eval zu::spec {
     # against the kit's own Liberty is at most calibration_max_pct (the
     # goal calibration_goal_pct is a figure: a miss is listed); each cell's
     # ss/tt and ff/tt delay ratios within corner_ratio_rel of its peer's.
-    # Independent re-simulation (tests/cell_independent.test, hand-written
-    # benches): delays and transitions within independent_rel or
+    # Independent re-simulation (tests/cell_independent.test, the independent
+    # benches, written apart from the characterizer): delays and transitions within independent_rel or
     # independent_abs_ps; constraints and pulse widths within
     # independent_constraint_ps (the bench sweeps in 2 ps steps, the
     # characterizer bisects to < 1 ps: both resolutions and 1 ps of numerics);

@@ -1,4 +1,4 @@
-# Gate 8: the library Verilog.  views/zuloom.v holds every cell's functional
+# Gate: the library Verilog.  views/zuloom.v holds every cell's functional
 # model with specify numbers read from the tt Liberty at spec.tcl's
 # verilog_point; they must agree with views/<tt Liberty> within specify_rel,
 # the file must be what zu::write_verilog writes now, iverilog must compile
@@ -34,7 +34,7 @@ test verilog-1 "every specify number in views/zuloom.v agrees with the tt Libert
     expr {[llength [split $report \n]] == $want && $want > 0}
 } -result 1
 
-test verilog-2 "views/zuloom.v is exactly what zu::write_verilog writes from views/ now (no hand edit, not stale)" -body {
+test verilog-2 "views/zuloom.v is exactly what zu::write_verilog writes from views/ now (edited nowhere else, not stale)" -body {
     set now [zu::verilog::library_text $vlib]
     set committed [zu::verilog::read_text $vfile]
     expr {$now eq $committed}

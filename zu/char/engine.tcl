@@ -575,8 +575,8 @@ proc zu::char::grid {kitlib peer delay_arc {constraint_arc {}}} {
 #               whose grid and sequence it reruns)
 # and a finishing step a corner (zu::char::assemble, zu::char::finish) that
 # merges them in group order.  One process a group, not one a corner: a deck
-# loaded into a process that has loaded others costs about 5 s more for
-# each of them (the library parsed again, remcirc or not).
+# loaded into a process that has loaded others costs more for each of them
+# (the library parsed again, remcirc or not).
 
 # One group at a corner, in run folder dir.  Returns {res <the kind's
 # result> transients n seconds s}.
@@ -800,7 +800,8 @@ proc zu::char::leakage_lib {states} {
 # ---- a corner calibrated by model ratios -------------------------------------------
 # The kit's ss and ff Liberty follow the older models of libs.tech/ngspice
 # in their spread from tt, and the combined models (libs.tech/combined) in
-# their tt (KIT-NOTES, "Corners").  A corner whose spec names
+# their tt (KIT-NOTES, "Corners: which models the kit's Liberty follows").
+# A corner whose spec names
 #   scale {base {combined tt} num {ngspice ss} den {ngspice tt}}
 # writes its delays and transitions as base x num / den: the combined
 # models' tt carried to the corner's process by the older models' ratio,

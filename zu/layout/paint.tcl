@@ -3,7 +3,7 @@
 # transistor, a contact, a wire); these procs know the layer names, the
 # enclosures and the kit's quirks, so that no generator repeats them.
 #
-# Magic quirks handled here (see /work/shared/KIT-NOTES.md):
+# Magic quirks handled here (KIT-NOTES, "Magic, batch Tcl"):
 #  - `units microns` then `snap internal`, so that `box values` is in microns
 #    and every 0.005 um coordinate is exact;
 #  - the standard-cell device types are locked until `tech unlock`, and a gate
@@ -135,7 +135,7 @@ proc zu::paint::mcon {x y} {
 }
 
 # A pin label on layer over box x1 y1 x2 y2; zu::leaf makes it a port (it
-# knows order, class and use from the cell's hand schematic).
+# knows order, class and use from the cell's reference schematic).
 proc zu::paint::pin {name layer x1 y1 x2 y2} {
     ::magic::box values ${x1}um ${y1}um ${x2}um ${y2}um
     ::magic::label $name FreeSans 0.1um 0 0 0 c $layer
