@@ -51,6 +51,8 @@ namespace eval zu::spec {
         clock-walk     {tests/block_clock.test block-clock-walk}
         fault-ungated  {tests/block_clock.test block-clock-fault-ungated}
         runmode-100    {tests/block_runmode.test block-runmode-held}
+        fault-lvs-wl   {tests/cell_lvs.test lvs-damage-wl-extracted-$lvs_cell}
+        fault-lvs-ports {tests/cell_lvs.test lvs-damage-ports-schematic-$lvs_cell}
     }
 
     # The figures each cell is held to stand in its definition

@@ -418,6 +418,29 @@ and its budget with the ungated fault, run mode beside kit flip-flops), the
 spec comparison, the specification item by item against the unmet list
 (`tests/spec_items.test`), and `nokit` and bad-input errors.
 
+LVS (`zu/signoff/lvs.tcl`, `tests/cell_lvs.test`) passes a cell only on
+netgen's unique match with no property errors and on the same ports in the
+same order in the extracted `.subckt` line as in the reference schematic's:
+netgen pairs top-level pins by name, so it matches two swapped ports, while
+a user who instantiates the CDL by position would get another cell.  Its
+damaged copies, each of which LVS alone must fail, on every cell: every
+pair of ports swapped in the schematic's `.subckt` line (a copy of the
+cell's CDL) and in the extracted netlist's (`fault-lvs-ports`); one
+device's W, and its L, moved 1 % of the tolerance past the MOS tolerance of
+the kit's netgen set-up, above and below, in the extracted netlist and in
+the CDL, each beside a twin 1 % of the tolerance inside it that must pass
+(`fault-lvs-wl`).  The tolerance is read from the set-up file at run time
+(`zu::netgen_tolerance`; 0.01 for both device models today); netgen judges
+two values a and b by 2|a−b|/(a+b) against it, strictly.  On fingers it
+means this: netgen first merges parallel devices (same model, nets and L)
+and adds their W, so a finger's W is judged as the group's sum, and one
+finger of n must move by about n times the tolerance of its own W before
+anything is flagged (`lvs-damage-wl-merged-buf_4`: one 0.63 um finger of
+four moves to 0.6556 um, past 1 % of the 2.52 um sum; 0.6551 um passes).
+L is judged a finger at a time: a finger whose L moves past the tolerance
+no longer merges, and the group's W then differs as well.  The block's LVS
+has the same W and L pairs on our latch's CDL (`block-flow-damage-lvs-cell`).
+
 The independent benches (`tests/cell_independent.test`; its header lists
 them by kind) re-simulate each cell at tt only, from the extracted netlist
 the characterizer used, and compare these entries of the tt Liberty: every
@@ -439,7 +462,8 @@ Cases just past a limit, which must fail, exist for these gates: the
 Liberty rebuild (1 %, 0.5 ps and the floors of capacitance, energy and
 leakage), the datasheet's report against its rebuild, the independent
 benches' tolerances, the calibration (its 5 % and the corner ratios),
-specify against Liberty, honest energy (energy_rel), run-mode retention
+specify against Liberty, LVS (one device's W and its L 1 % of the
+tolerance past and inside netgen's, above and below), honest energy (energy_rel), run-mode retention
 (the rail band, in the cell and in the block) and the block's run-mode
 energy against its references, DRC (one error; KLayout's rule count; a met1
 spacing 0.01 um under the rule, and one at it), pin access (a shape 0.005 um
@@ -447,9 +471,8 @@ inside the spacing), the LEF check's pin coverage (a one-unit gap or
 overhang), pins on router tracks (a grid step off), each figure against its
 target, and the routed block's slack, unclocked pins, DRC count, SDC numbers
 (0.0001 over and under spec.tcl's) and clock-pin budget (0.01 fF).  Not
-every gate has them: netgen LVS has none at its W and L tolerance yet
-(`fault-lvs-wl`, listed in `reports/unmet.txt`), and the function, tri-state
-bus and clock-gate benches, which judge logic levels, have none.  Most gates
+every gate has them: the function, tri-state bus and clock-gate benches,
+which judge logic levels, have none.  Most gates
 also have damaged copies under `build/damage` that they must catch.  A
 figure that misses its target passes only while it has a row in
 `reports/unmet.txt`; CI prints that list, and no release is cut while it
