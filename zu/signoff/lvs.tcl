@@ -3,7 +3,7 @@
 # schematic (cells/<cell>/zuloom__<cell>.spice, written apart from the
 # layout), compared by netgen (by exec) with the kit's set-up, and the port
 # order compared apart from netgen, which matches top-level pins by name
-# (KIT-NOTES, netgen LVS); the SPICE port and device readers the LEF check
+# (KIT-NOTES, "netgen LVS"); the SPICE port and device readers the LEF check
 # and the tests share; the MOS tolerances of the kit's netgen set-up; and
 # the writers of damaged netlist copies that the LVS tests feed the gate.
 
@@ -117,7 +117,7 @@ proc zu::lvs_parallel_groups {devices} {
 # The MOS tolerance of one device model in the kit's netgen set-up, read
 # from the file itself: {w <rel> l <rel>} from its `property ... tolerance`
 # line for the device list that holds the model.  netgen judges a pair of
-# values a, b by 2|a-b|/(a+b) against it, strictly (KIT-NOTES, netgen LVS).
+# values a, b by 2|a-b|/(a+b) against it, strictly (KIT-NOTES, "netgen LVS").
 # Both circuits' lines must state the same numbers; a model the file does
 # not list, or a tolerance that is not a number, is an error.
 proc zu::netgen_tolerance {model {setup {}}} {
