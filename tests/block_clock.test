@@ -1,13 +1,14 @@
-# clock-walk, the clock-pin budget and fault-ungated (BRIEF), on the routed
+# clock-walk, the clock-pin budget and fault-ungated (SPEC.md), on the routed
 # block `make block` left under build/block/: Magic's extraction of the
 # merged GDS is walked from the clock port (zu/block/clockwalk.tcl) and must
 # reach only the pins spec.tcl lists (clock_walk), each column's gated clock
 # only its own latches; the ungated net's Liberty pins plus extracted wire
 # stay within the budget.  Copies of the extraction with one word line moved
 # (a latch lost, a latch of the other column gained) or a clock gate cut off
-# fail the walk; the fault copy of the design itself (column 0's word lines
-# on the ungated clock), routed by the same flow and extracted the same way,
-# fails both the walk and the budget.
+# fail the walk.  fault-ungated: a copy of the design's folder with
+# tests/cases/fault_ungated.patch applied (a deliberate test bug: column 0's
+# word lines on the ungated clock), routed by the same flow in a folder of
+# its own and extracted the same way, fails both the walk and the budget.
 # tests/all.tcl: long (the fault copy's flow and extraction, about a minute; it starts first)
 package require tcltest 2
 namespace import -force ::tcltest::*
@@ -129,10 +130,64 @@ test block-clock-damage-unlisted "a latch's word line on the ungated clock: the 
         [expr {abs([dict get $b2 pins_ff] - [dict get $b1 pins_ff] - $c) < 1e-6}]
 } -result {1 1}
 
-# fault-ungated: the design itself with column 0's word lines on the ungated
-# clock (block/<design>/<design>.v, ZU_FAULT_UNGATED), routed and extracted.
+# fault-ungated: the design with tests/cases/fault_ungated.patch applied.
+# The copy of its folder (block/<design>) and the copy's build live in
+# build/block/<design>-ungated, apart from the folders the other block tests
+# read.
+set fault_patch [file join $zu::root tests cases fault_ungated.patch]
+set fault_dir [file join [file dirname [dict get $blk work]] $bname-ungated]
+
+# A copy of design d's folder at <dir>/src with a patch applied by git apply,
+# and the design dict that builds that copy in dir.  Stops, with git's
+# words, when the patch is missing, holds no diff or does not apply, and
+# when the copy came out the same as the design.
+proc patched_design {d patch dir} {
+    if {![file isfile $patch]} { error "no patch $patch" }
+    set src [file join $dir src]
+    file delete -force $src
+    file mkdir $dir
+    file copy [dict get $d src] $src
+    # The copy lies under build/, inside the project's work tree when it is
+    # a git checkout: GIT_CEILING_DIRECTORIES keeps git from looking above
+    # dir, so git apply reads the patch's paths as the copy's own.
+    if {[catch {exec env -u GIT_DIR -u GIT_WORK_TREE GIT_CEILING_DIRECTORIES=[file normalize $dir] \
+            git -C $src apply --verbose [file normalize $patch] 2>@1} out]} {
+        error "[file tail $patch] does not apply to a copy of [dict get $d src]: $out"
+    }
+    set changed 0
+    foreach f [glob -nocomplain -type f -directory [dict get $d src] *] {
+        if {[zu::so_slurp $f] ne [zu::so_slurp [file join $src [file tail $f]]]} { incr changed }
+    }
+    if {!$changed} { error "[file tail $patch] left the copy of [dict get $d src] as it was" }
+    return [dict replace $d src $src work $dir]
+}
+
+test block-clock-fault-patch "the fault patch applies to a copy of the design and changes only the copy" -body {
+    set before [zu::so_slurp [file join [dict get $blk src] $bname.v]]
+    set fd [patched_design $blk $fault_patch $fault_dir]
+    list [expr {[zu::so_slurp [file join [dict get $fd src] $bname.v]] ne $before}] \
+        [expr {[zu::so_slurp [file join [dict get $blk src] $bname.v]] eq $before}] \
+        [file normalize [dict get $fd work]] [expr {[dict get $fd work] ne [dict get $blk work]}]
+} -result [list 1 1 [file normalize $fault_dir] 1]
+
+test block-clock-fault-patch-bad "a missing patch, one with no diff, one cut short and one whose context is no longer the design's each stop the fault copy" -body {
+    set bad [zu::build_dir tests block_clock badpatch]
+    set text [zu::so_slurp $fault_patch]
+    set ctx "     genvar c, r, t, k;"
+    if {[string first $ctx $text] < 0} { error "$fault_patch: no context line '$ctx'" }
+    set cases [list [file join $bad nosuch.patch] \
+        [zu::so_spit [file join $bad junk.patch] "a deliberate test case: text and no diff\n"] \
+        [zu::so_spit [file join $bad cut.patch] [string range $text 0 [string first "\n+    " $text]]] \
+        [zu::so_spit [file join $bad stale.patch] [string map [list $ctx "     genvar c, r, t, q;"] $text]]]
+    set out {}
+    foreach p $cases {
+        lappend out [catch {patched_design $blk $p [file join $bad copy]} m] [lindex [split $m \n] 0]
+    }
+    set out
+} -match glob -result {1 {no patch *nosuch.patch} 1 {junk.patch does not apply to a copy of *: *No valid patches in input*} 1 {cut.patch does not apply to a copy of *: *} 1 {stale.patch does not apply to a copy of *: *}}
+
 test block-clock-fault-ungated "the fault copy, routed and extracted, breaks the walk and the budget" -body {
-    set fd [zu::block_fault_ungated $blk]
+    set fd [patched_design $blk $fault_patch $fault_dir]
     set ex [zu::block_variant_run $fd]
     set fnames [zu::block_inst_names [dict get $ex ext] [dict get $ex def] [zu::block_cellbox $fd]]
     set w [zu::block_clock_walk [dict get $ex c] $fd $fnames]

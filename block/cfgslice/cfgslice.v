@@ -22,7 +22,7 @@
 // enables of tracks 2, 3 (bits 6, 7) and the incoming drivers' (bits 8-11).
 //
 // Every zuloom cell, the clock gates and the bit-line and reset buffers are
-// placed by hand and marked (* keep, dont_touch = 1 *): synthesis keeps
+// instantiated here and marked (* keep, dont_touch = 1 *): synthesis keeps
 // them and the resizer leaves them (block/cfgslice/*_dont_touch.tcl lift the
 // mark where PDN and CTS must connect them).  The reset net loads 12 latches,
 // more than max fanout, and the resizer cannot buffer a net whose loads are
@@ -44,15 +44,8 @@ module cfgslice (
     wire [5:0]  bl_b;
     // The column's enable, decoded by synthesis into kit gates.
     wire [1:0]  col_en = we ? (wcol ? 2'b10 : 2'b01) : 2'b00;
-    // Each column's word line: its clock gate's GCLK.  ZU_FAULT_UNGATED
-    // builds the fault copy the clock walk and the clock-pin budget must
-    // catch (tests/block_clock.test): column 0's word lines on the ungated
-    // clock itself.
-`ifdef ZU_FAULT_UNGATED
-    wire [1:0]  col_wl = {wl[1], clk};
-`else
+    // Each column's word line: its clock gate's GCLK.
     wire [1:0]  col_wl = wl;
-`endif
 
     genvar c, r, t, k;
     generate

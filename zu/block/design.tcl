@@ -17,7 +17,7 @@ proc zu::block_spec {key} {
 # (zu::cell::roles: D data, EN enable, RB active-low clear, Q output); rows:
 # how many latches the design holds (columns x rows a column).  cells: every
 # zuloom cell the design instantiates (spec.tcl block cells), whose views it
-# reads: lefs (views/zuloom.lef), gds, spice (hand schematics); libs:
+# reads: lefs (views/zuloom.lef), gds, spice (the cells' schematics); libs:
 # corner -> our Liberty files at that corner.
 proc zu::block_design {} {
     set name [zu::block_spec design]
@@ -60,20 +60,11 @@ proc zu::block_paths {d} {
         signoff [file join $w signoff] summary [file join $w signoff summary.txt]]
 }
 
-# A variant of the design routed beside it (ORFS FLOW_VARIANT): the design
-# built with one Verilog define, e.g. a fault the gates must catch.  The
-# design as it is: variant base, no define.
+# The ORFS FLOW_VARIANT a design dict names (key variant), else base.  A
+# design dict may also name its own src (the folder of its Verilog,
+# config.mk and hooks) and work (the folder it is built in): the block flow
+# then builds that design there, apart from the design's own build.
 proc zu::block_variant {d} { return [expr {[dict exists $d variant] ? [dict get $d variant] : "base"}] }
-
-# The fault-ungated copy (BRIEF): one latch column's word lines wired to the
-# ungated clock (block/<design>/<design>.v, ZU_FAULT_UNGATED).
-# A variant builds in a folder of its own (build/block/<design>-<variant>),
-# so that its inputs and results never touch the design's while the gates
-# read those.
-proc zu::block_fault_ungated {d} {
-    return [dict replace $d variant ungated define ZU_FAULT_UNGATED \
-        work [file join [file dirname [dict get $d work]] [dict get $d name]-ungated]]
-}
 
 proc zu::block_pin {d role} { return [dict get $d pins $role] }
 
@@ -91,7 +82,7 @@ proc zu::block_kit_lib {corner} {
 # run with the make target that writes them.
 proc zu::block_check_views {d} {
     set miss {}
-    foreach {key how} {lefs "make views" gds "make leaf" spice "the hand schematic"} {
+    foreach {key how} {lefs "make views" gds "make leaf" spice "the cell's schematic"} {
         foreach f [dict get $d $key] {
             if {![file exists $f]} { lappend miss "$f ($how)" }
         }

@@ -1,6 +1,6 @@
-# zu/block/flow.tcl -- the routed spine block: the configuration column of
-# block/cfgcol/ (16 zuloom__cfglat_1, word lines from kit clock gates),
-# built by OpenROAD-flow-scripts (sky130hd) and signed off
+# zu/block/flow.tcl -- the routed block: the design spec.tcl names (today
+# block/cfgslice/, a configuration slice of the five zuloom cells), built by
+# OpenROAD-flow-scripts (sky130hd) and signed off
 # (zu/block/signoff.tcl):
 #   timing  OpenSTA on the final netlist with the kit's and our Liberty and
 #           the flow's SPEF: setup, hold, each latch's closing-edge margin
@@ -50,7 +50,6 @@ proc zu::block_flow {d} {
     set cmd [list env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL TMPDIR=/tmp ZU_BLOCK_BUILD=$w NUM_CORES=$cores \
         make -f [file join $env(FLOW_HOME) Makefile] DESIGN_CONFIG=[file join [dict get $d src] config.mk] \
         FLOW_VARIANT=[zu::block_variant $d]]
-    if {[dict exists $d define]} { lappend cmd VERILOG_DEFINES=-D[dict get $d define] }
     set here [pwd]
     cd $w
     set rc [catch {exec {*}$cmd >& [dict get $p flowlog]} err]
@@ -113,12 +112,12 @@ proc zu::block_run {d {flow 1}} {
     return $text
 }
 
-# ---------------------------------------------------------------- fault copies
+# ---------------------------------------------------------------- a design built apart
 
-# A variant of the design (zu::block_variant) routed by the same flow and
-# extracted by Magic as the design is (zu::block_mg_extract), for the gates
-# that must catch it.  Returns {lvs c ext def}: the extraction's netlists,
-# its .ext (instance boxes) and the placement.
+# A design dict with a src and work of its own (zu::block_variant), routed by
+# the same flow and extracted by Magic as the design is
+# (zu::block_mg_extract).  Returns {lvs c ext def}: the extraction's
+# netlists, its .ext (instance boxes) and the placement.
 proc zu::block_variant_run {d} {
     zu::block_check_views $d
     zu::block_write_inputs $d

@@ -375,8 +375,10 @@ Liberty itself.
   and the clock buffers CTS inserted, and each gated clock only its own
   column's word lines (`spec.tcl` clock_walk).  The ungated net's Liberty
   pin capacitance plus extracted wire stays within its budget.  The fault
-  copy (`ZU_FAULT_UNGATED`: column 0's word lines on the ungated clock),
-  routed and extracted the same way, breaks both.
+  copy, a copy of `block/cfgslice/` with `tests/cases/fault_ungated.patch`
+  applied (a deliberate test bug: column 0's word lines on the ungated
+  clock), routed in a folder of its own and extracted the same way, breaks
+  both.
 - runmode-100: column 0, cut from that extraction with its wire
   capacitance, runs 100 clock cycles with GATE low and the bit lines
   toggling, in the same ngspice run as six dfxtp_1 holding their bits; the
