@@ -1,7 +1,8 @@
-# A hand-made macro for the pin access gate (tests/cell_pinaccess.test), one
-# li1 pin per case, each on its own track crossing (x 0.23 + 0.46k,
-# y 0.17 + 0.34j); microns.  Router via: mcon 0.17, met1 pad H 0.29 x 0.23,
-# V 0.23 x 0.29; met1 spacing 0.14.
+# A probe macro for the pin access gate (tests/cell_pinaccess.test), not a
+# cell; wrong on purpose in two pins, SHORT and CLOSE, which offer the
+# router no access point.  One li1 pin per case, each on its own track
+# crossing (x 0.23 + 0.46k, y 0.17 + 0.34j); microns.  Router via: mcon
+# 0.17, met1 pad H 0.29 x 0.23, V 0.23 x 0.29; met1 spacing 0.14.
 #   EXACT   mcon exactly on its li1 at (0.23, 0.51): H pad 0.155 above the
 #           VGND rail, V pad 0.125 (too close): one point, H
 #   SHORT   li1 0.005 short of the mcon at (0.69, 0.85): none
