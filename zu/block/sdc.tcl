@@ -3,7 +3,8 @@
 # an SDC reader (a safe interpreter whose SDC commands only record) and its
 # comparison with spec.tcl, run on ours and on the flow's final SDC; the RC
 # deck of every corner checked against spec.tcl (flow.mk, the extraction
-# logs) and the SPEF totals; the SDC perturbation of the limits cases.
+# logs) and the SPEF totals; damaged SDC copies for the tests' limits
+# cases.
 
 # ---------------------------------------------------------------- SDC, flow.mk
 
@@ -347,9 +348,10 @@ proc zu::block_spef_total_c {path} {
 }
 # ---------------------------------------------------------------- damage helpers
 
-# SDC text with one number moved by delta: the first line whose command is
-# cmd (and, if opt is given, that has opt); the number is the one after opt,
-# else the first numeric argument.  For the limits cases of the SDC gate.
+# A damaged copy of an SDC text, for the tests: one number moved by delta,
+# on the first line whose command is cmd (and, if opt is given, that has
+# opt); the number is the one after opt, else the first numeric argument.
+# For the limits cases of the SDC gate.
 proc zu::block_sdc_perturb {text cmd delta {opt {}}} {
     set lines [split $text \n]
     for {set k 0} {$k < [llength $lines]} {incr k} {

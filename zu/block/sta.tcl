@@ -4,8 +4,8 @@
 # (time borrowing read, not hidden), no pin of our cell unclocked or
 # unconstrained, no slew/cap/fanout/pulse-width violator.  Our latch's pins
 # are reached by role (zu::cell::roles: D data, EN enable, RB clear, Q
-# output), never by name.  Also the copy of a Liberty with its delays
-# scaled, which STA must see (a damage case).
+# output), never by name.  Also a damaged copy of a Liberty for the tests,
+# its delays scaled, which STA must see.
 
 # ---------------------------------------------------------------- timing
 
@@ -263,8 +263,8 @@ proc zu::block_worst_other {r} {
 
 # ---------------------------------------------------------------- Liberty copies
 
-# A copy of Liberty lib where every cell_rise and cell_fall table of cell is
-# multiplied by factor (the damage case: STA must see the change).
+# A damaged copy of Liberty lib, for the tests: every cell_rise and
+# cell_fall table of cell multiplied by factor (STA must see the change).
 proc zu::block_lib_scale {lib cell factor out} {
     set t [zu::so_slurp $lib]
     # \x7b: the group's opening brace (a literal one would upset Tcl's brace count).

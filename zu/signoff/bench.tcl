@@ -181,9 +181,10 @@ proc zu::bench::extracted {cell mode} {
     return $net
 }
 
-# A copy of a netlist with two nets exchanged inside the subcircuit (every
-# piece of each: "D", "D.t0", ...), the ports' names left as they are: the
-# cell as if its layout had the two wired the other way round.
+# A damaged copy of a netlist, for the tests: two nets exchanged inside the
+# subcircuit (every piece of each: "D", "D.t0", ...), the ports' names left
+# as they are: the cell as if its layout had the two wired the other way
+# round.
 proc zu::bench::swap_nets_copy {src dst cell a b} {
     set f [open $src]; set text [read $f]; close $f
     regsub -all {\n\+} $text { } text
@@ -210,9 +211,10 @@ proc zu::bench::swap_nets_copy {src dst cell a b} {
     return $dst
 }
 
-# A copy of a netlist with one net tied to another inside the subcircuit
-# (every piece of net a renamed b; the ports' names left as they are): e.g.
-# a clock gate's enable tied to VPWR, a gate that no longer gates.
+# A damaged copy of a netlist, for the tests: one net tied to another
+# inside the subcircuit (every piece of net a renamed b; the ports' names
+# left as they are): e.g. a clock gate's enable tied to VPWR, a gate that
+# no longer gates.
 proc zu::bench::tie_net_copy {src dst cell a b} {
     set f [open $src]; set text [read $f]; close $f
     regsub -all {\n\+} $text { } text
@@ -240,10 +242,11 @@ proc zu::bench::tie_net_copy {src dst cell a b} {
     return $dst
 }
 
-# A copy of a netlist whose inverter on input pin `in` (the devices gated by
-# it with one end on a rail: a mux's select inverter) has its output cut
-# off: those devices' other end goes to a net of its own, and whatever the
-# inverter drove floats.  Returns {copy net}: the net that was cut.
+# A damaged copy of a netlist, for the tests, whose inverter on input pin
+# `in` (the devices gated by it with one end on a rail: a mux's select
+# inverter) has its output cut off: those devices' other end goes to a net
+# of its own, and whatever the inverter drove floats.  Returns {copy net}:
+# the net that was cut.
 proc zu::bench::cut_inverter_copy {src dst cell in} {
     set netlist [zu::bench::read_netlist $src $cell]
     set net [zu::bench::net_of $netlist]
@@ -287,10 +290,11 @@ proc zu::bench::cut_inverter_copy {src dst cell in} {
     return [list $dst [lindex $outnet 0]]
 }
 
-# A copy of a clock gate's netlist with its latch's feedback cut: the net
-# that drives the output inverter (the NAND of the clock and the latch)
-# feeds back into the latch through the devices it gates away from the
-# output; their gates are tied to VGND instead.  Returns {copy devices}.
+# A damaged copy of a clock gate's netlist, for the tests, with its latch's
+# feedback cut: the net that drives the output inverter (the NAND of the
+# clock and the latch) feeds back into the latch through the devices it
+# gates away from the output; their gates are tied to VGND instead.  Returns
+# {copy devices}.
 proc zu::bench::cut_feedback_copy {src dst cell out} {
     set netlist [zu::bench::read_netlist $src $cell]
     set net [zu::bench::net_of $netlist]
@@ -323,10 +327,10 @@ proc zu::bench::cut_feedback_copy {src dst cell out} {
     return [list $dst $fb]
 }
 
-# A copy of a netlist without the devices whose channel joins storage net a
-# to storage net b (roles of zu::bench::storage_nets: A, XB, Q): e.g. A and
-# Q, the latch's feedback transmission gate, which leaves the stored value on
-# a floating node.
+# A damaged copy of a netlist, for the tests, without the devices whose
+# channel joins storage net a to storage net b (roles of
+# zu::bench::storage_nets: A, XB, Q): e.g. A and Q, the latch's feedback
+# transmission gate, which leaves the stored value on a floating node.
 proc zu::bench::drop_channel_copy {src dst cell a b P} {
     set netlist [zu::bench::read_netlist $src $cell]
     set net [zu::bench::net_of $netlist]

@@ -1,7 +1,9 @@
-# zu/signoff/damage.tcl -- the damaged copies of a cell's layout that show
-# each gate catches what it guards: two met1 probes beside a rail (one
-# closer than the spacing rule), a pin's only contact removed, two pins'
-# labels swapped, an inner node cut; and a plain round trip, the control.
+# zu/signoff/damage.tcl -- makes damaged copies of a cell's layout for the
+# tests, which show that each gate catches what it guards: two met1 probes
+# beside a rail (one closer than the spacing rule), a pin's only contact
+# removed, two pins' labels swapped, an inner node cut; and a plain round
+# trip, the control.  The copies go under build/; the cell's own layout is
+# never written.
 # zu::signoff_damage runs from tclsh and drives Magic (zu::run_magic); the
 # rest is the Magic side: it calls Magic's commands (as magic::<cmd>; Magic
 # does not know its commands by a ::<cmd> name) and runs only there.
@@ -212,9 +214,10 @@ proc zu::so_dmg_cut {dir} {
 
 # ---- damage copies (each under build/damage/<cell>/<kind>/)
 
-# Make one damaged copy of a layout (src: the cell's .mag or GDS): kind is
-# none (a plain round trip, the control), spacing, contact, swap, cut.  args: for contact the pins to try
-# in order, for swap the two pins.  Returns {gds <copy> ...what was done}.
+# Make one damaged copy of a layout for the tests (src: the cell's .mag or
+# GDS): kind is none (a plain round trip, the control), spacing, contact,
+# swap, cut.  args: for contact the pins to try in order, for swap the two
+# pins.  Returns {gds <copy> ...what was done}.
 proc zu::signoff_damage {src cell kind dir args} {
     if {$kind ni {none spacing contact swap cut}} { error "signoff: no damage kind '$kind' (none spacing contact swap cut)" }
     if {![file exists $src]} { error "signoff: no layout $src to damage" }

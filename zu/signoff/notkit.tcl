@@ -63,8 +63,9 @@ proc zu::notkit::judge {cell res} {
     return $text
 }
 
-# A damage copy: a kit cell flattened, in orientation orient, moved by dx dy
-# (um), renamed, optionally without one layer ("n/d"), as its own GDS.
+# A disguised copy, for the tests: a kit cell flattened, in orientation
+# orient, moved by dx dy (um), renamed, optionally without one layer
+# ("n/d"), as its own GDS, for the not-a-kit-cell check to judge.
 proc zu::notkit::copy_kit_cell {kitcell outgds newname orient dx dy {drop {}}} {
     file mkdir [file dirname $outgds]
     set a [list copy [zu::kit hdgds] $kitcell [file normalize $outgds] $newname $orient $dx $dy]

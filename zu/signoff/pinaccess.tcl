@@ -173,9 +173,10 @@ proc zu::pa_lef_add_obs {lef cell rects out} {
     return [zu::so_spit $out [join $lines \n]]
 }
 
-# Damage: the OBS met1 rectangle nearest to pin's access points grown to
-# cover every pad of them (both orientations).  Writes the copy to out;
-# returns {copy before after} (rectangles in microns).
+# A damaged LEF copy, for the tests: the OBS met1 rectangle nearest to pin's
+# access points grown to cover every pad of them (both orientations).
+# Writes the copy to out; returns {copy before after} (rectangles in
+# microns).
 proc zu::pin_access_damage_grow {lef cell pin out} {
     set r [zu::pin_access $lef $cell]
     if {![dict exists $r pins $pin]} { error "pin access: $cell has no signal pin $pin" }
