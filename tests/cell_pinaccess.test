@@ -137,8 +137,9 @@ test pinaccess-clear "met1 spacing: at 0.14 passes, 0.005 closer fails, each sid
         [zu::pa_clear $p {} 140]
 } -result {1 0 1 0 1 0 1 0 1 0 0 0 1}
 
-# The gate end to end on a probe macro (see the file's header).
-test pinaccess-probe "probe macro: mcon exact/short, abutting li1, OBS at/closer than spacing, rails, own met1" -body {
+# The gate end to end on a macro written for the test
+# (tests/cases/pinaccess_probe.lef; see that file's header).
+test pinaccess-probe "a macro written for the test: mcon exact/short, abutting li1, OBS at/closer than spacing, rails, own met1" -body {
     set r [zu::pin_access [pa_case pinaccess_probe.lef] zu_probe]
     list [dict get $r pass] [dict get $r pins] [dict get $r faults]
 } -result {0 {EXACT {{0.230 0.510 H}} SHORT {} SPLIT {{1.150 0.850 {H V}}} ATSPACE {{1.610 1.190 {H V}}} CLOSE {} RAILV {{3.450 2.210 H}} OWNM1 {{3.910 1.530 {H V}}}} {{PIN SHORT: 0 router access points, at least 1 needed} {PIN CLOSE: 0 router access points, at least 1 needed}}}

@@ -1,8 +1,7 @@
-# A probe macro for the pin access gate (tests/cell_pinaccess.test), not a
-# cell; wrong on purpose in two pins, SHORT and CLOSE, which offer the
-# router no access point.  One li1 pin per case, each on its own track
-# crossing (x 0.23 + 0.46k, y 0.17 + 0.34j); microns.  Router via: mcon
-# 0.17, met1 pad H 0.29 x 0.23, V 0.23 x 0.29; met1 spacing 0.14.
+# A macro written for the pin access gate (tests/cell_pinaccess.test), one
+# li1 pin per case, each on its own track crossing (x 0.23 + 0.46k,
+# y 0.17 + 0.34j); microns.  Router via: mcon 0.17, met1 pad H 0.29 x 0.23,
+# V 0.23 x 0.29; met1 spacing 0.14.
 #   EXACT   mcon exactly on its li1 at (0.23, 0.51): H pad 0.155 above the
 #           VGND rail, V pad 0.125 (too close): one point, H
 #   SHORT   li1 0.005 short of the mcon at (0.69, 0.85): none
@@ -12,6 +11,8 @@
 #   CLOSE   at (2.53, 1.19), the same OBS 0.135 away: none
 #   RAILV   at (3.45, 2.21): H pad 0.155 below the VPWR rail, V 0.125: H
 #   OWNM1   at (3.91, 1.53), under the pin's own met1: one point, H/V
+# A probe, not a cell, and wrong on purpose in two pins: SHORT and CLOSE
+# offer the router no access point, and the gate must find none there.
 VERSION 5.7 ;
 MACRO zu_probe
   CLASS CORE ;

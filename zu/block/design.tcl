@@ -17,7 +17,7 @@ proc zu::block_spec {key} {
 # (zu::cell::roles: D data, EN enable, RB active-low clear, Q output); rows:
 # how many latches the design holds (columns x rows a column).  cells: every
 # zuloom cell the design instantiates (spec.tcl block cells), whose views it
-# reads: lefs (views/zuloom.lef), gds, spice (the cells' schematics); libs:
+# reads: lefs (views/zuloom.lef), gds, spice (reference schematics); libs:
 # corner -> our Liberty files at that corner.
 proc zu::block_design {} {
     set name [zu::block_spec design]
@@ -82,7 +82,7 @@ proc zu::block_kit_lib {corner} {
 # run with the make target that writes them.
 proc zu::block_check_views {d} {
     set miss {}
-    foreach {key how} {lefs "make views" gds "make leaf" spice "the cell's schematic"} {
+    foreach {key how} {lefs "make views" gds "make leaf" spice "the reference schematic"} {
         foreach f [dict get $d $key] {
             if {![file exists $f]} { lappend miss "$f ($how)" }
         }

@@ -1,11 +1,10 @@
 # zu/signoff/lef.tcl -- the LEF gate of one cell: a LEF reader, and the
 # check that every pin rectangle lies wholly on layout paint of its own net
 # and layer, SIZE is the cell box, SITE the row's, the width whole sites and
-# the pins those of the cell's schematic; a damaged LEF copy for the tests,
-# one pin rectangle moved (its damage case); the cell box of a GDS.
-# zu::lef_check runs from tclsh and drives Magic (zu::run_magic);
-# zu::so_pin_nets is its Magic side: it calls Magic's commands (as
-# magic::<cmd>) and runs only there.
+# the pins the reference schematic's; a LEF copy with one pin rectangle moved
+# (its damage case); the cell box of a GDS.  zu::lef_check runs from tclsh
+# and drives Magic (zu::run_magic); zu::so_pin_nets is its Magic side: it
+# calls Magic's commands (as magic::<cmd>) and runs only there.
 
 # Inside Magic, for the LEF check: the cell box and, for every label of each
 # pin, the net it sits on, saved under dir.  Prints ZU-R lines.
@@ -127,7 +126,7 @@ proc zu::lef_statement {tok iVar} {
 # (li1, met1, ...) belonging to a net that carries a label of the pin's name;
 # VPWR and VGND must be met1 rails across the full width; SIZE must equal the
 # cell boundary with ORIGIN 0 0; SITE the row's; the width whole sites; the
-# pins those of the cell's schematic.
+# pins those of the reference schematic.
 proc zu::lef_check {lef cell gds workdir {schematic {}}} {
     set faults {}
     set macros [zu::lef_macros $lef]
