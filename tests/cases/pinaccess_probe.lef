@@ -11,6 +11,8 @@
 #   CLOSE   at (2.53, 1.19), the same OBS 0.135 away: none
 #   RAILV   at (3.45, 2.21): H pad 0.155 below the VPWR rail, V 0.125: H
 #   OWNM1   at (3.91, 1.53), under the pin's own met1: one point, H/V
+# A probe, not a cell, and wrong on purpose in two pins: SHORT and CLOSE
+# offer the router no access point, and the gate must find none there.
 VERSION 5.7 ;
 MACRO zu_probe
   CLASS CORE ;

@@ -217,7 +217,8 @@ proc zu::lef_check {lef cell gds workdir {schematic {}}} {
         sites [expr {round($sites)}] rects $nrects]
 }
 
-# A LEF copy with the first rectangle of one pin moved by dx microns.
+# A damaged LEF copy, for the tests: the first rectangle of one pin moved
+# by dx microns.
 proc zu::signoff_damage_lef {lef cell pin dx out} {
     set lines [split [zu::so_slurp $lef] \n]
     set inmacro 0; set inpin 0; set done 0
