@@ -97,7 +97,8 @@ test block-flow-lvs "netgen: the merged GDS matches the routed netlist uniquely"
 
 # netgen's top may say "Circuits match uniquely" while a subcircuit did not
 # match uniquely.  tests/cases/netgen_subcell_pin_mismatch.txt is an excerpt
-# of the report of a run on a copy of the merged GDS whose cfglat_1 had its D
+# of the report of a run on a copy of the merged GDS of an earlier block
+# (cfgcol, a 16-latch column, before block/cfgslice) whose cfglat_1 had its D
 # label moved onto another net: the cell's pin lists "altered to match", D
 # marked **Mismatch**, the top matching.  It fails, and so does each variant
 # with one fault in that subcircuit; repaired (pins equivalent), it passes.

@@ -150,8 +150,9 @@ proc zu::block_lvs_parse {text} {
         property_errors $props pins_equivalent $pins subcell_mismatches $sub failed $failed]
 }
 
-# A copy of a powered Verilog netlist where the first instance of cell has
-# the nets of its data (D) and clear (RB) pins swapped (the LVS damage case).
+# A damaged copy of a powered Verilog netlist, for the tests: the first
+# instance of cell has the nets of its data (D) and clear (RB) pins swapped
+# (block-flow-damage-lvs).  It writes only the copy.
 proc zu::block_verilog_swap {d in out} {
     set t [zu::so_slurp $in]
     set cell [dict get $d cell]
