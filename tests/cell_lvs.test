@@ -295,6 +295,21 @@ test lvs-value-at "values at a difference d above and below a reference: netgen'
     lappend out [catch {zu::lvs_value_at 0.65 0.01 sideways}]
 } -result {0.010100 1 0.010100 1 1}
 
+test lvs-devices-read "device lines read as MOS devices with w and l; one without l, one with a word for w, or a cell without .ends errs" -body {
+    set dir [zu::build_dir damage setup]
+    set ok [zu::so_spit [file join $dir dev_ok.spice] ".subckt c A Y VGND VNB\nX1 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 w=0.65 l=0.15\n.ends\n"]
+    set d [lindex [zu::spice_devices $ok c] 0]
+    set out [list [dict get $d nets] [dict get $d model] [dict get $d w] [dict get $d l]]
+    foreach {tag text} {
+        nol   ".subckt c A Y VGND VNB\nX1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65\n.ends\n"
+        wordw ".subckt c A Y VGND VNB\nX1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=wide l=0.15\n.ends\n"
+        noend ".subckt c A Y VGND VNB\nX1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+    } {
+        lappend out $tag [catch {zu::spice_devices [zu::so_spit [file join $dir dev_$tag.spice] $text] c}]
+    }
+    set out
+} -result {{Y A VGND VNB} sky130_fd_pr__nfet_01v8 0.65 0.15 nol 1 wordw 1 noend 1}
+
 test lvs-port-order-read "a .subckt with two ports swapped reads in its own order; a cell the file lacks errs" -body {
     set f [zu::so_spit [file join [zu::build_dir damage setup] order.spice] ".subckt c A B\n.ends\n.subckt d\n+ B A\n.ends\n"]
     list [zu::spice_ports $f c] [zu::spice_ports $f d] [catch {zu::spice_ports $f e}]
