@@ -192,12 +192,10 @@ test block-flow-damage-lvs-cell "our cell's CDL with one device's W or L just pa
     set src [dict get $files cdl]
     set pick [zu::lvs_device_pick $src $full single]
     set tol [zu::netgen_tolerance [dict get $pick model]]
-    set past [zu::so_param lvs_past]
     set copies {}
     foreach {key updown} {w up l down} {
         foreach where {past inside} {
-            set d [expr {[dict get $tol $key] * ($where eq "past" ? 1 + $past : 1 - $past)}]
-            set v [zu::lvs_moved_value $pick $key $updown $d]
+            set v [zu::lvs_moved_value $pick $key $updown [zu::lvs_offset $tol $key $where]]
             set tag $key-$updown-$where
             lappend copies $tag [zu::lvs_copy_device_set $src [file join $scratch cdl_$tag $full.cdl] $full [dict get $pick device] $key $v]
             puts [format "  %s: %s of %s %s -> %.7g" $tag $key [dict get $pick device] [dict get $pick $key] $v]

@@ -141,14 +141,12 @@ proc lvs_tolerance {cell side which} {
     set pick [zu::lvs_device_pick $src $full $which]
     set finger [dict get $pick device]
     set tol [zu::netgen_tolerance [dict get $pick model]]
-    set past [zu::so_param lvs_past]
     set dir [zu::build_dir damage $cell tolerance-$side-$which]
     set out {}; set lines {}
     foreach key {w l} {
         foreach updown {up down} {
             foreach where {past inside} {
-                set d [expr {[dict get $tol $key] * ($where eq "past" ? 1 + $past : 1 - $past)}]
-                set v [zu::lvs_moved_value $pick $key $updown $d]
+                set v [zu::lvs_moved_value $pick $key $updown [zu::lvs_offset $tol $key $where]]
                 set sub [file join $dir $key-$updown-$where]
                 if {$side eq "schematic"} {
                     set copy [zu::lvs_copy_device_set $src [file join $sub $full.cdl] $full $finger $key $v]
@@ -286,14 +284,17 @@ test lvs-tolerance-read "a set-up copy with another tolerance gives it; one with
     set out
 } -result {{w 0.02 l 0.03} none 1 garbled 1 split 1 nomodel 1}
 
-test lvs-value-at "values at a difference d above and below a reference: netgen's measure gives d back; a side other than up or down errs" -body {
+test lvs-value-at "values at a difference d above and below a reference: netgen's measure gives d back; offsets past and inside the tolerance of their own key; a side or where of another name errs" -body {
     set out {}
     foreach side {up down} {
         set v [zu::lvs_value_at 0.65 0.0101 $side]
         lappend out [format %.6f [expr {2 * abs($v - 0.65) / ($v + 0.65)}]] [expr {$side eq "up" ? $v > 0.65 : $v < 0.65}]
     }
     lappend out [catch {zu::lvs_value_at 0.65 0.01 sideways}]
-} -result {0.010100 1 0.010100 1 1}
+    set t {w 0.01 l 0.02}
+    lappend out [expr {[zu::lvs_offset $t l past] > 0.02 && [zu::lvs_offset $t l inside] < 0.02}] \
+        [expr {[zu::lvs_offset $t w past] < 0.02}] [catch {zu::lvs_offset $t w near}]
+} -result {0.010100 1 0.010100 1 1 1 1 1}
 
 test lvs-devices-read "device lines read as MOS devices with w and l; one without l, one with a word for w, or a cell without .ends errs" -body {
     set dir [zu::build_dir damage setup]

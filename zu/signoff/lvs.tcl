@@ -47,30 +47,36 @@ proc zu::lvs_compare {ext cell schematic outdir} {
         match $match property_errors $props port_order $order pins_layout $pl pins_schematic $ps report $rep]
 }
 
-# The ports of a subcircuit in a SPICE file (continuation lines joined).
-proc zu::spice_ports {path cell} {
-    set text [regsub -all {\n\+} [zu::so_slurp $path] " "]
-    foreach line [split $text \n] {
-        if {[string tolower [lindex $line 0]] eq ".subckt" && [lindex $line 1] eq $cell} {
-            set ports {}
-            foreach t [lrange $line 2 end] { if {![string match *=* $t]} { lappend ports $t } }
-            return $ports
-        }
+# A SPICE file as lines, continuation lines joined, and the index of the
+# .subckt line of cell among them (an error where there is none).
+proc zu::spice_lines {path} { split [regsub -all {\n\+} [zu::so_slurp $path] " "] \n }
+proc zu::spice_subckt_at {lines cell path} {
+    set k 0
+    foreach line $lines {
+        if {[string tolower [lindex $line 0]] eq ".subckt" && [lindex $line 1] eq $cell} { return $k }
+        incr k
     }
     error "signoff: no .subckt $cell in $path"
+}
+
+# The ports of a subcircuit in a SPICE file.
+proc zu::spice_ports {path cell} {
+    set line [lindex [set lines [zu::spice_lines $path]] [zu::spice_subckt_at $lines $cell $path]]
+    set ports {}
+    foreach t [lrange $line 2 end] { if {![string match *=* $t]} { lappend ports $t } }
+    return $ports
 }
 
 # The MOS devices (X lines with a w= and an l=) of a subcircuit: one dict a
 # device, {name nets {d g s b} model w l}, in file order.  A device line
 # without both is an error, not a device left out.
 proc zu::spice_devices {path cell} {
-    set text [regsub -all {\n\+} [zu::so_slurp $path] " "]
-    set in 0; set out {}
-    foreach line [split $text \n] {
+    set lines [zu::spice_lines $path]
+    set out {}
+    foreach line [lrange $lines [zu::spice_subckt_at $lines $cell $path]+1 end] {
         set head [string tolower [lindex $line 0]]
-        if {$head eq ".subckt"} { set in [expr {[lindex $line 1] eq $cell}]; continue }
-        if {$head eq ".ends"} { if {$in} { return $out }; continue }
-        if {!$in || ![string match x* $head]} continue
+        if {$head eq ".ends"} { return $out }
+        if {![string match x* $head]} continue
         set nets {}; set model ""; set p [dict create]
         foreach t [lrange $line 1 end] {
             if {[regexp {^([A-Za-z_]+)=(.*)$} $t -> k v]} { dict set p [string tolower $k] $v } \
@@ -83,7 +89,7 @@ proc zu::spice_devices {path cell} {
         }
         lappend out [dict create name [lindex $line 0] nets $nets model $model w [dict get $p w] l [dict get $p l]]
     }
-    error "signoff: no .subckt $cell (or no .ends) in $path"
+    error "signoff: no .ends after .subckt $cell in $path"
 }
 
 # The devices netgen merges as parallel fingers (the kit's set-up: parallel
@@ -162,19 +168,26 @@ proc zu::lvs_value_at {ref d side} {
     }
 }
 
+# The difference a W/L damage sets (netgen's measure): lvs_past (spec
+# signoff) of the tolerance past the limit (where past) or inside it (where
+# inside).
+proc zu::lvs_offset {tol key where} {
+    set f [zu::so_param lvs_past]
+    switch -- $where {
+        past    { return [expr {[dict get $tol $key] * (1 + $f)}] }
+        inside  { return [expr {[dict get $tol $key] * (1 - $f)}] }
+        default { error "signoff: where '$where' is not past or inside" }
+    }
+}
+
 # ---- damaged netlist copies, for the LVS tests: each writes a copy of a
 # netlist (an extracted one, or a cell's CDL under build/cells) with one
 # change, and returns the copy.  Nothing here writes a source file.
 
 # Two ports of a .subckt line swapped.
 proc zu::lvs_copy_ports_swapped {src dst cell a b} {
-    set lines [split [regsub -all {\n\+} [zu::so_slurp $src] " "] \n]
-    set k -1
-    foreach line $lines {
-        incr k
-        if {[string tolower [lindex $line 0]] eq ".subckt" && [lindex $line 1] eq $cell} break
-    }
-    if {$k < 0 || [lindex [lindex $lines $k] 1] ne $cell} { error "signoff: no .subckt $cell in $src" }
+    set lines [zu::spice_lines $src]
+    set k [zu::spice_subckt_at $lines $cell $src]
     set line [lindex $lines $k]
     set ia [lsearch -exact $line $a]; set ib [lsearch -exact $line $b]
     if {$ia < 2 || $ib < 2 || $a eq $b} { error "signoff: ports $a and $b are not two ports of $cell in $src" }
@@ -182,17 +195,15 @@ proc zu::lvs_copy_ports_swapped {src dst cell a b} {
     return [zu::so_spit $dst [join [lreplace $lines $k $k [join $line]] \n]]
 }
 
-# One device's w= or l= set to value (written with 7 significant digits,
-# enough to place it 0.1 % of a 1 % tolerance from the limit).
+# One device's w= or l= set to value (written with 7 significant digits:
+# a part in 1e7, against a margin of 1e-4 of the value at a 1 % tolerance).
 proc zu::lvs_copy_device_set {src dst cell device key value} {
-    set lines [split [regsub -all {\n\+} [zu::so_slurp $src] " "] \n]
-    set in 0; set hit -1
-    for {set k 0} {$k < [llength $lines]} {incr k} {
+    set lines [zu::spice_lines $src]
+    set hit -1
+    for {set k [expr {[zu::spice_subckt_at $lines $cell $src] + 1}]} {$k < [llength $lines]} {incr k} {
         set line [lindex $lines $k]
-        set head [string tolower [lindex $line 0]]
-        if {$head eq ".subckt"} { set in [expr {[lindex $line 1] eq $cell}] }
-        if {$head eq ".ends"} { set in 0 }
-        if {$in && [lindex $line 0] eq $device} { set hit $k; break }
+        if {[string tolower [lindex $line 0]] eq ".ends"} break
+        if {[lindex $line 0] eq $device} { set hit $k; break }
     }
     if {$hit < 0} { error "signoff: no device $device in $cell of $src" }
     set line [lindex $lines $hit]
