@@ -46,6 +46,7 @@ namespace eval zu::spec {
         fault-dwl-swap {tests/cell_function.test function-$c-damage-1}
         fault-sel-cut  {tests/cell_function.test function-$c-damage-cut-inverter}
         clock-energy   {tests/cell_energy.test energy-$c-$pin-source-share}
+        clock-pin-c    {tests/cell_datasheet.test datasheet-clock-pin-c}
         calibration    {tests/cell_calibration.test calibration-$corner}
         block5         {tests/block_flow.test block-flow-cells}
         clock-walk     {tests/block_clock.test block-clock-walk}

@@ -3,7 +3,8 @@
 # (read_liberty, report_lib_cell: the arcs it lists are the cell's own) and
 # by Yosys (read_liberty -lib), and holds the entry of each cell in the shape
 # of its kit peer's on the peer's grid (zu::libcheck::shape).  Damage: a
-# copy cut short, a latch's copy without its latch group, a copy whose
+# copy cut short, a latch's copy without its latch group, a flip-flop's
+# without its ff group, a copy whose
 # first arc has the other sense, and a combinational copy whose function is
 # another, must fail.
 package require tcltest 2
@@ -72,6 +73,15 @@ foreach c $ccells {
             set f [open $p w]; puts -nonewline $f $cut; close $f
             list $n [zu::libcheck::shape [zu::lib::read $p] $full tt]
         } -result {1 {{no latch group}}}
+    } elseif {[zu::cell::kind $c] eq "flipflop"} {
+        test char-$c-damage-ff "$c: a copy of the tt Liberty without its ff group fails the shape check" -body {
+            set f [open $src]; set text [read $f]; close $f
+            set at [string first "cell (\"$full\")" $text]
+            set n [regsub -start $at {ff \("IQ","IQ_N"\) \{[^\}]*\}} $text {} cut]
+            set p [file join $ddir noff.lib]
+            set f [open $p w]; puts -nonewline $f $cut; close $f
+            list $n [zu::libcheck::shape [zu::lib::read $p] $full tt]
+        } -result {1 {{no ff group}}}
     } elseif {[zu::cell::kind $c] eq "clockgate"} {
         test char-$c-damage-statetable "$c: a copy of the tt Liberty without its statetable fails the shape check" -body {
             set f [open $src]; set text [read $f]; close $f

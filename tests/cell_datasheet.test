@@ -41,6 +41,37 @@ test datasheet-corners "the README's table of corners is the reports' (models an
     expr {[string trim $shown] eq [string trim [zu::datasheet::corners [file join $zu::root reports]]] ? "same" : "stale: run `make views`"}
 } -result same
 
+# clock-pin-c: the README's clock-pin table is the tt report's, and it
+# holds every cell with a clock input beside its peer (clkgate_1 beside
+# dlclkp_1, dfrtp_1 beside dfrtp_1); a report copy without one of those
+# rows stops the table.
+test datasheet-clock-pins "the README's table of clock pins is the tt report's" -body {
+    expr {[zu::datasheet::readme_shown "clock pins"] eq [string trim [zu::datasheet::clock_pins $ds_report]] ? "same" : "stale: run `make views`"}
+} -result same
+
+test datasheet-clock-pin-c "every cell with a clock input stands beside its peer in the clock-pin table; a report without one's row fails" -body {
+    set t [zu::datasheet::clock_pins $ds_report]
+    set want {}
+    foreach c [zu::cells] {
+        foreach p [zu::cell::inputs $c] {
+            if {[zu::cell::pin $c $p use] eq "clock"} { lappend want $c $p }
+        }
+    }
+    set missing {}
+    foreach {c p} $want {
+        if {![regexp -line "^\\| $c \\| $p \\| \[0-9.\]+/\[0-9.\]+ \\| [zu::cell::peer $c] \\| \[0-9.\]+/\[0-9.\]+ \\| fF \\|$" $t]} { lappend missing $c }
+    }
+    puts "cell_datasheet: clock pins:\n$t"
+    # a damaged copy of the report: the last clock cell's row removed
+    lassign [lrange $want end-1 end] lc lp
+    set f [open $ds_report]; set lines [split [read $f] \n]; close $f
+    set top [lsearch -regexp $lines "^== [zu::full_name $lc] beside "]
+    set k [lsearch -start $top -regexp $lines "^  pin cap $lp rise/fall "]
+    set path [file join [zu::build_dir damage datasheet noclock] char_tt.txt]
+    set f [open $path w]; puts -nonewline $f [join [lreplace $lines $k $k] \n]; close $f
+    list [llength $want] $missing [catch {zu::datasheet::clock_pins $path} m] [string match "*has no row 'pin cap $lp rise/fall'*" $m]
+} -result {4 {} 1 1}
+
 test datasheet-report-rebuild "the committed tt report equals the regenerated one within tolerance" -body {
     zu::datasheet::compare_reports $ds_report $ds_rebuilt
 } -result {}

@@ -138,7 +138,10 @@ foreach c $ecells {
 # Which input and which edges, by kind: a combinational cell's inputs (the
 # edges of their arcs), a tri-state driver's data input (enabled), a clock
 # gate's clock with its enable low (the run-mode edge pair of a closed
-# column).
+# column), a flip-flop's clock with D held (equal to Q: the register in run
+# mode; the mean of D held 0 and 1, in the results and in the bench).
+# Beside each pair's check, the same check at its own 1/2 C V^2 on shares
+# just past energy_rel and just inside it, over and under.
 proc energy_pairs {c} {
     switch -- [zu::cell::kind $c] {
         combinational { return [concat {*}[lmap p [zu::cell::inputs $c] {list $p [list $p rise] [list $p fall]}]] }
@@ -147,6 +150,7 @@ proc energy_pairs {c} {
             return [list $a data_rise data_fall]
         }
         clockgate { return [list [zu::cell::role $c CLK] clk_rise_closed clk_fall_closed] }
+        flipflop { return [list [zu::cell::role $c CLK] clk_rise_held clk_fall_held] }
         default { return {} }
     }
 }
@@ -162,9 +166,14 @@ foreach c $ecells {
             set share [expr {([dict get $e {*}$rkey source] - [dict get $e {*}$fkey source]) / 2.0}]
             puts [format "cell_energy: %s %s: settled C %.3f fF -> 1/2 C V^2 %.3f fJ; source share %.3f fJ (%+.1f %%)" $c $pin \
                 [expr {1000*$C}] [expr {1000*$half}] [expr {1000*$share}] [expr {100*($share-$half)/$half}]]
-            # the share that forgets the source (0) must fail the same check
-            list [zu::indep::source_share_agrees $share $half] [zu::indep::source_share_agrees 0.0 $half]
-        } -result {1 0}
+            # the share that forgets the source (0) must fail the same check;
+            # shares 1.01 and 0.99 of energy_rel from this 1/2 C V^2, over
+            # and under, must fail and pass
+            set rel [zu::indep::limit energy_rel]
+            list [zu::indep::source_share_agrees $share $half] [zu::indep::source_share_agrees 0.0 $half] \
+                [zu::indep::source_share_agrees [expr {$half * (1 + 1.01 * $rel)}] $half] [zu::indep::source_share_agrees [expr {$half * (1 + 0.99 * $rel)}] $half] \
+                [zu::indep::source_share_agrees [expr {$half * (1 - 1.01 * $rel)}] $half] [zu::indep::source_share_agrees [expr {$half * (1 - 0.99 * $rel)}] $half]
+        } -result {1 0 0 1 0 1}
     }
 }
 

@@ -38,6 +38,23 @@ test figures-peer-limits "a figure against the peer: just over fails, at it pass
          [catch {zu::figure nocell delay 99.9 >= peer 100.0}] [zu::figure nocell delay 100.0 >= peer 100.0]
 } -result {1 met 1 met}
 
+# The capacitance measure: {cap <pin>} the larger of rise and fall, {cap
+# <pin> rise|fall} that edge's, on unequal values in both orders (a swap of
+# min for max, or of the edges, changes the answer); a word other than rise
+# or fall is an error.  On the first cell with a clock input (its pin names
+# the role the measure looks up).
+test figures-cap-measure "cap: the larger of rise and fall, or the edge named, in both orders; another edge word fails" -body {
+    set c [lindex [lmap x [zu::cells] {expr {[llength [lmap p [zu::cell::inputs $x] {expr {[zu::cell::pin $x $p use] eq "clock" ? $p : [continue]}}]] ? $x : [continue]}}] 0]
+    set pin [lindex [lmap p [zu::cell::inputs $c] {expr {[zu::cell::pin $c $p use] eq "clock" ? $p : [continue]}}] 0]
+    set P {}; foreach {role r} [zu::char::roles $c] { dict set P $role [dict get $r pin] }
+    set out {}
+    foreach {r f} {0.0015 0.0012  0.0012 0.0015} {
+        set L [dict create pins $P caps [dict create $pin [dict create rise $r fall $f]]]
+        lappend out [lmap m [list [list cap $pin] [list cap $pin rise] [list cap $pin fall]] {zu::cell_figure_value $c $L $m}]
+    }
+    lappend out [catch {zu::cell_figure_value $c $L [list cap $pin both]} m] [string match "*rise or fall*" $m]
+} -result {{1.50 1.50 1.20} {1.50 1.20 1.50} 1 1}
+
 test figures-unmet-wellformed "every row of reports/unmet.txt names a cell, a figure and a target" -body {
     set bad {}
     foreach r [zu::unmet_rows] { if {[lindex $r 0] eq ""} { lappend bad "line [lindex $r 4]: [lindex $r 3]" } }

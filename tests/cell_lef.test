@@ -62,6 +62,25 @@ proc lef_site {cell} {
     list [dict get $c pass] [llength [lsearch -all -glob [dict get $c faults] "SITE *"]]
 }
 
+# USE and DIRECTION of every signal pin against the cell's definition (a
+# clock input, such as a flip-flop's or a clock gate's CLK, is USE CLOCK as
+# in the kit's LEF): the faults, empty when every pin agrees.
+proc lef_uses {cell lef} {
+    set full [zu::full_name $cell]
+    set m [zu::lef_macros $lef]
+    if {![dict exists $m $full]} { return [list "$lef has no MACRO $full"] }
+    set faults {}
+    foreach pin [zu::cell::pins $cell] {
+        if {![dict exists $m $full pins $pin]} { lappend faults "no PIN $pin"; continue }
+        set want_use [string toupper [zu::cell::pin $cell $pin use]]
+        set want_dir [string toupper [zu::cell::pin $cell $pin direction]]
+        set use [dict get $m $full pins $pin use]; set dir [dict get $m $full pins $pin direction]
+        if {$use ne $want_use} { lappend faults "PIN $pin USE '$use', the definition's $want_use" }
+        if {$dir ne $want_dir} { lappend faults "PIN $pin DIRECTION '$dir', the definition's $want_dir" }
+    }
+    return $faults
+}
+
 # The coverage the pin check rests on (internal units): a rectangle on two
 # abutting shapes is covered; a one-unit gap between them, or one unit of
 # overhang, is found.
@@ -85,6 +104,31 @@ foreach lef_cell $lef_cells {
             lef_clean $lef_cell $lef_tag $lef_what
         } -result {}
     }
+
+    test lef-use-$lef_cell "$lef_cell: USE and DIRECTION of every signal pin are the definition's, in the cell's LEF and in views/zuloom.lef" -body {
+        set files [zu::signoff_files $lef_cell]
+        set out {}
+        foreach k {lef viewslef} {
+            set f [lef_uses $lef_cell [dict get $files $k]]
+            puts "  $lef_cell lef USE/DIRECTION ([file tail [dict get $files $k]]): [expr {[llength $f] ? [join $f {; }] : {as defined}}]"
+            lappend out $f
+        }
+        set out
+    } -result {{} {}}
+
+    # a copy whose first input pin has the other USE (CLOCK for SIGNAL or
+    # SIGNAL for CLOCK) fails by that pin's name
+    test lef-damage-use-$lef_cell "$lef_cell: a copy with one input's USE swapped (CLOCK and SIGNAL) fails" -body {
+        set pin [lindex [zu::cell::inputs $lef_cell] 0]
+        set use [string toupper [zu::cell::pin $lef_cell $pin use]]
+        set other [expr {$use eq "CLOCK" ? "SIGNAL" : "CLOCK"}]
+        set files [zu::signoff_files $lef_cell]
+        set text [zu::so_slurp [dict get $files lef]]
+        set n [regsub "(PIN $pin\\s+(?:\[^E\]|E(?!ND $pin))*?USE\\s+)$use" $text "\\1$other" text]
+        if {$n != 1} { error "no USE $use under PIN $pin" }
+        set copy [zu::so_spit [file join [zu::build_dir damage $lef_cell lef-use] [zu::full_name $lef_cell].lef] $text]
+        lef_uses $lef_cell $copy
+    } -result [list "PIN [lindex [zu::cell::inputs $lef_cell] 0] USE '[expr {[zu::cell::pin $lef_cell [lindex [zu::cell::inputs $lef_cell] 0] use] eq "clock" ? "SIGNAL" : "CLOCK"}]', the definition's [string toupper [zu::cell::pin $lef_cell [lindex [zu::cell::inputs $lef_cell] 0] use]]"]
 
     test lef-damage-moved-$lef_cell "$lef_cell: a pin rectangle moved one li1 track off its shape fails" -body {
         lef_moved $lef_cell

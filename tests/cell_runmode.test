@@ -5,7 +5,10 @@
 # runmode_cycles (100) cycles, one instance holding 0 and one holding 1, on
 # the extracted R+C netlist at every spec.tcl corner: every piece of the
 # storage nets A, XB and Q stays within runmode_rail_frac (5 %) of VDD of its
-# rail for the whole run, so none flips.
+# rail for the whole run, so none flips.  A clock gate: its clock runs with
+# its enable low and the gated clock must stay low.  A flip-flop: its clock
+# stopped low (S and Q judged) and high (M, MB, S and Q), the same D wave;
+# a copy with the slave's, and one with the master's, feedback cut must fail.
 # tests/all.tcl: long (about a minute of ngspice; it starts first)
 package require tcltest 2
 namespace import -force ::tcltest::*
@@ -45,6 +48,40 @@ foreach c $rcells {
                 [zu::full_name $c] [dict get $P GATE] VPWR]
             zu::runmode::run_gate [zu::bench::read_netlist $copy [zu::full_name $c]] tt $dir $P
         } -returnCodes error -match glob -result {*leave the rail band*}
+        continue
+    }
+    if {[zu::cell::kind $c] eq "flipflop"} {
+        # the clock stopped (low: the slave holds the bit; high: the master
+        # holds it and the slave passes it on), the clear released, D toggling
+        foreach corner [dict keys $zu::spec::corners] {
+            test runmode-$c-$corner "$c at $corner: with [dict get $P CLK] stopped low and high, the nets that hold the bit stay within runmode_rail_frac of their rails while [dict get $P D] toggles" -body {
+                set net [zu::bench::read_netlist [zu::bench::extracted $c rc] [zu::full_name $c]]
+                set report [zu::runmode::run_ff $net $corner [zu::build_dir tests runmode $c] $P]
+                lassign [zu::runmode::window] w0 w1
+                puts "cell_runmode: $c at $corner ([zu::spec::corner $corner vdd] V), [dict get $P CLK] stopped (XL* low, XH* high), [dict get $P D] period [zu::bench::bench_value runmode_period_ns] ns x [zu::bench::bench_value runmode_cycles] cycles, window ${w0}-${w1} ns:\n$report"
+                # S and Q with the clock low, M, MB, S and Q with it high; each holding 0 and 1
+                lsort -unique [lmap l [split $report \n] {lindex $l 0}]
+            } -result {XH0.M XH0.MB XH0.Q XH0.S XH1.M XH1.MB XH1.Q XH1.S XL0.Q XL0.S XL1.Q XL1.S}
+        }
+        # each loop cut (its feedback devices, found by topology, held off):
+        # the slave's (Q back to S) must fail with the clock low, the
+        # master's (MB back to M) with it high
+        foreach {from loop stop} {Q slave XL MB master XH} {
+            test runmode-$c-damage-$loop "$c: a copy of the extracted netlist with its $loop latch's feedback cut fails at tt" -body {
+                set dir [zu::build_dir tests runmode $c damaged]
+                lassign [zu::bench::feedback_off_copy [zu::bench::extracted $c rc] \
+                    [file join $dir [zu::full_name $c].no_${loop}_feedback.spice] [zu::full_name $c] $from $P] copy devs
+                puts "cell_runmode: damaged copy with devices $devs held off"
+                if {[catch {zu::runmode::run_ff [zu::bench::read_netlist $copy [zu::full_name $c]] tt $dir $P} m]} {
+                    puts "cell_runmode: the damaged copy fails, as it must:\n$m"
+                    # the nodes outside the band: the loop's own instances
+                    # (an error that does not match the result, printed above)
+                    if {![regexp -line "^$stop\[01\]\\." $m]} { error "no $stop instance among the nodes out of band" }
+                    error $m
+                }
+                set m
+            } -returnCodes error -match glob -result {*leave the rail band*}
+        }
         continue
     }
     foreach corner [dict keys $zu::spec::corners] {

@@ -149,6 +149,21 @@ proc verilog_delay_plan {cell vtext} {
             lappend plan [list [dict get $t name] $setup [list $rel $v] $out $level]
             continue
         }
+        if {[zu::cell::kind $cell] eq "flipflop"} {
+            # the clear released and the clock low first (the plan before
+            # may leave it high), then edges of the clock: the output first
+            # taken to the other level, then the rising edge that takes D
+            # (rising_edge), or a 1 taken and then the clear (clear)
+            set P [zu::cell::roles $cell]
+            set D [dict get $P D]; set CLK [dict get $P CLK]; set RB [dict get $P RB]
+            switch -- $type {
+                rising_edge { set setup [list [list $RB 1] [list $CLK 0] [list $D [expr {!$level}]] [list $CLK 1] [list $CLK 0] [list $D $level]]; set fire [list $CLK 1] }
+                clear       { set setup [list [list $RB 1] [list $CLK 0] [list $D 1] [list $CLK 1] [list $CLK 0]]; set fire [list $RB 0] }
+                default     { error "no plan for a flip-flop's $type delay" }
+            }
+            lappend plan [list [dict get $t name] $setup $fire $out $level]
+            continue
+        }
         set P [zu::cell::roles $cell]
         set D [dict get $P D]; set EN [dict get $P EN]; set RB [dict get $P RB]
         switch -- $type {

@@ -1,5 +1,6 @@
-# The Liberty reader (zu/views/liberty.tcl), on the kit's own dlrtp_1 entry read
-# from $PDK_ROOT at run time, and on a small text written here.
+# The Liberty reader (zu/views/liberty.tcl), on the kit's own dlrtp_1 and
+# dfrtp_1 entries read from $PDK_ROOT at run time, and on a small text
+# written here; and what a flip-flop's clear arc is written from.
 package require tcltest 2
 namespace import -force ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. zuloom.tcl]
@@ -59,5 +60,24 @@ test liberty-7 "a broken file is refused with its name" -body {
     set f [open $p w]; puts $f "library (\"x\") \{ cell (\"c\") \{ area : 1.0; pin (\"A\" \}\}"; close $f
     zu::lib::read $p
 } -returnCodes error -match glob -result {zu::lib::read */broken.lib: *}
+
+test liberty-8 "the kit's dfrtp_1: its ff group, a clear arc, a scalar internal power, the CLK pulse widths" -body {
+    set fc sky130_fd_sc_hd__dfrtp_1
+    set k [zu::lib::kit_cell tt $fc]
+    set ff [zu::lib::children [zu::lib::cell $k $fc] ff]
+    set l [lindex $ff 0]
+    list [llength $ff] [dict get $l args] [zu::lib::attr $l clocked_on] [zu::lib::attr $l next_state] [zu::lib::attr $l clear] \
+        [llength [dict get [zu::lib::table $k $fc Q RESET_B clear cell_fall] values]] \
+        [zu::lib::power $k $fc Q RESET_B rise_power] \
+        [lindex [dict get [zu::lib::table $k $fc CLK CLK min_pulse_width fall_constraint] values] 0 0] \
+        [dict size [zu::lib::leakage_states $k $fc]]
+} -result {1 {IQ IQ_N} CLK D !RESET_B 7 {values 0.0000000000} 0.2104295000 12}
+
+test liberty-9 "a flip-flop's clear arc: at each point the slower of the clears with CLK low and with CLK high, in both orders" -body {
+    # unequal records, the slower first in one point and second in the other
+    set a {r_qf {delay 2e-10 slew 5e-11} r_qf1 {delay 1e-10 slew 6e-11}}
+    set b {r_qf {delay 1e-10 slew 6e-11} r_qf1 {delay 2e-10 slew 5e-11}}
+    lmap p [zu::char::flipflop::clear_worst [list $a $b]] {dict get $p r_q}
+} -result {{delay 2e-10 slew 5e-11} {delay 2e-10 slew 5e-11}}
 
 cleanupTests

@@ -14,13 +14,17 @@
 #               clockgate      a latch-based clock gate (the kit's
 #                              clock_gating_integrated_cell; roles CLK, GATE,
 #                              GCLK)
+#               flipflop       an edge-triggered flip-flop with clear (the
+#                              kit's `ff` group, in its form for dfrtp_1;
+#                              roles D, CLK, RB, Q)
 #   pins      signal pins (power pins are the row template's: VGND VNB VPB
 #             VPWR), each {direction input|output use signal|clock ?function
 #             F?}; an output of a combinational cell has its Liberty function
 #             (operators ! & | ^ and parentheses over input pin names)
 #   roles     which pin plays each part: a latch's {D data_in EN enable RB
 #             clear (active low) Q output}; a clock gate's {CLK clock GATE
-#             enable GCLK gated clock}
+#             enable GCLK gated clock}; a flip-flop's {D data CLK clock
+#             (rising edge) RB clear (active low) Q output}
 #   peer      the kit cell characterized beside this one in the same run:
 #             {cell <kit cell> pins {ours kits ...}}; a pin whose sense
 #             differs is written !<kit pin>
@@ -31,7 +35,8 @@
 #             ?measure {...}?}; <target> is a number or `peer` (the kit peer's
 #             value from the same run).  measure: {sites}, {delay <pin>
 #             <related> <timing_type> <table>} at the report point, or {cap
-#             <pin>} (the larger of rise and fall), {energy <name>} (an
+#             <pin> ?rise|fall?} (the larger of rise and fall, or the one
+#             named), {energy <name>} (an
 #             energy of the report point, e.g. a clock gate's
 #             cycle_closed).  A miss stands in
 #             reports/unmet.txt.
@@ -47,7 +52,7 @@
 namespace eval zu::cell {
     variable cache {}
     variable power_pins {VGND VNB VPB VPWR}
-    variable kinds {combinational latch tristate clockgate}
+    variable kinds {combinational latch tristate clockgate flipflop}
     variable required {summary kind pins peer stores figures benches}
 }
 
@@ -96,7 +101,7 @@ proc zu::cell::validate {cell d} {
             if {![dict exists $d pins $o three_state]} { lappend bad "output $o: no three_state (the expression under which it is high impedance)" }
         }
     }
-    set need [dict get {latch {D EN RB Q} clockgate {CLK GATE GCLK} combinational {} tristate {}} [dict get $d kind]]
+    set need [dict get {latch {D EN RB Q} clockgate {CLK GATE GCLK} flipflop {D CLK RB Q} combinational {} tristate {}} [dict get $d kind]]
     if {[llength $need]} {
         if {![dict exists $d roles]} { lappend bad "a [dict get $d kind] needs roles {$need}" } else {
             foreach r $need {

@@ -87,7 +87,8 @@ proc zu::cell_figure {cell name {results {}}} {
 
 # A measure of a cell's characterized Liberty data (lib, with its role ->
 # pin map): {delay <pin> <related> <type> <table>} at the report point in
-# ps, {cap <pin>} the larger of rise and fall in fF.  Pins are the zuloom
+# ps, {cap <pin>} the larger of rise and fall in fF ({cap <pin> rise|fall}
+# the one edge).  Pins are the zuloom
 # cell's (cell); the peer's are found through the roles they share.
 proc zu::cell_figure_value {cell L measure} {
     set P [dict get $L pins]
@@ -105,8 +106,13 @@ proc zu::cell_figure_value {cell L measure} {
             return [format %.1f [expr {1000 * [tcl::mathfunc::max {*}$vals]}]]
         }
         cap {
+            # {cap <pin>}: the larger of rise and fall; {cap <pin> rise|fall}: that one
             set c [dict get $L caps [dict get $P [zu::char::role_of $cell [lindex $measure 1]]]]
-            return [format %.2f [expr {1000 * max([dict get $c rise], [dict get $c fall])}]]
+            switch -- [lindex $measure 2] {
+                ""   { return [format %.2f [expr {1000 * max([dict get $c rise], [dict get $c fall])}]] }
+                rise - fall { return [format %.2f [expr {1000 * [dict get $c [lindex $measure 2]]}]] }
+                default { error "figure measure {$measure}: the edge is rise or fall" }
+            }
         }
         energy {
             # an energy of the report point (a clock gate's cycle), fJ

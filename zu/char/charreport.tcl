@@ -85,6 +85,25 @@ proc zu::charreport::rows {kind L {cell {}}} {
             lappend rows [list "$clk cycle, $gate low: supply+$clk+others" fJ cycle closed]
             lappend rows [list "$clk cycle, $gate high: supply+$clk+others" fJ cycle open]
         }
+        flipflop {
+            set clk [dict get $P CLK]; set d [dict get $P D]; set rb [dict get $P RB]; set q [dict get $P Q]
+            foreach dir {rise fall} { lappend rows [list "$clk->$q $dir" ps table [list Q CLK rising_edge cell_$dir]] }
+            lappend rows [list "$rb->$q fall" ps table {Q RB clear cell_fall}]
+            foreach dir {rise fall} { lappend rows [list "$q $dir transition ($clk)" ps table [list Q CLK rising_edge ${dir}_transition]] }
+            foreach {what type} {setup setup_rising hold hold_rising} {
+                foreach v {rise fall} { lappend rows [list "$what $d $v" ps table [list D CLK $type ${v}_constraint]] }
+            }
+            lappend rows [list "recovery $rb" ps table {RB CLK recovery_rising rise_constraint}]
+            lappend rows [list "removal $rb" ps table {RB CLK removal_rising rise_constraint}]
+            lappend rows [list "min pulse $clk high" ps table {CLK CLK min_pulse_width rise_constraint}]
+            lappend rows [list "min pulse $clk low" ps table {CLK CLK min_pulse_width fall_constraint}]
+            lappend rows [list "min pulse $rb low" ps table {RB RB min_pulse_width fall_constraint}]
+            foreach role {CLK D RB} { lappend rows [list "pin cap [dict get $P $role] rise/fall" fF cap $role] }
+            lappend rows [list "leakage mean (min..max)" pW leakage {}]
+            lappend rows [list "$clk cycle, $d held: supply+$clk+others" fJ cycle held]
+            lappend rows [list "$clk rise, $d held: supply+$clk+others" fJ energy clk_rise_held]
+            lappend rows [list "$clk fall, $d held: supply+$clk+others" fJ energy clk_fall_held]
+        }
         combinational {
             set arcs [lsort -index 1 [lmap key [dict keys [dict get $L tables]] {
                 if {[lindex $key 3] ne "cell_rise"} continue
@@ -177,8 +196,8 @@ proc zu::charreport::text {data} {
         set slew [lindex [dict get $g slews] $i]
         set load [lindex [dict get $g loads] $j]
         append t [format "Delays at input slew %.4f ns, load %.4f pF" [expr {$slew * 1e9}] [expr {$load * 1e12}]]
-        if {$kind in {latch clockgate}} {
-            set outpin [dict get $LO pins [expr {$kind eq "latch" ? "Q" : "GCLK"}]]
+        if {$kind in {latch clockgate flipflop}} {
+            set outpin [dict get $LO pins [expr {$kind eq "clockgate" ? "GCLK" : "Q"}]]
             append t [format "; constraints and pulse widths at %.2f ns slews, load %.4f pF;\n" \
                 [expr {[lindex [dict get $g cslews] 0] * 1e9}] [expr {[dict get $g cload] * 1e12}]]
             append t "violation: [format %g [dict get $g degrade_pct]] % delay degradation (setup, recovery, pulse width), $outpin moving > [format %g [expr {100 * [dict get $zu::spec::char glitch_frac]}]] % of the supply (hold, removal).\n"
@@ -202,6 +221,13 @@ proc zu::charreport::text {data} {
             append t "(what it put in on the rise less what it took back on the fall: the C V^2 a real driver of the pin burns, seen only\n"
             append t "on the source), plus the steady [dict get $LO pins GATE] source's.  $clk capacitance: the charge its source delivers during\n"
             append t "its ramp, the largest over the states visited.\n"
+        } elseif {$kind eq "flipflop"} {
+            set clk [dict get $LO pins CLK]; set d [dict get $LO pins D]; set q [dict get $LO pins Q]
+            append t "Clock energy with $d held ($d equal to $q, the register in run mode): the mean of a $clk cycle with $d=$q=0 and one with\n"
+            append t "$d=$q=1 at the point above: the supply's, plus the $clk source's (what it put in on the rise less what it took back\n"
+            append t "on the fall: the C V^2 a real driver of the pin burns, seen only on the source), plus the steady $d and\n"
+            append t "[dict get $LO pins RB] sources'; each edge's parts the mean of the two.  $clk capacitance: the charge its source delivers\n"
+            append t "during its ramp, the largest over the states visited.\n"
         } else {
             append t "Edge energy: the supply's, plus the edge's own source's (what the ideal ramp put into the pin on the rise,\n"
             append t "negative: what it took back on the fall), plus the steady other inputs' sources'.\n"

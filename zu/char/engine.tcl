@@ -11,7 +11,8 @@
 #                                      the figure report, build/char/<corner>/results.tcl
 #
 # How a group is characterized follows its leaf's kind (definition):
-# zu/char/latch.tcl, zu/char/combinational.tcl.  Conventions are the kit's (read from
+# zu/char/latch.tcl, combinational.tcl, tristate.tcl, clockgate.tcl,
+# flipflop.tcl.  Conventions are the kit's (read from
 # its Liberty at run time): delay 50 %, slew 20-80 % (spec thresholds), ramp
 # inputs driven by ideal sources, the slew/load grid (and constraint grid)
 # of the peer at the same corner, constraints by delay degradation

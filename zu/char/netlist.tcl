@@ -91,12 +91,12 @@ proc zu::char::layout_group {dir xdir cell} {
 }
 
 # The roles of a leaf's stimulus program: {role {pin <our pin> dir
-# input|output}}.  A latch's are its definition's roles (D EN RB Q); a
-# combinational cell's are its own pins.
+# input|output}}.  A latch's and a flip-flop's are its definition's roles
+# (D EN RB Q; D CLK RB Q); a combinational cell's are its own pins.
 proc zu::char::roles {cell} {
     set out {}
     switch -- [zu::cell::kind $cell] {
-        latch {
+        latch - flipflop {
             foreach {role pin} [zu::cell::roles $cell] {
                 dict set out $role [dict create pin $pin dir [zu::cell::pin $cell $pin direction]]
             }

@@ -181,6 +181,12 @@ proc zu::bench::extracted {cell mode} {
     return $net
 }
 
+# The first lines of every damaged copy below: what it is, and that it is a
+# deliberate test bug (SPICE comments: ngspice and netgen skip them).
+proc zu::bench::damage_header {src what} {
+    return "* A deliberate test bug: a damaged copy of [file tail $src] for the tests, never part of\n* the product: $what."
+}
+
 # A damaged copy of a netlist, for the tests: two nets exchanged inside the
 # subcircuit (every piece of each: "D", "D.t0", ...), the ports' names left
 # as they are: the cell as if its layout had the two wired the other way
@@ -207,7 +213,7 @@ proc zu::bench::swap_nets_copy {src dst cell a b} {
         lappend out $line
     }
     file mkdir [file dirname $dst]
-    set f [open $dst w]; puts $f [join $out \n]; close $f
+    set f [open $dst w]; puts $f [zu::bench::damage_header $src "$a and $b exchanged"]; puts $f [join $out \n]; close $f
     return $dst
 }
 
@@ -238,7 +244,7 @@ proc zu::bench::tie_net_copy {src dst cell a b} {
     }
     if {!$n} { error "no net $a inside $cell in $src" }
     file mkdir [file dirname $dst]
-    set f [open $dst w]; puts $f [join $out \n]; close $f
+    set f [open $dst w]; puts $f [zu::bench::damage_header $src "$a tied to $b"]; puts $f [join $out \n]; close $f
     return $dst
 }
 
@@ -286,7 +292,7 @@ proc zu::bench::cut_inverter_copy {src dst cell in} {
         lappend out $line
     }
     file mkdir [file dirname $dst]
-    set f [open $dst w]; puts $f [join $out \n]; close $f
+    set f [open $dst w]; puts $f [zu::bench::damage_header $src "the inverter on $in cut off its output [lindex $outnet 0]"]; puts $f [join $out \n]; close $f
     return [list $dst [lindex $outnet 0]]
 }
 
@@ -323,7 +329,7 @@ proc zu::bench::cut_feedback_copy {src dst cell out} {
         lappend lines $line
     }
     file mkdir [file dirname $dst]
-    set f [open $dst w]; puts $f [join $lines \n]; close $f
+    set f [open $dst w]; puts $f [zu::bench::damage_header $src "the feedback from $y cut (devices $fb gated low)"]; puts $f [join $lines \n]; close $f
     return [list $dst $fb]
 }
 
@@ -352,6 +358,110 @@ proc zu::bench::drop_channel_copy {src dst cell a b P} {
         lappend out $line
     }
     file mkdir [file dirname $dst]
-    set f [open $dst w]; puts $f [join $out \n]; close $f
+    set f [open $dst w]; puts $f [zu::bench::damage_header $src "devices $drop removed (the channel from $a to $b)"]; puts $f [join $out \n]; close $f
     return [list $dst $drop]
+}
+
+# A device's channel type from its model name (the kit's sky130_fd_pr__nfet_*
+# and __pfet_*): n or p.
+proc zu::bench::channel_type {device} {
+    set m [lindex $device 2]
+    if {[regexp {nfet} $m]} { return n }
+    if {[regexp {pfet} $m]} { return p }
+    error "device [lindex $device 0]: model '$m' is neither an nfet nor a pfet"
+}
+
+# The storage nets of a master-slave flip-flop, found by topology so that
+# they need no labels in the layout (P: its roles, zu::cell::roles):
+#   Q  : the output port (role Q);
+#   S  : the slave node, the gate of the output inverter (a device between Q
+#        and a rail);
+#   MB : the master's output, joined to S by a transmission gate (an nfet
+#        and a pfet whose channels both join S to it; the slave's own
+#        feedback reaches S through one type at a time, from inside a stack);
+#   M  : the master node, the other input, beside the clear (role RB), of
+#        the gate that drives MB (a device between MB and a rail).
+# Returns a dict M|MB|S|Q -> list of the pieces of that net, and names ->
+# {M <net> MB <net> S <net> Q <net>}.
+proc zu::bench::flipflop_nets {netlist P} {
+    set net [zu::bench::net_of $netlist]
+    set cell [dict get $netlist cell]
+    set q [dict get $P Q]; set rb [dict get $P RB]
+    set rails {VPWR VGND}
+    set devs [dict get $netlist devices]
+    # gate nets of devices whose channel joins net x to a rail
+    set gates_to_rail {{net devs x rails} {
+        set out {}
+        foreach d $devs {
+            lassign [lindex $d 1] dn gn sn
+            set dn [dict get $net $dn]; set sn [dict get $net $sn]
+            if {($dn eq $x && $sn in $rails) || ($sn eq $x && $dn in $rails)} { lappend out [dict get $net $gn] }
+        }
+        return [lsort -unique $out]
+    }}
+    set s [apply $gates_to_rail $net $devs $q $rails]
+    if {[llength $s] != 1} { error "$cell: no single output-inverter gate net (found [list $s])" }
+    set s [lindex $s 0]
+    # nets joined to S by a channel, by channel type
+    set joined {}
+    foreach d $devs {
+        lassign [lindex $d 1] dn gn sn
+        set dn [dict get $net $dn]; set sn [dict get $net $sn]
+        set other [expr {$dn eq $s ? $sn : ($sn eq $s ? $dn : "")}]
+        if {$other eq "" || $other eq $s || $other in $rails} continue
+        dict lappend joined $other [zu::bench::channel_type $d]
+    }
+    set mb {}
+    dict for {x types} $joined {
+        if {"n" in $types && "p" in $types} { lappend mb $x }
+    }
+    if {[llength $mb] != 1} { error "$cell: no single net joined to the slave node $s by a transmission gate (found [list $mb])" }
+    set mb [lindex $mb 0]
+    set m [apply $gates_to_rail $net $devs $mb $rails]
+    set m [lsearch -all -inline -not -exact $m $rb]
+    if {[llength $m] != 1} { error "$cell: no single master node beside $rb at the gate driving $mb (found [list $m])" }
+    set m [lindex $m 0]
+    set names [dict create M $m MB $mb S $s Q $q]
+    set out [dict create M {} MB {} S {} Q {}]
+    dict for {piece name} $net {
+        dict for {key want} $names {
+            if {$name eq $want} { dict lappend out $key $piece }
+        }
+    }
+    dict set out names $names
+    return $out
+}
+
+# A damaged copy of a netlist, for the tests, with a feedback loop cut: every
+# device gated by net `from` (a storage role of zu::bench::flipflop_nets: MB,
+# the master's feedback inverter; Q, the slave's feedback gate) whose channel
+# touches neither the slave node nor Q (the forward path) has its gate tied
+# to the rail that keeps it off (an nfet's to VGND, a pfet's to VPWR): the
+# loop no longer drives the node it fed back to, which is left on its own
+# charge.  Returns {copy devices}.
+proc zu::bench::feedback_off_copy {src dst cell from P} {
+    set netlist [zu::bench::read_netlist $src $cell]
+    set net [zu::bench::net_of $netlist]
+    set names [dict get [zu::bench::flipflop_nets $netlist $P] names]
+    set g [dict get $names $from]
+    set forward [list [dict get $names S] [dict get $names Q]]
+    set off {}
+    foreach d [dict get $netlist devices] {
+        lassign [lindex $d 1] dn gn sn
+        if {[dict get $net $gn] ne $g} continue
+        if {[dict get $net $dn] in $forward || [dict get $net $sn] in $forward} continue
+        dict set off [lindex $d 0] [expr {[zu::bench::channel_type $d] eq "n" ? "VGND" : "VPWR"}]
+    }
+    if {![dict size $off]} { error "$cell: $g ($from) gates no feedback device" }
+    set f [open $src]; set text [read $f]; close $f
+    regsub -all {\n\+} $text { } text
+    set lines {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[dict exists $off [lindex $words 0]]} { set line [join [lreplace $words 2 2 [dict get $off [lindex $words 0]]]] }
+        lappend lines $line
+    }
+    file mkdir [file dirname $dst]
+    set f [open $dst w]; puts $f [zu::bench::damage_header $src "feedback from $from cut (devices [dict keys $off] held off)"]; puts $f [join $lines \n]; close $f
+    return [list $dst [dict keys $off]]
 }

@@ -6,8 +6,12 @@
 # Vector file (tests/cases/<cell>.vectors):
 #     inputs D RESET_B WL output Q        (first line: the columns)
 #     0 0 0  0   # note                   (one row a step: inputs, expected output)
+#     1 1 0  0  lasts 0.6   # note        (a step shorter than step_ns, in ns)
 # Inputs move at the start of a step; the output is read sample_ns before its
-# end (spec.tcl bench).
+# end (spec.tcl bench).  A step lasts step_ns unless its row says `lasts
+# <ns>` (more than sample_ns): a flip-flop's clear released a short time
+# before a clock edge, or an edge a short time before the release, is a
+# short step followed by the step that moves the other input.
 
 namespace eval zu::func {}
 
@@ -29,17 +33,41 @@ proc zu::func::read_vectors {path cell} {
             continue
         }
         if {![llength $inputs]} { error "$path:$n: a row before the 'inputs ... output ...' header" }
+        # a step's own length: "lasts <ns>" after the values
+        set lasts [zu::bench::bench_value step_ns]
+        if {[llength $line] >= 2 && [lindex $line end-1] eq "lasts"} {
+            set lasts [lindex $line end]
+            set line [lrange $line 0 end-2]
+            set s [zu::bench::bench_value sample_ns]
+            if {![string is double -strict $lasts] || !($lasts > $s)} {
+                error "$path:$n: 'lasts $lasts' is not a length in ns above sample_ns ($s)"
+            }
+        }
         if {[llength $line] != [llength $inputs] + 1} { error "$path:$n: [llength $line] values, want [expr {[llength $inputs] + 1}]" }
         foreach v $line { if {$v ni {0 1}} { error "$path:$n: value '$v' is not 0 or 1" } }
-        lappend rows [list [lrange $line 0 end-1] [lindex $line end] $note $n]
+        lappend rows [list [lrange $line 0 end-1] [lindex $line end] $note $n $lasts]
     }
     if {![llength $rows]} { error "$path: no vectors" }
     set vec [dict create path $path inputs $inputs output $output rows $rows]
     if {[lsort [concat $inputs [list $output]]] ne [lsort [zu::cell::pins $cell]]} {
         error "$path: columns {$inputs $output} are not the pins of $cell {[zu::cell::pins $cell]}"
     }
-    if {[zu::cell::kind $cell] eq "latch"} { zu::func::check_races $vec [zu::cell::roles $cell] }
+    switch -- [zu::cell::kind $cell] {
+        latch    { zu::func::check_races $vec [zu::cell::roles $cell] }
+        flipflop { zu::func::check_edge_races $vec [zu::cell::roles $cell] }
+    }
     return $vec
+}
+
+# The start of every step and the end of the last (ns): {starts end}.
+proc zu::func::step_starts {vec} {
+    set t 0.0
+    set starts {}
+    foreach row [dict get $vec rows] {
+        lappend starts $t
+        set t [expr {$t + [lindex $row 4]}]
+    }
+    return [list $starts $t]
 }
 
 # A step that closes a latch's enable while its data moves (a hold race) or
@@ -66,42 +94,165 @@ proc zu::func::check_races {vec P} {
     }
 }
 
+# A flip-flop's races (P: its roles, zu::cell::roles): its clock moving in
+# a step where its data moves (the data against either edge: a setup or hold
+# race), or rising in a step where its clear is released (a recovery or
+# removal race), has no defined outcome: refuse it rather than compare two
+# models on it.
+proc zu::func::check_edge_races {vec P} {
+    set ins [dict get $vec inputs]
+    set clk [dict get $P CLK]; set dp [dict get $P D]; set rb [dict get $P RB]
+    set ic [lsearch -exact $ins $clk]; set id [lsearch -exact $ins $dp]; set ir [lsearch -exact $ins $rb]
+    set prev {}
+    foreach row [dict get $vec rows] {
+        set v [lindex $row 0]
+        if {$prev ne ""} {
+            set clk_moves [expr {[lindex $prev $ic] != [lindex $v $ic]}]
+            set clk_rises [expr {[lindex $prev $ic] == 0 && [lindex $v $ic] == 1}]
+            if {$clk_moves && $id >= 0 && [lindex $prev $id] != [lindex $v $id]} {
+                error "[dict get $vec path]:[lindex $row 3]: $clk moves while $dp changes (setup or hold race)"
+            }
+            if {$clk_rises && $ir >= 0 && [lindex $prev $ir] == 0 && [lindex $v $ir] == 1} {
+                error "[dict get $vec path]:[lindex $row 3]: $clk rises while $rb is released (recovery or removal race)"
+            }
+        }
+        set prev $v
+    }
+}
+
+# A flip-flop's vectors against its timing constraints (P: its roles): for
+# every rising edge of the clock with the clear released, the nearest change
+# of the data before it (setup) and after it (hold) and the release of the
+# clear before it (recovery); for every rising edge during the clear, the
+# release after it (removal).  Returns a list of {type table ns step}: the
+# Liberty timing_type and table (rise_constraint for a rising data or
+# clear, fall_constraint for a falling data) the interval between the two
+# ramps' starts (both edge_ns long) must exceed, and the step of the edge.
+proc zu::func::edge_intervals {vec P} {
+    set ins [dict get $vec inputs]
+    set ic [lsearch -exact $ins [dict get $P CLK]]
+    set id [lsearch -exact $ins [dict get $P D]]
+    set ir [lsearch -exact $ins [dict get $P RB]]
+    set starts [lindex [zu::func::step_starts $vec] 0]
+    set rows [dict get $vec rows]
+    # every change: {step input from to}
+    set moves {}
+    for {set k 1} {$k < [llength $rows]} {incr k} {
+        foreach i [list $ic $id $ir] {
+            set a [lindex $rows [expr {$k - 1}] 0 $i]; set b [lindex $rows $k 0 $i]
+            if {$a != $b} { lappend moves [list $k $i $a $b] }
+        }
+    }
+    set out {}
+    foreach e $moves {
+        lassign $e k i a b
+        if {$i != $ic || $b != 1} continue
+        set tc [lindex $starts $k]
+        set released [expr {[lindex $rows $k 0 $ir] == 1}]
+        set before {}; set after {}
+        foreach m $moves {
+            lassign $m j mi ma mb
+            if {$mi == $ic} continue
+            if {$j < $k} { dict set before $mi $m } elseif {$j > $k && ![dict exists $after $mi]} { dict set after $mi $m }
+        }
+        set tbl {{m} { expr {[lindex $m 3] == 1 ? "rise_constraint" : "fall_constraint"} }}
+        if {$released} {
+            if {[dict exists $before $id]} {
+                set m [dict get $before $id]
+                lappend out [list setup_rising [apply $tbl $m] [expr {$tc - [lindex $starts [lindex $m 0]]}] $k]
+            }
+            if {[dict exists $after $id]} {
+                set m [dict get $after $id]
+                lappend out [list hold_rising [apply $tbl $m] [expr {[lindex $starts [lindex $m 0]] - $tc}] $k]
+            }
+            if {[dict exists $before $ir] && [lindex [dict get $before $ir] 3] == 1} {
+                set m [dict get $before $ir]
+                lappend out [list recovery_rising rise_constraint [expr {$tc - [lindex $starts [lindex $m 0]]}] $k]
+            }
+        } elseif {[dict exists $after $ir] && [lindex [dict get $after $ir] 3] == 1} {
+            set m [dict get $after $ir]
+            lappend out [list removal_rising rise_constraint [expr {[lindex $starts [lindex $m 0]] - $tc}] $k]
+        }
+    }
+    return $out
+}
+
+# The least interval of each timing type and table among intervals
+# ({type table ns step}, zu::func::edge_intervals): a dict {type table} ->
+# {ns step}, the first such step where two are equal.
+proc zu::func::tightest {intervals} {
+    set tight {}
+    foreach iv $intervals {
+        lassign $iv type table ns k
+        set key [list $type $table]
+        if {![dict exists $tight $key] || $ns < [lindex [dict get $tight $key] 0]} { dict set tight $key [list $ns $k] }
+    }
+    return $tight
+}
+
+# The flip-flop's vectors against a Liberty file's constraints of the cell
+# at spec.tcl's constraint point (verilog_point constraint: both slews at
+# index [0], the grid's smallest and the nearest to the bench's edge_ns
+# ramps): the tightest interval of each timing type and table must exceed
+# its constraint.  Returns one line a type and table; raises an error
+# listing every interval inside its window.
+proc zu::func::check_windows {vec P libfile cell} {
+    set lib [zu::lib::read $libfile]
+    set full [zu::full_name $cell]
+    set tight [zu::func::tightest [zu::func::edge_intervals $vec $P]]
+    set clk [dict get $P CLK]
+    set pin_of [dict create setup_rising [dict get $P D] hold_rising [dict get $P D] \
+        recovery_rising [dict get $P RB] removal_rising [dict get $P RB]]
+    set lines {}; set bad {}
+    foreach key [lsort [dict keys $tight]] {
+        lassign $key type table
+        lassign [dict get $tight $key] ns k
+        set t [zu::lib::table $lib $full [dict get $pin_of $type] $clk $type $table]
+        set i1 [dict get $zu::spec::verilog_point constraint index_1]
+        set i2 [dict get $zu::spec::verilog_point constraint index_2]
+        set lim [lindex [dict get $t values] $i1 $i2]
+        set line [format "%-16s %-15s tightest %.3f ns (edge of step %d), %s %.4f ns at slews %s/%s ns" \
+            $type $table $ns $k [file tail $libfile] $lim [lindex [dict get $t index_1] $i1] [lindex [dict get $t index_2] $i2]]
+        if {!($ns > $lim)} { lappend bad "$line  <-- inside the window" }
+        lappend lines $line
+    }
+    if {![llength $lines]} { error "[dict get $vec path]: no clock edge with a data change or clear release to check" }
+    if {[llength $bad]} { error "[llength $bad] interval(s) inside their constraint:\n[join $bad \n]" }
+    return [join $lines \n]
+}
+
 # PWL text of one input: the row-0 value from t=0, each change a ramp of
 # edge_ns starting at its step's start.
 proc zu::func::pwl {vec pin vdd} {
-    set step [zu::bench::bench_value step_ns]
     set edge [zu::bench::bench_value edge_ns]
     set i [lsearch -exact [dict get $vec inputs] $pin]
     set rows [dict get $vec rows]
     set v0 [lindex $rows 0 0 $i]
     set pts [list 0 [expr {$v0 * $vdd}]]
     set prev $v0
-    set k 0
-    foreach row $rows {
+    foreach row $rows t [lindex [zu::func::step_starts $vec] 0] {
         set v [lindex $row 0 $i]
         if {$v != $prev} {
-            set t [expr {$k * $step}]
             lappend pts [format %.4fn $t] [expr {$prev * $vdd}] [format %.4fn [expr {$t + $edge}]] [expr {$v * $vdd}]
         }
         set prev $v
-        incr k
     }
     return "PWL([join $pts { }])"
 }
 
 proc zu::func::sample_times {vec} {
-    set step [zu::bench::bench_value step_ns]
     set s [zu::bench::bench_value sample_ns]
     set out {}
-    for {set k 1} {$k <= [llength [dict get $vec rows]]} {incr k} { lappend out [expr {$k * $step - $s}] }
+    foreach row [dict get $vec rows] t [lindex [zu::func::step_starts $vec] 0] {
+        lappend out [expr {$t + [lindex $row 4] - $s}]
+    }
     return $out
 }
 
 # The ngspice deck of a vector run on an extracted netlist at a corner.
 proc zu::func::deck {vec netlist corner {swap {}}} {
     set vdd [zu::spec::corner $corner vdd]
-    set step [zu::bench::bench_value step_ns]
-    set tstop [expr {[llength [dict get $vec rows]] * $step}]
+    set tstop [lindex [zu::func::step_starts $vec] 1]
     set d "* function bench: [file tail [dict get $vec path]] on [file tail [dict get $netlist path]], corner $corner\n"
     append d [zu::spice::corner_lines $corner]
     append d ".include \"[file normalize [dict get $netlist path]]\"\n"
@@ -152,7 +303,6 @@ proc zu::func::spice_q {vec netlist corner dir {swap {}}} {
 # 1ps/1ps: iverilog truncates specify path delays to the time unit of the
 # module that drives the inputs, so a ns testbench would lose them.
 proc zu::func::testbench {vec module} {
-    set step [expr {round([zu::bench::bench_value step_ns] * 1000)}]
     set s [expr {round([zu::bench::bench_value sample_ns] * 1000)}]
     set ins [dict get $vec inputs]
     set o [dict get $vec output]
@@ -165,6 +315,7 @@ proc zu::func::testbench {vec module} {
     foreach row [dict get $vec rows] {
         set assigns {}
         foreach p $ins v [lindex $row 0] { lappend assigns "$p = 1'b$v;" }
+        set step [expr {round([lindex $row 4] * 1000)}]
         append t "        [join $assigns { }] #[expr {$step - $s}] \$display(\"OUT %0d %b\", $k, $o); #$s;\n"
         incr k
     }
@@ -200,6 +351,7 @@ proc zu::func::compare {vec named} {
     for {set k 0} {$k < [llength $rows]} {incr k} {
         set vals {}
         set line [format "step %2d  in [dict get $vec inputs] = %s" $k [lindex $rows $k 0]]
+        if {[lindex $rows $k 4] != [zu::bench::bench_value step_ns]} { append line "  (lasts [lindex $rows $k 4] ns)" }
         foreach {name list} $named {
             set v [lindex $list $k]
             lappend vals [lindex $v 0]

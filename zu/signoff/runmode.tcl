@@ -10,6 +10,10 @@
 # writing each instance's value, D quiet until start = 10, then D is a square wave of
 # runmode_period_ns for runmode_cycles cycles (rises and falls once a cycle,
 # first edge away from the stored value).  Window: start-1 .. end.
+#
+# A clock gate (zu::runmode::gate_deck) keeps its gated clock low while its
+# clock runs; a flip-flop (zu::runmode::ff_deck) keeps its bit with its
+# clock stopped, low and high, while D toggles.
 
 namespace eval zu::runmode {
     variable t_reset 2.0  t_wl_on 3.0  t_wl_off 7.0  t_start 10.0
@@ -114,9 +118,14 @@ proc zu::runmode::judge {nodes vdd} {
 # the report names, for each instance and net, its worst piece.
 proc zu::runmode::run {netlist corner dir P} {
     lassign [zu::runmode::deck $netlist $corner $P] deck probes
+    return [zu::runmode::run_deck $deck $probes $corner $dir runmode_$corner]
+}
+
+# Run a retention deck and judge its probes ({key inst piece net level}).
+proc zu::runmode::run_deck {deck probes corner dir name} {
     set want {}
     foreach p $probes { lappend want [lindex $p 0]_max [lindex $p 0]_min }
-    set res [zu::bench::ngspice $dir runmode_$corner $deck $want]
+    set res [zu::bench::ngspice $dir $name $deck $want]
     set vdd [zu::spec::corner $corner vdd]
     set nodes {}
     set worst {}
@@ -197,4 +206,69 @@ proc zu::runmode::run_gate {netlist corner dir P} {
         lappend nodes [list "$inst.$net" $level [dict get $res ${key}_min] [dict get $res ${key}_max]]
     }
     return [zu::runmode::judge $nodes $vdd]
+}
+
+# A flip-flop in run mode (P: its roles): its clock stopped, its clear
+# released, its data input (D) toggling every cycle as above.  Four instances
+# of the extracted netlist in one ngspice run: holding 0 and holding 1, each
+# with the clock stopped low (the slave holds the bit: S and Q, found by
+# topology, zu::bench::flipflop_nets; the master follows D) and stopped high
+# (the master holds it, M and MB, and the slave passes it on: S and Q).
+# Every piece of every net that holds the bit must stay within
+# runmode_rail_frac of VDD of its rail for the whole run.
+#
+# Timeline (ns): the clear low to t_reset (the clock low), a rising edge at
+# t_wl_on+1 taking each instance's D (its stored value), the clock of the
+# low instances falling again at t_wl_off-1; D quiet until t_start, then
+# the square wave of zu::runmode::d_pwl.  Window: start-1 .. end.
+proc zu::runmode::ff_deck {netlist corner P} {
+    variable t_reset; variable t_wl_on; variable t_wl_off
+    set vdd [zu::spec::corner $corner vdd]
+    set e [zu::bench::bench_value edge_ns]
+    lassign [zu::runmode::window] w0 w1
+    set store [zu::bench::flipflop_nets $netlist $P]
+    set rb [dict get $P RB]; set clk [dict get $P CLK]; set dpin [dict get $P D]; set qpin [dict get $P Q]
+    set rise [expr {$t_wl_on + 1.0}]; set fall [expr {$t_wl_off - 1.0}]
+    set d "* run-mode retention bench of a flip-flop, clock stopped: [file tail [dict get $netlist path]], corner $corner\n"
+    append d [zu::spice::corner_lines $corner]
+    append d ".include \"[file normalize [dict get $netlist path]]\"\n"
+    append d "VPWR vpwr 0 $vdd\nVPB vpb 0 $vdd\nVGND vgnd 0 0\nVNB vnb 0 0\n"
+    append d "V$rb [string tolower $rb] 0 PWL(0 0 ${t_reset}n 0 [expr {$t_reset + $e}]n $vdd)\n"
+    set clk_pwl [dict create \
+        L "PWL(0 0 ${rise}n 0 [expr {$rise + $e}]n $vdd ${fall}n $vdd [expr {$fall + $e}]n 0)" \
+        H "PWL(0 0 ${rise}n 0 [expr {$rise + $e}]n $vdd)"]
+    # nets that hold the bit, and the level each holds when the cell stores v
+    set held [dict create L {S 1 Q 0} H {M 0 MB 1 S 1 Q 0}]
+    set probes {}
+    set meas {}
+    foreach stop {L H} {
+        set cnode [string tolower $clk][string tolower $stop]
+        append d "V$clk$stop $cnode 0 [dict get $clk_pwl $stop]\n"
+        foreach v {0 1} {
+            set inst X$stop$v
+            set map [dict create $clk $cnode $dpin d$stop$v $qpin q$stop$v]
+            append d "VD$stop$v d$stop$v 0 [zu::runmode::d_pwl $v $vdd]\n"
+            append d "CL$stop$v q$stop$v 0 [zu::bench::bench_value load_pf]p\n"
+            append d "[zu::bench::instance $netlist $map $inst]\n"
+            foreach {net inverted} [dict get $held $stop] {
+                set level [expr {$inverted ? 1 - $v : $v}]
+                foreach piece [dict get $store $net] {
+                    set key p[llength $probes]
+                    set node [zu::bench::probe $netlist $piece $inst $map]
+                    append meas ".meas tran ${key}_max max v($node) from=${w0}n to=${w1}n\n"
+                    append meas ".meas tran ${key}_min min v($node) from=${w0}n to=${w1}n\n"
+                    lappend probes [list $key $inst $piece $net $level]
+                }
+            }
+        }
+    }
+    append d ".tran 1p ${w1}n 0 [zu::bench::bench_value runmode_max_step_ns]n\n"
+    append d $meas
+    append d ".end\n"
+    return [list $d $probes]
+}
+
+proc zu::runmode::run_ff {netlist corner dir P} {
+    lassign [zu::runmode::ff_deck $netlist $corner $P] deck probes
+    return [zu::runmode::run_deck $deck $probes $corner $dir runmode_ff_$corner]
 }

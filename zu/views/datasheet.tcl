@@ -144,17 +144,62 @@ proc zu::datasheet {cell {report {}}} {
     return [join [zu::datasheet::files $cell] \n]
 }
 
-# Every cell's picture and figures, and the README's table of corners (the
-# `views` target ends with this).
+# The clock pins of the library beside their kit peers' (the
+# specification's clock-pin-c): for every cell with a clock input (its
+# definition's pins, use clock), the report's "pin cap <pin> rise/fall" row,
+# ours and the peer's from the same ngspice run.  A cell with a clock input
+# whose report section lacks that row is an error.
+proc zu::datasheet::clock_pins {report} {
+    if {![file exists $report]} { error "no characterization report $report: run `make char CORNER=tt`" }
+    set rows [zu::datasheet::report_rows $report]
+    set out [list "Clock-pin capacitance beside the kit's, from [zu::datasheet::report_name $report]; each cell and its peer simulated in the same ngspice run:" "" \
+        "| cell | clock pin | ours rise/fall | kit peer | peer rise/fall | unit |" "|---|---|---:|---|---:|---|"]
+    set n 0
+    foreach cell [zu::cells] {
+        foreach pin [zu::cell::inputs $cell] {
+            if {[zu::cell::pin $cell $pin use] ne "clock"} continue
+            set full [zu::full_name $cell]
+            set at [lsearch -exact -index 0 $rows "$full: pin cap $pin rise/fall"]
+            if {$at < 0} { error "$report has no row 'pin cap $pin rise/fall' of $full" }
+            lassign [lindex $rows $at] - unit nums
+            if {[llength $nums] != 4} { error "$report: the row 'pin cap $pin rise/fall' of $full holds [llength $nums] numbers, not 4" }
+            lassign $nums r f pr pf
+            lappend out "| $cell | $pin | $r/$f | [zu::cell::peer $cell] | $pr/$pf | $unit |"
+            incr n
+        }
+    }
+    if {!$n} { error "no cell has a clock input" }
+    return [join $out \n]
+}
+
+# Replace the text between a README block's markers (name: corners, clock
+# pins) with body.
+proc zu::datasheet::readme_block {text name body} {
+    set begin "<!-- $name: written by zu::datasheets from reports/char_*.txt; do not edit -->"
+    set end "<!-- end of $name -->"
+    set a [string first $begin $text]; set b [string first $end $text]
+    if {$a < 0 || $b < $a} { error "README.md lacks the $name markers" }
+    return "[string range $text 0 [expr {$a + [string length $begin] - 1}]]\n$body\n[string range $text $b end]"
+}
+
+# The text between a README block's markers, as it stands.
+proc zu::datasheet::readme_shown {name} {
+    set f [open [file join $zu::root README.md]]; set text [read $f]; close $f
+    set begin "<!-- $name: written by zu::datasheets from reports/char_*.txt; do not edit -->"
+    set end "<!-- end of $name -->"
+    set a [string first $begin $text]; set b [string first $end $text]
+    if {$a < 0 || $b < $a} { error "README.md lacks the $name markers" }
+    return [string trim [string range $text [expr {$a + [string length $begin]}] [expr {$b - 1}]]]
+}
+
+# Every cell's picture and figures, and the README's tables of corners and
+# clock pins (the `views` target ends with this).
 proc zu::datasheets {} {
     set out {}
     set readme [file join $zu::root README.md]
     set f [open $readme]; set text [read $f]; close $f
-    set begin "<!-- corners: written by zu::datasheets from reports/char_*.txt; do not edit -->"
-    set end "<!-- end of corners -->"
-    set a [string first $begin $text]; set b [string first $end $text]
-    if {$a < 0 || $b < $a} { error "README.md lacks the corners markers" }
-    set text "[string range $text 0 [expr {$a + [string length $begin] - 1}]]\n[zu::datasheet::corners [file join $zu::root reports]]\n[string range $text $b end]"
+    set text [zu::datasheet::readme_block $text corners [zu::datasheet::corners [file join $zu::root reports]]]
+    set text [zu::datasheet::readme_block $text "clock pins" [zu::datasheet::clock_pins [file join $zu::root reports char_tt.txt]]]
     set f [open $readme w]; puts -nonewline $f $text; close $f
     foreach cell [zu::cells] {
         zu::picture $cell

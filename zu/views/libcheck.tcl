@@ -37,6 +37,7 @@ proc zu::libcheck::arcs {short} {
     switch -- [zu::cell::kind $short] {
         latch { return [zu::char::latch::pin_arcs [zu::cell::roles $short]] }
         clockgate { return [zu::char::clockgate::pin_arcs [zu::cell::roles $short]] }
+        flipflop { return [zu::char::flipflop::pin_arcs [zu::cell::roles $short]] }
         tristate { return [zu::char::tristate::arcs $short] }
         combinational { return [zu::char::combinational::arcs $short] }
     }
@@ -114,6 +115,24 @@ proc zu::libcheck::shape {lib cell corner} {
                 if {[zu::lib::attr $l $a {}] ne $v} { lappend bad "latch $a is '[zu::lib::attr $l $a {}]', want '$v'" }
             }
         }
+    } elseif {$kind eq "flipflop"} {
+        # the kit's ff group for dfrtp_1, Q its IQ, CLK the clock
+        set P [zu::cell::roles $short]
+        set ff [zu::lib::children $c ff]
+        if {[llength $ff] != 1} {
+            lappend bad "no ff group"
+        } else {
+            set l [lindex $ff 0]
+            if {[dict get $l args] ne {IQ IQ_N}} { lappend bad "ff group over ([join [dict get $l args] ,]), want (IQ,IQ_N)" }
+            foreach {a v} [list clocked_on [dict get $P CLK] next_state [dict get $P D] clear "![dict get $P RB]"] {
+                if {[zu::lib::attr $l $a {}] ne $v} { lappend bad "ff $a is '[zu::lib::attr $l $a {}]', want '$v'" }
+            }
+        }
+        if {[catch {zu::lib::attr [zu::lib::pin $lib $cell [dict get $P Q]] function {}} f] || $f ne "IQ"} { lappend bad "[dict get $P Q]: function '$f', want IQ" }
+        foreach role {CLK D RB} {
+            set want [expr {$role eq "CLK" ? "true" : "false"}]
+            if {[catch {zu::lib::attr [zu::lib::pin $lib $cell [dict get $P $role]] clock {}} v] || $v ne $want} { lappend bad "[dict get $P $role]: clock '$v', want $want" }
+        }
     } elseif {$kind eq "clockgate"} {
         set P [zu::cell::roles $short]
         if {[zu::lib::attr $c clock_gating_integrated_cell {}] ne "latch_posedge"} { lappend bad "clock_gating_integrated_cell is '[zu::lib::attr $c clock_gating_integrated_cell {}]', want latch_posedge" }
@@ -145,13 +164,14 @@ proc zu::libcheck::shape {lib cell corner} {
             }
         }
     }
-    # pins: capacitances; internal power (latch: every input's own and the
-    # output's per input; combinational: each output's per related input)
+    # pins: capacitances; internal power (latch, clock gate, flip-flop: every
+    # input's own and the output's per input; combinational: each output's
+    # per related input)
     foreach pin [zu::cell::inputs $short] {
         foreach w {capacitance rise_capacitance fall_capacitance} {
             if {[catch {zu::lib::pin_cap $lib $cell $pin $w} v] || ![string is double -strict $v] || $v <= 0} { lappend bad "$pin $w: $v" }
         }
-        if {$kind in {latch clockgate}} {
+        if {$kind in {latch clockgate flipflop}} {
             foreach w {rise_power fall_power} {
                 if {[catch {zu::lib::power $lib $cell $pin {} $w} m]} { lappend bad $m }
             }
@@ -165,15 +185,33 @@ proc zu::libcheck::shape {lib cell corner} {
         }
     }
     # leakage: every reachable state and the default, their mean
-    # a latch's ten reachable states, a clock gate's six, every input
-    # state of a combinational cell or a tri-state driver
+    # a latch's ten reachable states, a clock gate's six, a flip-flop's
+    # twelve (the kit's for dfrtp_1), every input state of a combinational
+    # cell or a tri-state driver
     switch -- $kind {
         latch     { set want 10 }
         clockgate { set want 6 }
+        flipflop  { set want 12 }
         default   { set want [expr {1 << [llength [zu::cell::inputs $short]]}] }
     }
     set st [zu::lib::leakage_states $lib $cell]
     if {[dict size $st] != $want} { lappend bad "[dict size $st] leakage states, want $want" }
+    if {$kind eq "flipflop"} {
+        # a flip-flop's states are the kit peer's, by name (its pins
+        # mapped to ours through the definition)
+        set peer [zu::cell::peer $short]
+        set kmap {}
+        foreach p [zu::cell::inputs $short] { dict set kmap [lindex [zu::cell::peer_pin $short $p] 0] $p }
+        foreach p [zu::cell::outputs $short] { dict set kmap [lindex [zu::cell::peer_pin $short $p] 0] $p }
+        set kst [lmap {w v} [zu::lib::leakage_states [zu::lib::kit_cell $corner $peer] $peer] {
+            join [lmap tok [split $w &] {
+                set neg [string match !* $tok]; set k [string trimleft $tok !]
+                string cat [expr {$neg ? "!" : ""}] [expr {[dict exists $kmap $k] ? [dict get $kmap $k] : "?$k"}]
+            }] &
+        }]
+        foreach w [lsort $kst] { if {![dict exists $st $w]} { lappend bad "no leakage state '$w' (the kit's)" } }
+        foreach w [lsort [dict keys $st]] { if {$w ni $kst} { lappend bad "leakage state '$w' is not one of the kit's" } }
+    }
     set sum 0.0; foreach v [dict values $st] { set sum [expr {$sum + $v}] }
     if {[dict size $st] && abs([zu::lib::leakage $lib $cell] - $sum / [dict size $st]) > 1e-6 * $sum} {
         lappend bad "cell_leakage_power [zu::lib::leakage $lib $cell] is not the mean of the states"

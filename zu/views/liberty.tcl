@@ -578,7 +578,7 @@ proc zu::lib::cell_text_combinational {cell L g} {
 }
 
 # The input pin group of a sequential cell (a latch's D, EN, RB; a clock
-# gate's CLK, GATE): capacitance, clock or not, internal power, and the
+# gate's CLK, GATE; a flip-flop's CLK, D, RB): capacitance, clock or not, internal power, and the
 # constraint and pulse-width arcs that end on it (arcs: the kind's pin_arcs;
 # out: the output a pulse width relates to; con/vio: the constraint and
 # violation templates; deg: the delay degradation).  flag: an attribute set
@@ -643,6 +643,41 @@ proc zu::lib::cell_text_latch {cell L g} {
         append t [zu::lib::timing_text $L $Q $rel $type $sense [lsort $tnames] $del]
     }
     append t "        \}\n"
+    append t "    \}\n"
+    return $t
+}
+
+# A flip-flop with clear, in the kit's form for dfrtp_1 (pin names by role,
+# L pins): the ff group over IQ/IQ_N, pins in name order (the kit's), CLK a
+# clock with its high and low pulse widths, D's setup and hold and RB's
+# recovery and removal against CLK rising, RB's low pulse width; Q's
+# internal power related to CLK and to RB (whose rise_power is the kit's
+# scalar, L's power), CLK->Q rising_edge and RB->Q clear.
+proc zu::lib::cell_text_flipflop {cell L g} {
+    set P [dict get $L pins]
+    set D [dict get $P D]; set CLK [dict get $P CLK]; set RB [dict get $P RB]; set Q [dict get $P Q]
+    set del [zu::lib::del_template $g]; set vio [zu::lib::vio_template $g]; set con [zu::lib::con_template $g]
+    set deg [format %.1f [dict get $g degrade_pct]]
+    set arcs [zu::char::flipflop::pin_arcs $P]
+    set t [zu::lib::cell_head $cell $L]
+    append t "        ff (\"IQ\",\"IQ_N\") \{\n            clear : \"!$RB\";\n            clocked_on : \"$CLK\";\n            next_state : \"$D\";\n        \}\n"
+    append t [zu::lib::pg_pins]
+    foreach pin [lsort [list $CLK $D $Q $RB]] {
+        if {$pin ne $Q} {
+            append t [zu::lib::input_pin_text $L $pin [expr {$pin eq $CLK}] $arcs $Q $con $vio $deg]
+            continue
+        }
+        append t "        pin ([zu::lib::q $Q]) \{\n"
+        append t "            direction : \"output\";\n            function : \"IQ\";\n"
+        foreach rel [list $CLK $RB] { append t [zu::lib::output_power_text $L $Q $rel] }
+        append t [zu::lib::output_tail $L]
+        foreach a $arcs {
+            lassign $a apin rel type sense tnames
+            if {$apin ne $Q} continue
+            append t [zu::lib::timing_text $L $Q $rel $type $sense [lsort $tnames] $del]
+        }
+        append t "        \}\n"
+    }
     append t "    \}\n"
     return $t
 }

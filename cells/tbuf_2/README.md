@@ -108,7 +108,7 @@ Models and calibration of each corner, from reports/char_tt.txt, char_ss.txt, ch
 
 | corner | models | calibration: every peer's delays and transitions, median \|err\| |
 |---|---|---:|
-| tt | libs.tech/combined section tt for every figure | 3.1 % |
-| ss | libs.tech/combined section ss for constraints, power, capacitance and leakage; delays and transitions are libs.tech/combined tt times libs.tech/ngspice ss over tt, point by point, all at 100 C and 1.60 V | 4.8 % |
-| ff | libs.tech/combined section ff for constraints, power, capacitance and leakage; delays and transitions are libs.tech/combined tt times libs.tech/ngspice ff over tt, point by point, all at -40 C and 1.95 V | 3.9 % |
+| tt | libs.tech/combined section tt for every figure | 3.2 % |
+| ss | libs.tech/combined section ss for constraints, power, capacitance and leakage; delays and transitions are libs.tech/combined tt times libs.tech/ngspice ss over tt, point by point, all at 100 C and 1.60 V | 4.7 % |
+| ff | libs.tech/combined section ff for constraints, power, capacitance and leakage; delays and transitions are libs.tech/combined tt times libs.tech/ngspice ff over tt, point by point, all at -40 C and 1.95 V | 3.8 % |
 <!-- end of figures -->
