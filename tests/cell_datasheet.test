@@ -49,7 +49,7 @@ test datasheet-clock-pins "the README's table of clock pins is the tt report's" 
     expr {[zu::datasheet::readme_shown "clock pins"] eq [string trim [zu::datasheet::clock_pins $ds_report]] ? "same" : "stale: run `make views`"}
 } -result same
 
-test datasheet-clock-pin-c "every cell with a clock input stands beside its peer in the clock-pin table; a report without one's row fails" -body {
+test datasheet-clock-pin-c "every cell with a clock input stands beside its peer in the clock-pin table; a report without one's row, or with it garbled, fails" -body {
     set t [zu::datasheet::clock_pins $ds_report]
     set want {}
     foreach c [zu::cells] {
@@ -69,8 +69,13 @@ test datasheet-clock-pin-c "every cell with a clock input stands beside its peer
     set k [lsearch -start $top -regexp $lines "^  pin cap $lp rise/fall "]
     set path [file join [zu::build_dir damage datasheet noclock] char_tt.txt]
     set f [open $path w]; puts -nonewline $f [join [lreplace $lines $k $k] \n]; close $f
-    list [llength $want] $missing [catch {zu::datasheet::clock_pins $path} m] [string match "*has no row 'pin cap $lp rise/fall'*" $m]
-} -result {4 {} 1 1}
+    set r1 [list [catch {zu::datasheet::clock_pins $path} m] [string match "*has no row 'pin cap $lp rise/fall'*" $m]]
+    # the same row garbled: a word where its peer's fall should stand
+    set garbled [regsub {[0-9.]+(\s+fF)$} [lindex $lines $k] {n/a\1}]
+    set f [open $path w]; puts -nonewline $f [join [lreplace $lines $k $k $garbled] \n]; close $f
+    set r2 [list [catch {zu::datasheet::clock_pins $path} m] [string match "*holds 3 numbers, not 4*" $m]]
+    list [llength $want] $missing {*}$r1 {*}$r2
+} -result {4 {} 1 1 1 1}
 
 test datasheet-report-rebuild "the committed tt report equals the regenerated one within tolerance" -body {
     zu::datasheet::compare_reports $ds_report $ds_rebuilt

@@ -130,6 +130,21 @@ foreach lef_cell $lef_cells {
         lef_uses $lef_cell $copy
     } -result [list "PIN [lindex [zu::cell::inputs $lef_cell] 0] USE '[expr {[zu::cell::pin $lef_cell [lindex [zu::cell::inputs $lef_cell] 0] use] eq "clock" ? "SIGNAL" : "CLOCK"}]', the definition's [string toupper [zu::cell::pin $lef_cell [lindex [zu::cell::inputs $lef_cell] 0] use]]"]
 
+    # a copy whose first input pin has lost its USE line, and a LEF
+    # without the cell, each fail by name
+    test lef-damage-use-garbled-$lef_cell "$lef_cell: a copy without one input's USE line, and a LEF without the cell, fail" -body {
+        set pin [lindex [zu::cell::inputs $lef_cell] 0]
+        set files [zu::signoff_files $lef_cell]
+        set text [zu::so_slurp [dict get $files lef]]
+        set n [regsub "(PIN $pin\\s+(?:\[^E\]|E(?!ND $pin))*?)USE\\s+\\S+\\s*;" $text {\1} text]
+        if {$n != 1} { error "no USE under PIN $pin" }
+        set dir [zu::build_dir damage $lef_cell lef-use-garbled]
+        set copy [zu::so_spit [file join $dir [zu::full_name $lef_cell].lef] $text]
+        set other [zu::so_spit [file join $dir other.lef] "VERSION 5.7 ;\nEND LIBRARY\n"]
+        list [lef_uses $lef_cell $copy] [lef_uses $lef_cell $other]
+    } -result [list [list "PIN [lindex [zu::cell::inputs $lef_cell] 0] USE '', the definition's [string toupper [zu::cell::pin $lef_cell [lindex [zu::cell::inputs $lef_cell] 0] use]]"] \
+        [list "[file join [zu::build_dir damage $lef_cell lef-use-garbled] other.lef] has no MACRO [zu::full_name $lef_cell]"]]
+
     test lef-damage-moved-$lef_cell "$lef_cell: a pin rectangle moved one li1 track off its shape fails" -body {
         lef_moved $lef_cell
     } -result {0 1}

@@ -226,7 +226,7 @@ proc zu::char::clockgate::mpw_stims {ws slew slew0 cload} {
     return $stims
 }
 
-proc zu::char::clockgate::mpw_run {S group ws slew slew0 cload vdd} {
+proc zu::char::clockgate::mpw_run {S group slew slew0 cload vdd ws} {
     set stims [zu::char::clockgate::mpw_stims $ws $slew $slew0 $cload]
     lassign [zu::char::run_stims $S $group $stims $cload $vdd {CLK 0 GATE 0} \
         [list zu::char::clockgate::mpw_meas $vdd]] res
@@ -237,40 +237,14 @@ proc zu::char::clockgate::mpw_meas {vdd s tstop} {
     return [list [zu::char::m_delay d CLK 1 GCLK 1 [dict get $s from] $vdd] [zu::char::m_at qend GCLK [expr {$tstop - 1e-12}]]]
 }
 
-proc zu::char::clockgate::mpw_test {S group slew slew0 cload vdd refd degrade ws} {
-    set res [zu::char::clockgate::mpw_run $S $group $ws $slew $slew0 $cload $vdd]
-    set ok {}
-    foreach r $res ref $refd {
-        set p [expr {[dict exists $r d] && [dict exists $r qend]}]
-        if {$p} {
-            set p [expr {abs([dict get $r qend] - $vdd) < [zu::char::opt glitch_frac] * $vdd
-                         && [zu::char::within_degrade [dict get $r d] $ref $degrade]}]
-        }
-        lappend ok $p
-    }
-    return $ok
-}
-
+# The minimum low pulse at one slew, every cell of the group
+# (zu::char::min_pulse: GCLK must rise; the bracket's easy end the
+# reference's own long pulse).
 proc zu::char::clockgate::min_pulse {S group slew slew0 cload vdd degrade} {
-    set duts [dict get $group duts]
-    set n [llength $duts]
     set r [zu::char::ramp $slew]
     set long [expr {$r + [zu::char::settle_base] + [zu::char::opt settle_s_per_f] * $cload}]
-    set refd {}
-    foreach d $duts x [zu::char::clockgate::mpw_run $S $group [lrepeat $n $long] $slew $slew0 $cload $vdd] {
-        zu::char::need $x d "[dict get $d cell] min low pulse of CLK, reference"
-        lappend refd [dict get $x d]
-    }
-    set test [list zu::char::clockgate::mpw_test $S $group $slew $slew0 $cload $vdd $refd $degrade]
-    set at_floor [{*}$test [lrepeat $n $r]]
-    # the easy end: the reference's own long pulse
-    set hi $long
-    if {[lsearch $at_floor 0] >= 0} {
-        set res [zu::char::bisect $duts $test $hi $r "min low pulse of CLK slew $slew"]
-    } else {
-        set res [lrepeat $n $r]
-    }
-    return [lmap x $res p $at_floor {expr {$p ? $r : $x}}]
+    return [dict get [zu::char::min_pulse [dict get $group duts] [list zu::char::clockgate::mpw_run $S $group $slew $slew0 $cload $vdd] \
+        1 $r $long $vdd $degrade "min low pulse of CLK slew $slew"] values]
 }
 
 # ---- from measurements to Liberty figures ---------------------------------------

@@ -437,6 +437,65 @@ proc zu::char::bisect {duts test pass_at fail_at what} {
     return $hi
 }
 
+# ---- minimum pulse width, the cells of a group side by side ----------------------
+# One pulse's minimum width for every cell of a group.  run: a command
+# prefix that runs trial widths (one a cell) and returns each cell's
+# measures: d, the delay from the pulse's leading edge to the watched
+# output, and qend, that output at the end.  A width passes when the output
+# ends within glitch_frac of qwant (0/1) and its delay is within the kit's
+# degradation (zu::char::within_degrade) of the delay after a pulse `long`
+# wide.  As in the kit, a width is never below one full input ramp r (a
+# narrower "pulse" of that slew never reaches the rail): a cell that passes
+# at r gets r.  The bracket's easy end: `long` itself, or with easy
+# `delays` one ramp plus twice the slowest reference delay and
+# bracket_margin.  Returns {values {width a cell} reference {delay a cell}}.
+proc zu::char::min_pulse {duts run qwant r long vdd degrade what {easy long}} {
+    set n [llength $duts]
+    set refd {}
+    foreach d $duts x [{*}$run [lrepeat $n $long]] {
+        zu::char::need $x d "[dict get $d cell] $what reference"
+        lappend refd [dict get $x d]
+    }
+    set test [list zu::char::pulse_test $run $qwant $vdd $refd $degrade]
+    set at_floor [{*}$test [lrepeat $n $r]]
+    if {$easy eq "delays"} {
+        set maxd 0; foreach x $refd { set maxd [expr {max($maxd, $x)}] }
+        set hi [expr {$r + 2 * $maxd + [zu::char::opt bracket_margin]}]
+    } else {
+        set hi $long
+    }
+    if {[lsearch $at_floor 0] >= 0} {
+        set res [zu::char::bisect $duts $test $hi $r $what]
+    } else {
+        set res [lrepeat $n $r]
+    }
+    return [list values [lmap x $res p $at_floor {expr {$p ? $r : $x}}] reference $refd]
+}
+
+# Pass (1) or fail (0) of each cell's run of trial widths ws, as
+# zu::char::min_pulse judges it.
+proc zu::char::pulse_test {run qwant vdd refd degrade ws} {
+    return [zu::char::taken [{*}$run $ws] $refd $qwant $vdd $degrade]
+}
+
+# Whether each cell's run (res: measures d, the delay to the watched output,
+# and qend, that output at the end) took the new value qwant (0/1): the
+# output ends within glitch_frac of it, with a delay within the kit's
+# degradation of the cell's reference delay (refd: one a cell).  A setup,
+# a recovery or a pulse that is wide enough.  Returns 1/0 a cell.
+proc zu::char::taken {res refd qwant vdd degrade} {
+    set ok {}
+    foreach r $res ref $refd {
+        set p [expr {[dict exists $r d] && [dict exists $r qend]}]
+        if {$p} {
+            set p [expr {abs([dict get $r qend] - $qwant * $vdd) < [zu::char::opt glitch_frac] * $vdd
+                         && [zu::char::within_degrade [dict get $r d] $ref $degrade]}]
+        }
+        lappend ok $p
+    }
+    return $ok
+}
+
 # The test edges of a constraint run come after the preparation and after
 # the largest offset tried, so that no trial puts an edge among the
 # preparation edges.

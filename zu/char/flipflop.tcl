@@ -243,22 +243,13 @@ proc zu::char::flipflop::run {S group kind v offs slew_clk slew_c slew0 cload vd
 
 proc zu::char::flipflop::test {S group kind v slew_clk slew_c slew0 cload vdd refs degrade offs} {
     set res [zu::char::flipflop::run $S $group $kind $v $offs $slew_clk $slew_c $slew0 $cload $vdd]
+    if {$kind in {setup recovery}} { return [zu::char::taken $res $refs [expr {$kind eq "setup" ? $v : 1}] $vdd $degrade] }
     set g [expr {[zu::char::opt glitch_frac] * $vdd}]
+    set keep [expr {$kind eq "hold" ? !$v : 0}]
     set ok {}
-    foreach r $res ref $refs {
-        if {![dict exists $r qend]} { lappend ok 0; continue }
-        switch -- $kind {
-            setup - recovery {
-                set want [expr {$kind eq "setup" ? $v : 1}]
-                lappend ok [expr {[dict exists $r d] && abs([dict get $r qend] - $want * $vdd) < $g
-                                  && [zu::char::within_degrade [dict get $r d] $ref $degrade]}]
-            }
-            hold - removal {
-                set keep [expr {$kind eq "hold" ? !$v : 0}]
-                lappend ok [expr {[dict exists $r qx] && abs([dict get $r qx] - $keep * $vdd) < $g
-                                  && abs([dict get $r qend] - $keep * $vdd) < $g}]
-            }
-        }
+    foreach r $res {
+        lappend ok [expr {[dict exists $r qend] && [dict exists $r qx] && abs([dict get $r qx] - $keep * $vdd) < $g
+                          && abs([dict get $r qend] - $keep * $vdd) < $g}]
     }
     return $ok
 }
@@ -350,47 +341,21 @@ proc zu::char::flipflop::mpw_meas {pulse vdd s tstop} {
     return [list $d [zu::char::m_at qend Q [expr {$tstop - 1e-12}]]]
 }
 
-proc zu::char::flipflop::mpw_run {S group pulse ws slew slew0 cload vdd} {
+proc zu::char::flipflop::mpw_run {S group pulse slew slew0 cload vdd ws} {
     set stims [zu::char::flipflop::mpw_stims $pulse $ws $slew $slew0 $cload]
     lassign [zu::char::run_stims $S $group $stims $cload $vdd {D 0 CLK 0 RB 0} \
         [list zu::char::flipflop::mpw_meas $pulse $vdd]] res
     return $res
 }
 
-proc zu::char::flipflop::mpw_test {S group pulse slew slew0 cload vdd refd degrade ws} {
-    set res [zu::char::flipflop::mpw_run $S $group $pulse $ws $slew $slew0 $cload $vdd]
-    set qwant [expr {$pulse eq "rb_low" ? 0 : 1}]
-    set ok {}
-    foreach r $res ref $refd {
-        set p [expr {[dict exists $r d] && [dict exists $r qend]}]
-        if {$p} {
-            set p [expr {abs([dict get $r qend] - $qwant * $vdd) < [zu::char::opt glitch_frac] * $vdd
-                         && [zu::char::within_degrade [dict get $r d] $ref $degrade]}]
-        }
-        lappend ok $p
-    }
-    return $ok
-}
-
+# One pulse's minimum width at one slew, every cell of the group
+# (zu::char::min_pulse; the bracket's easy end the reference's own long
+# pulse).
 proc zu::char::flipflop::min_pulse {S group pulse slew slew0 cload vdd degrade} {
-    set duts [dict get $group duts]
-    set n [llength $duts]
     set r [zu::char::ramp $slew]
     set long [expr {$r + [zu::char::settle_base] + [zu::char::opt settle_s_per_f] * $cload}]
-    set refd {}
-    foreach d $duts x [zu::char::flipflop::mpw_run $S $group $pulse [lrepeat $n $long] $slew $slew0 $cload $vdd] {
-        zu::char::need $x d "[dict get $d cell] min pulse $pulse slew $slew, reference"
-        lappend refd [dict get $x d]
-    }
-    set test [list zu::char::flipflop::mpw_test $S $group $pulse $slew $slew0 $cload $vdd $refd $degrade]
-    # the floor: one full ramp; the easy end: the reference's own long pulse
-    set at_floor [{*}$test [lrepeat $n $r]]
-    if {[lsearch $at_floor 0] >= 0} {
-        set res [zu::char::bisect $duts $test $long $r "min pulse $pulse slew $slew"]
-    } else {
-        set res [lrepeat $n $r]
-    }
-    return [lmap x $res p $at_floor {expr {$p ? $r : $x}}]
+    return [dict get [zu::char::min_pulse [dict get $group duts] [list zu::char::flipflop::mpw_run $S $group $pulse $slew $slew0 $cload $vdd] \
+        [expr {$pulse eq "rb_low" ? 0 : 1}] $r $long $vdd $degrade "min pulse $pulse slew $slew"] values]
 }
 
 # ---- from measurements to Liberty figures -----------------------------------------------

@@ -250,17 +250,7 @@ proc zu::char::latch::setup_run {S group kind v seps slew_en slew_c slew0 cload 
 
 proc zu::char::latch::setup_test {S group kind v slew_en slew_c slew0 cload vdd refd degrade seps} {
     set res [zu::char::latch::setup_run $S $group $kind $v $seps $slew_en $slew_c $slew0 $cload $vdd]
-    set qwant [expr {$kind eq "setup" ? $v : 1}]
-    set ok {}
-    foreach r $res ref $refd {
-        set p [expr {[dict exists $r d] && [dict exists $r qend]}]
-        if {$p} {
-            set p [expr {abs([dict get $r qend] - $qwant * $vdd) < [zu::char::opt glitch_frac] * $vdd
-                         && [zu::char::within_degrade [dict get $r d] $ref $degrade]}]
-        }
-        lappend ok $p
-    }
-    return $ok
+    return [zu::char::taken $res $refd [expr {$kind eq "setup" ? $v : 1}] $vdd $degrade]
 }
 
 proc zu::char::latch::hold_test {S group kind v slew_en slew_c slew0 cload vdd hs} {
@@ -315,51 +305,19 @@ proc zu::char::latch::mpw_meas {role vdd s tstop} {
         [zu::char::m_at qend Q [expr {$tstop - 1e-12}]]]
 }
 
-proc zu::char::latch::mpw_run {S group role ws slew slew0 cload vdd} {
+proc zu::char::latch::mpw_run {S group role slew slew0 cload vdd ws} {
     set stims [zu::char::latch::mpw_stims $role $ws $slew $slew0 $cload]
     lassign [zu::char::run_stims $S $group $stims $cload $vdd {D 0 EN 0 RB 0} [list zu::char::latch::mpw_meas $role $vdd]] res
     return $res
 }
 
-proc zu::char::latch::mpw_test {S group role slew slew0 cload vdd refd degrade ws} {
-    set res [zu::char::latch::mpw_run $S $group $role $ws $slew $slew0 $cload $vdd]
-    set qwant [expr {$role eq "EN" ? 1 : 0}]
-    set ok {}
-    foreach r $res ref $refd {
-        set p [expr {[dict exists $r d] && [dict exists $r qend]}]
-        if {$p} {
-            set p [expr {abs([dict get $r qend] - $qwant * $vdd) < [zu::char::opt glitch_frac] * $vdd
-                         && [zu::char::within_degrade [dict get $r d] $ref $degrade]}]
-        }
-        lappend ok $p
-    }
-    return $ok
-}
-
+# One pulse's minimum width at one slew, every cell of the group
+# (zu::char::min_pulse; the bracket's easy end from the reference delays).
 proc zu::char::latch::min_pulse {S group role slew slew0 cload vdd degrade} {
-    set duts [dict get $group duts]
-    set n [llength $duts]
     set r [zu::char::ramp $slew]
     set long [expr {$r + [zu::char::settle_base] + [zu::char::opt settle_s_per_f] * $cload}]
-    set ref [zu::char::latch::mpw_run $S $group $role [lrepeat $n $long] $slew $slew0 $cload $vdd]
-    set refd {}
-    foreach d $duts x $ref {
-        zu::char::need $x d "[dict get $d cell] min pulse $role reference"
-        lappend refd [dict get $x d]
-    }
-    set test [list zu::char::latch::mpw_test $S $group $role $slew $slew0 $cload $vdd $refd $degrade]
-    # the floor: one full ramp
-    set at_floor [{*}$test [lrepeat $n $r]]
-    set maxd 0; foreach x $refd { set maxd [expr {max($maxd, $x)}] }
-    set hi [expr {$r + 2 * $maxd + [zu::char::opt bracket_margin]}]
-    set out {}
-    if {[lsearch $at_floor 0] >= 0} {
-        set res [zu::char::bisect $duts $test $hi $r "min pulse $role slew $slew"]
-    } else {
-        set res [lrepeat $n $r]
-    }
-    foreach x $res p $at_floor { lappend out [expr {$p ? $r : $x}] }
-    return [list values $out reference $refd]
+    return [zu::char::min_pulse [dict get $group duts] [list zu::char::latch::mpw_run $S $group $role $slew $slew0 $cload $vdd] \
+        [expr {$role eq "EN" ? 1 : 0}] $r $long $vdd $degrade "min pulse $role slew $slew" delays]
 }
 
 # ---- from measurements to Liberty figures -----------------------------------------------

@@ -320,17 +320,27 @@ proc zu::bench::cut_feedback_copy {src dst cell out} {
         lappend fb [lindex $d 0]
     }
     if {![llength $fb]} { error "$cell: $y feeds nothing back" }
+    set gates {}
+    foreach d $fb { dict set gates $d VGND }
+    zu::bench::regate_copy $src $dst $gates "the feedback from $y cut (devices $fb gated low)"
+    return [list $dst $fb]
+}
+
+# Write a copy of netlist src to dst, for the tests, with the gate of each
+# device named in gates (device -> net) on that net instead, under
+# zu::bench::damage_header's lines saying what.
+proc zu::bench::regate_copy {src dst gates what} {
     set f [open $src]; set text [read $f]; close $f
     regsub -all {\n\+} $text { } text
     set lines {}
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
-        if {[lindex $words 0] in $fb} { set line [join [lreplace $words 2 2 VGND]] }
+        if {[dict exists $gates [lindex $words 0]]} { set line [join [lreplace $words 2 2 [dict get $gates [lindex $words 0]]]] }
         lappend lines $line
     }
     file mkdir [file dirname $dst]
-    set f [open $dst w]; puts $f [zu::bench::damage_header $src "the feedback from $y cut (devices $fb gated low)"]; puts $f [join $lines \n]; close $f
-    return [list $dst $fb]
+    set f [open $dst w]; puts $f [zu::bench::damage_header $src $what]; puts $f [join $lines \n]; close $f
+    return $dst
 }
 
 # A damaged copy of a netlist, for the tests, without the devices whose
@@ -453,15 +463,6 @@ proc zu::bench::feedback_off_copy {src dst cell from P} {
         dict set off [lindex $d 0] [expr {[zu::bench::channel_type $d] eq "n" ? "VGND" : "VPWR"}]
     }
     if {![dict size $off]} { error "$cell: $g ($from) gates no feedback device" }
-    set f [open $src]; set text [read $f]; close $f
-    regsub -all {\n\+} $text { } text
-    set lines {}
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[dict exists $off [lindex $words 0]]} { set line [join [lreplace $words 2 2 [dict get $off [lindex $words 0]]]] }
-        lappend lines $line
-    }
-    file mkdir [file dirname $dst]
-    set f [open $dst w]; puts $f [zu::bench::damage_header $src "feedback from $from cut (devices [dict keys $off] held off)"]; puts $f [join $lines \n]; close $f
+    zu::bench::regate_copy $src $dst $off "feedback from $from cut (devices [dict keys $off] held off)"
     return [list $dst [dict keys $off]]
 }

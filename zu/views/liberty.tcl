@@ -578,10 +578,11 @@ proc zu::lib::cell_text_combinational {cell L g} {
 }
 
 # The input pin group of a sequential cell (a latch's D, EN, RB; a clock
-# gate's CLK, GATE; a flip-flop's CLK, D, RB): capacitance, clock or not, internal power, and the
-# constraint and pulse-width arcs that end on it (arcs: the kind's pin_arcs;
-# out: the output a pulse width relates to; con/vio: the constraint and
-# violation templates; deg: the delay degradation).  flag: an attribute set
+# gate's CLK, GATE; a flip-flop's CLK, D, RB): capacitance, clock or not,
+# internal power, and the constraint and pulse-width arcs that end on it
+# (arcs: the kind's pin_arcs; out: the output a pulse width relates to;
+# con/vio: the constraint and violation templates; deg: the delay
+# degradation).  flag: an attribute set
 # "true" first (a clock gate's clock_gate_clock_pin / clock_gate_enable_pin).
 proc zu::lib::input_pin_text {L pin clock arcs out con vio deg {flag {}}} {
     set caps [dict get $L caps $pin]

@@ -531,7 +531,8 @@ and of dfrtp_1's CLK->Q and RESET_B->Q arcs and its three inputs' own edges;
 setup, hold, recovery, removal and pulse widths at one point of their tables,
 by a sweep that is also centred off its boundary, where a wrong value must
 still be caught; clkgate_1's clock-cycle energy and dfrtp_1's held cycle
-(D 0 and 1, its parts).  They compare nothing
+(D 0 and 1, its parts, and each held clock edge's supply and clock-source
+parts).  They compare nothing
 at ss or ff, no other point of a table, no other input pin's own internal
 power, and not the internal power of cfglat_1's RESET_B arc or of tbuf_2's
 enable and disable arcs.
