@@ -6,6 +6,8 @@
 #   make macro                 the routed block (a configuration slice of the five cells):
 #                              reports/block_cfgslice.txt and the README's run-mode figure
 #   make block                 the same block into build/ only (what the gates read)
+#   make tile                  the CLB tile (LUT=4 TRACKS=4, the spec's; others into build/tiles/):
+#                              its Verilog, description and README tables under tiles/clb/
 #   make test                  set-up, every view rebuilt into build/views, every gate
 SHELL   := /bin/bash
 CELL    ?= cfglat_1
@@ -17,7 +19,7 @@ ZU      := tclsh zu/cli.tcl
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc zuloom.tcl
 CELLS   := $(notdir $(wildcard cells/*))
 
-.PHONY: all setup leaf leaves check char views macro block test clean kit rebuild-lef rebuild-char test-char test-block
+.PHONY: tile all setup leaf leaves check char views macro block test clean kit rebuild-lef rebuild-char test-char test-block
 
 # The main job: every library view, then the routed block.
 all: setup views macro
@@ -29,6 +31,11 @@ build/.setup: .ci/setup
 
 kit:
 	@$(ZU) kit_root >/dev/null
+
+LUT    ?= 4
+TRACKS ?= 4
+tile: kit
+	$(ZU) tile clb -lut $(LUT) -tracks $(TRACKS)
 
 leaf: kit
 	@$(ZU) need_tool magic

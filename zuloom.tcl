@@ -11,6 +11,7 @@
 #             the independent benches' driver
 #   views/    Liberty, linear models, Verilog, datasheets
 #   block/    the routed block
+#   fabric/   tiles of cells (zu::tile), their bitstreams and benches
 # and, beside them, what every stage shares: the kit, the cells' definitions,
 # running tools, the unmet list.
 set zu_here [file dirname [file normalize [info script]]]
@@ -26,7 +27,7 @@ foreach zu_f {cell.tcl figures.tcl run.tcl} {
 }
 # Every stage's files in the order of the stages; inside a stage, in name
 # order (no file of a stage needs another's procs at load time).
-foreach zu_stage {layout signoff char views block} {
+foreach zu_stage {layout signoff char views block fabric} {
     foreach zu_f [lsort [glob -directory [file join $zu_here zu $zu_stage] *.tcl]] {
         # Painting and extraction need Magic; everything else runs in plain tclsh.
         if {[file tail $zu_f] in {paint.tcl extract.tcl} && [info commands magic::box] eq ""} continue

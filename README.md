@@ -42,13 +42,17 @@ what is missing):
     make macro                   # the routed block of the five cells (a configuration slice):
                                  # reports/block_cfgslice.txt and the run-mode figure above
 
+    % zu::tile clb -lut 4 -tracks 4   ;# the CLB tile as a netlist: tiles/clb/ (Verilog, description, tables)
+    make tile                    # the same (LUT=3 TRACKS=2 for another variant, into build/tiles/)
+    tclsh zu/cli.tcl bitstream clb tests/cases/tile_and4.cfg   # a configuration's load sequence
+
 With `PDK_ROOT` unset, or naming a folder without sky130A, every entry point
 stops with an error that says `nokit`.
 
 ## Where things are
 
 `zu/` holds one folder a stage (layout, sign-off, characterization, views,
-block) and, beside them, what every stage shares.
+block, fabric) and, beside them, what every stage shares.
 
 | what | where |
 |---|---|
@@ -65,6 +69,7 @@ block) and, beside them, what every stage shares.
 | **views**: Liberty reader and writer; its shape check; rebuild comparison; linear delay model beside every table | `zu/views/liberty.tcl`, `libcheck.tcl`, `libcompare.tcl`, `linmodel.tcl` |
 | library Verilog writer (specify from the tt Liberty); datasheet figures and layout picture | `zu/views/verilog.tcl`; `zu/views/datasheet.tcl`, `picture.py` |
 | **block**: design, SDC and RC decks, flow, timing, sign-off (DRC, LVS), the clock walk and its budget, run mode beside kit flip-flops, report | `zu/block/design.tcl`, `sdc.tcl`, `flow.tcl`, `sta.tcl`, `signoff.tcl`, `clockwalk.tcl`, `runmode.tcl`, `report.tcl`; `block/cfgslice/` → `reports/block_cfgslice.txt` |
+| **fabric**: a tile as a netlist of our cells, its checks and description; configurations and their load sequence; iverilog benches and OpenSTA of a configured tile | `zu/fabric/tile.tcl`, `bitstream.tcl`, `tilesim.tcl`, `tilesta.tcl`; a tile kind's generator, architecture and tables in `tiles/<kind>/` (`tiles/clb/`) |
 | a cell: generator, reference schematic (written apart from the layout), functional model, definition, datasheet | `cells/<cell>/` |
 | the library's views: LEF, Liberty per corner, Verilog | `views/` |
 | gates | `tests/*.test`; inputs written for the tests in `tests/cases/` |
@@ -466,6 +471,22 @@ Liberty itself.
   toggling, in the same ngspice run as six dfxtp_1 holding their bits; the
   figure at the top of this page.
 
+## The CLB tile
+
+`zu::tile clb -lut 4 -tracks 4` builds the fabric's logic tile as a netlist
+of the six cells: a LUT4 (16 cfglat_1, a tree of 15 tgmux2_1), a dfrtp_1
+with a bypass tgmux2_1, a 4:1 connection box for each LUT input, a tbuf_2
+from the output onto each east and south track, and a disjoint switch box
+of 48 tbuf_2 with 4 tracks a side; 81 configuration bits in 9 columns,
+each column's word line the GCLK of its own clkgate_1.  Its architecture,
+ports and every bit's address and meaning: [tiles/clb/README.md](tiles/clb/README.md).
+Configured through its ports in iverilog it computes every tested truth
+table, registers, bypasses and routes (`tests/tile_function.test`);
+OpenSTA times it configured (`tests/tile_sta.test`).  The sum of its cell
+areas is 2134.55 um2 against 2892.77 um2 for the same tile of kit cells
+(`make tile`, `tiles/clb/zuloom_clb_l4_t4.txt`; before placement).  Its
+layout is not built yet (`reports/unmet.txt`).
+
 ## Gates
 
 `make test` rebuilds every view into `build/views` and, beside it on the
@@ -488,7 +509,10 @@ latches, the LEF's USE and DIRECTION of every pin against the definition
 (a clock input USE CLOCK), not-a-kit-cell XOR, the routed block (timing, DRC, LVS, the clock walk
 and its budget with the ungated fault, run mode beside kit flip-flops), the
 spec comparison, the specification item by item against the unmet list
-(`tests/spec_items.test`), and `nokit` and bad-input errors.
+(`tests/spec_items.test`), the CLB tile as a netlist (its circuit read
+back, its configurations, a configured tile in iverilog and in OpenSTA,
+three planted netlist faults: `tests/tile_*.test`, tiles/clb/README.md),
+and `nokit` and bad-input errors.
 
 LVS (`zu/signoff/lvs.tcl`, `tests/cell_lvs.test`) passes a cell only on
 netgen's unique match with no property errors and on the same ports in the
