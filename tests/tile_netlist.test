@@ -192,6 +192,23 @@ foreach v {{4 4} {3 4} {4 2} {3 2}} {
     } -result {}
 }
 
+# ---- netgen reads the reference netlist: it matches a copy of itself, and
+# not a copy with one instance's two nets exchanged (the tile's level is
+# compared, not only the cells')
+set tn_t44 [zu::tile_build clb -lut 4 -tracks 4]
+set tn_sp [zu::so_spit [file join $tn_dir netgen a.spice] [zu::tile_spice $tn_t44]]
+file mkdir [file join $tn_dir netgen self] [file join $tn_dir netgen swapped]
+test tile-netlist-netgen-self "netgen, with the kit's set-up, matches the reference netlist with a copy of itself" -body {
+    set copy [zu::so_spit [file join $tn_dir netgen b.spice] [zu::so_slurp $tn_sp]]
+    dict get [zu::lvs_compare $tn_sp zuloom_clb_l4_t4 $copy [file join $tn_dir netgen self]] result
+} -result match
+test tile-netlist-netgen-swapped "netgen fails a copy of the reference netlist with lut_0_0's A0 and A1 nets exchanged" -body {
+    set text [zu::so_slurp $tn_sp]
+    if {![regsub -line {^(Xlut_0_0) (\S+) (\S+) } $text {\1 \3 \2 } text]} { error "no Xlut_0_0 line" }
+    set copy [zu::so_spit [file join $tn_dir netgen swapped.spice] $text]
+    dict get [zu::lvs_compare $tn_sp zuloom_clb_l4_t4 $copy [file join $tn_dir netgen swapped]] result
+} -result {no match}
+
 # ---- the committed files are what zu::tile writes now
 set tn_t [zu::tile_build clb -lut 4 -tracks 4]
 set tn_n [dict get $tn_t name]

@@ -25,7 +25,8 @@ proc zu::block_tool {tool script log} {
     zu::need_tool $tool
     set sfile [file rootname $log].tcl
     zu::so_spit $sfile "$script\nputs ZU-DONE\n"
-    set rc [catch {exec $tool -no_splash -exit $sfile >& $log} err]
+    # -no_init: no ~/.sta or ~/.openroad of the user's changes the run.
+    set rc [catch {exec $tool -no_init -no_splash -exit $sfile >& $log} err]
     set out [zu::so_slurp $log]
     if {![regexp -line {^ZU-DONE$} $out]} {
         error "$tool failed on $sfile (see $log):\n[zu::tail $out 15]"

@@ -266,6 +266,18 @@ proc zu::block_sdc_compare {rec ports} {
             if {[dict get $rec $key $p clock] ne $clk} { lappend bad "$key $p: against clock [dict get $rec $key $p clock], spec $clk" }
         }
     }
+    lappend bad {*}[zu::sdc_rest_faults $rec $ports $eq]
+    return $bad
+}
+
+# What every SDC of zuloom's holds to spec.tcl besides its clocks and
+# delays, for the block's and the tile's comparisons: each input's
+# transition and each output's load, max transition and fanout, the
+# derates, and no command the reader does not know.  ports: dict inputs,
+# outputs; eq: the command prefix that judges two numbers equal.
+proc zu::sdc_rest_faults {rec ports eq} {
+    set s $zu::spec::sdc
+    set bad {}
     foreach {key list spk} [list input_transition [dict get $ports inputs] input_transition load [dict get $ports outputs] output_load] {
         foreach p $list {
             set v [expr {[dict exists $rec $key $p] ? [dict get $rec $key $p] : "none"}]

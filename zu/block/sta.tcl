@@ -9,6 +9,24 @@
 
 # ---------------------------------------------------------------- timing
 
+# The part of an OpenSTA script that the block's and the tile's share, in
+# sections zu::block_sta_parse reads: check_setup, worst slack both ways,
+# every endpoint both ways (unconstrained ones included).
+proc zu::sta_checks_text {} {
+    return {
+puts "ZU-BEGIN check_setup"
+check_setup -verbose
+puts "ZU-END check_setup"
+report_worst_slack -max -digits 4
+report_worst_slack -min -digits 4
+foreach zu_w {max min} {
+    puts "ZU-BEGIN endpoints $zu_w"
+    report_checks -path_delay $zu_w -group_path_count 100000 -endpoint_path_count 1 -format end -digits 4 -unconstrained
+    puts "ZU-END endpoints"
+}
+}
+}
+
 # The OpenSTA script of one corner.  o may override libs (our Liberty
 # files), sdc, spef, netlist.
 proc zu::block_sta_script {d corner {o {}}} {
@@ -24,17 +42,8 @@ proc zu::block_sta_script {d corner {o {}}} {
     append s "read_sdc [list [dict get $o sdc]]\n"
     append s "set_propagated_clock \[all_clocks\]\n"
     append s "read_spef [list [dict get $o spef]]\n"
+    append s [zu::sta_checks_text]
     append s {
-puts "ZU-BEGIN check_setup"
-check_setup -verbose
-puts "ZU-END check_setup"
-report_worst_slack -max -digits 4
-report_worst_slack -min -digits 4
-foreach zu_w {max min} {
-    puts "ZU-BEGIN endpoints $zu_w"
-    report_checks -path_delay $zu_w -group_path_count 100000 -endpoint_path_count 1 -format end -digits 4 -unconstrained
-    puts "ZU-END endpoints"
-}
 puts "ZU-BEGIN violators"
 report_check_types -max_slew -max_capacitance -max_fanout -min_pulse_width -violators -digits 4
 puts "ZU-END violators"

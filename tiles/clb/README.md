@@ -111,7 +111,23 @@ Other K and W go to `build/tiles/zuloom_clb_l<K>_t<W>/`.
 - `tests/tile_bitstream.test`: the bits and the load sequence of
   configurations, and every refusal.
 - `tests/tile_sta.test`: OpenSTA on a configured tile with our tt Liberty
-  and the kit's.
+  and the kit's (`zu/fabric/tilesta.tcl`, its header says why each step):
+  the configuration becomes `set_case_analysis` on every bit and
+  `set_disable_timing` on every driver that is off, and each disabled
+  driver's output is cut from its track with its pin capacitance left on
+  the track as load (OpenSTA 3.1.0 finds combinational loops through the
+  switch box without reading the disables, and cut real paths to break
+  them).  Two clocks of the spec's period, the user clock and the
+  configuration clock; each port's delays against the clock of the storage
+  cells it reaches; the SDC read back against `spec.tcl`.  At tt, 10 ns,
+  for the spec's tile (the test prints them): the track-to-track path
+  through the LUT has 3.83 ns of setup slack (w0 through the connection
+  box, the LUT tree, the bypass and ob_e_0 to e0), the register's D 6.30,
+  its clock to a track 7.03, its clear's recovery 8.01; worst hold
+  1.74 ns; every storage cell's data and clear pin constrained and every
+  clock pin clocked.  Tracks no enabled driver drives are the only
+  unconstrained endpoints OpenSTA names, and the test requires that no
+  path reaches them.
 
 ## Tables
 
