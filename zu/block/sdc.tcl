@@ -20,7 +20,16 @@ proc zu::block_sdc_text {d} {
     append t "set_clock_uncertainty [dict get $s uncertainty] \[get_clocks $clk\]\n"
     append t "set_input_delay [dict get $s input_delay] -clock \[get_clocks $clk\] \[delete_from_list \[all_inputs\] \[get_ports $port\]\]\n"
     append t "set_output_delay [dict get $s output_delay] -clock \[get_clocks $clk\] \[all_outputs\]\n"
-    append t "set_input_transition [dict get $s input_transition] \[all_inputs\]\n"
+    append t [zu::sdc_rest_text]
+    return $t
+}
+
+# The lines every SDC of zuloom's ends with, from spec.tcl: each input's
+# transition, each output's load, max transition and fanout, the derates
+# (zu::sdc_rest_faults reads them back).
+proc zu::sdc_rest_text {} {
+    set s $zu::spec::sdc
+    set t "set_input_transition [dict get $s input_transition] \[all_inputs\]\n"
     append t "set_load [dict get $s output_load] \[all_outputs\]\n"
     append t "set_max_transition [dict get $s max_transition] \[current_design\]\n"
     append t "set_max_fanout [dict get $s max_fanout] \[current_design\]\n"

@@ -272,12 +272,7 @@ proc zu::tile_sta_sdc_text {t} {
             append txt "$cmd [dict get $s $spk] -clock \[get_clocks $name\] [zu::tile_sta_getports $bits]\n"
         }
     }
-    append txt "set_input_transition [dict get $s input_transition] \[all_inputs\]\n"
-    append txt "set_load [dict get $s output_load] \[all_outputs\]\n"
-    append txt "set_max_transition [dict get $s max_transition] \[current_design\]\n"
-    append txt "set_max_fanout [dict get $s max_fanout] \[current_design\]\n"
-    append txt "set_timing_derate -late [dict get $zu::spec::derate late]\n"
-    append txt "set_timing_derate -early [dict get $zu::spec::derate early]\n"
+    append txt [zu::sdc_rest_text]
     return $txt
 }
 
