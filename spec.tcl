@@ -150,7 +150,7 @@ namespace eval zu::spec {
     # Tiles of the fabric (zu/fabric/, tiles/<kind>/, tests/tile_*.test).
     # clb: `zu::tile clb -lut K -tracks W`: K LUT inputs within lut {min
     # max}, W tracks a side within tracks {min max}, the spec's tile (K 4,
-    # W 4) at default; a configuration column holds `rows` bits (the bit
+    # W 4) at default (every K and W within them runs every tile gate); a configuration column holds `rows` bits (the bit
     # lines), so a tile has ceil(bits / rows) columns.  The bounds keep a
     # tile within the rules every generated net is checked against: no net
     # loads more than sdc max_fanout pins (a LUT4's first select drives 8,
@@ -161,7 +161,7 @@ namespace eval zu::spec {
     # user clock is sdc clock_name; cfg_clock the configuration clock,
     # with the same period and delays).
     variable tile {
-        clb {lut {2 4} tracks {2 4} default {lut 4 tracks 4} rows 9}
+        clb {lut {3 4} tracks {2 4} default {lut 4 tracks 4} rows 9}
         kit_map {cfglat_1 dfxtp_1 tgmux2_1 mux2_1 tbuf_2 ebufn_2 clkgate_1 dlclkp_1 buf_4 buf_4 dfrtp_1 dfrtp_1}
         corner tt  cfg_clock cfg_clk
     }

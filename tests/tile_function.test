@@ -1,5 +1,5 @@
 # Gate: a configured tile computes.  Each tile variant (the spec's
-# `-lut 4 -tracks 4` and -lut 3 / -tracks 2 beside it) is written by
+# `-lut 4 -tracks 4` and every other K and W spec.tcl allows) is written by
 # zu::tile_verilog, loaded through its configuration ports with the load
 # sequence of zu::bitstream (configuration reset, then column by column)
 # and run in iverilog on the library Verilog views/zuloom.v (-gspecify: the
@@ -101,7 +101,7 @@ proc tf_actions {t group} {
             }
             # drivers on (an output and two switch connections), then a
             # configuration reset: every track undriven
-            set cfg [dict create lut [format %0*X [expr {(1 << $K) / 4}] 0] out {e0 s1} switch {{w0 n0} {n1 w1}}]
+            set cfg [dict create lut [zu::bitstream_lut_hex $K 0] out {e0 s1} switch {{w0 n0} {n1 w1}}]
             lappend acts [list load [zu::bitstream_bits $t $cfg]] [list drive {w0 1}] \
                 [list sample loaded {n0 1 e0 0 s1 0}] [list drive {w0 z}] cfg_reset [zu::tilesim_undriven $t reset]
         }
@@ -118,7 +118,7 @@ proc tf_run {t vfile group dir} {
     return $bad
 }
 
-set tf_variants {{4 4} {3 4} {4 2} {3 2}}
+set tf_variants {{4 4} {3 4} {4 2} {3 2} {4 3} {3 3}}
 foreach v $tf_variants {
     lassign $v K W
     set t [zu::tile_build clb -lut $K -tracks $W]
@@ -192,6 +192,9 @@ test tile-function-judge-missing "a sample missing is a fault" -body {
 test tile-function-judge-x "an unknown where a value is due is a fault" -body {
     zu::tilesim_judge {{sample a {e0 1}}} [list [list a {e0 x}]]
 } -result {{a: track e0 is x, want 1}}
+test tile-function-reg-ends-on-0 "registered values whose last output is 0 are refused: the reset check would show nothing" -body {
+    zu::tilesim_reg_actions $tf_t reg 0x6996 [zu::tilesim::input_tracks $tf_t] s0 {1 3}
+} -returnCodes error -match glob -result {*the reset would clear nothing}
 test tile-function-models-missing "a missing model file is an error" -body {
     zu::tilesim_run $tf_t $tf_clean [file join $tf_fdir no_such.v] [file join $tf_fdir nomodels] {}
 } -returnCodes error -match glob -result {tilesim: no file *no_such.v}

@@ -1,5 +1,5 @@
 # Gate: the tile's netlist as the specification's `tile` item describes it.
-# For each variant (-lut 4/3, -tracks 4/2), read back from the written
+# For each variant (every K and W spec.tcl allows), read back from the written
 # Verilog (parsed here, not from the generator's data): 2^K LUT latches
 # feeding a tree of 2^K - 1 tgmux2_1 whose level l is selected by LUT input
 # l; a dfrtp_1 on the LUT output clocked by clk and cleared by rst_n, and a
@@ -154,7 +154,7 @@ proc tn_structure {insts K W} {
     return $bad
 }
 
-foreach v {{4 4} {3 4} {4 2} {3 2}} {
+foreach v {{4 4} {3 4} {4 2} {3 2} {4 3} {3 3}} {
     lassign $v K W
     set t [zu::tile_build clb -lut $K -tracks $W]
     set n [dict get $t name]
@@ -232,12 +232,19 @@ test tile-netlist-magic "zu::tile clb -lut 3 -tracks 2 in Magic writes what it w
          [expr {[zu::so_slurp [file join $d zuloom_clb_l3_t2.txt]] eq [zu::tile_description $t]}]
 } -result {1 1}
 
+test tile-netlist-readme-markers "a README without the table markers is an error, and the file is left as it was" -body {
+    set text [string map [list [zu::tile_readme_end] {}] [zu::so_slurp [file join $zu::root tiles clb README.md]]]
+    set copy [zu::so_spit [file join $tn_dir README.nomarkers.md] $text]
+    set rc [catch {zu::tile_readme $tn_t $copy} msg]
+    list $rc $msg [expr {[zu::so_slurp $copy] eq $text}]
+} -match glob -result {1 {*lacks the tile table markers} 1}
+
 # ---- bad input: a clear error, nothing lost
 set tn_files [glob [file join $zu::root tiles clb *]]
 proc tn_snapshot {} { lmap f [lsort $::tn_files] {list $f [file mtime $f] [zu::so_slurp $f]} }
 foreach {name args msg} {
-    lut-under   {clb -lut 1}                {*-lut must be an integer from 2 to 4 (spec.tcl tile clb), got '1'}
-    lut-over    {clb -lut 5}                {*-lut must be an integer from 2 to 4 (spec.tcl tile clb), got '5'}
+    lut-under   {clb -lut 2}                {*-lut must be an integer from 3 to 4 (spec.tcl tile clb), got '2'}
+    lut-over    {clb -lut 5}                {*-lut must be an integer from 3 to 4 (spec.tcl tile clb), got '5'}
     tracks-under {clb -tracks 1}            {*-tracks must be an integer from 2 to 4 (spec.tcl tile clb), got '1'}
     tracks-over {clb -tracks 5}             {*-tracks must be an integer from 2 to 4 (spec.tcl tile clb), got '5'}
     lut-word    {clb -lut four}             {*-lut must be an integer *, got 'four'}

@@ -6,7 +6,7 @@
 # set_disable_timing on every driver that is off, an SDC written from
 # spec.tcl only, the kit's tt Liberty and ours.  The verdict
 # (zu::tile_sta_faults) must be empty for 4/4 and the variants 3/2, 3/4,
-# 4/2, each in a LUT configuration (ff 0) and a register one (ff 1), and for
+# 4/2, 4/3, 3/3 (every K and W spec.tcl allows), each in a LUT configuration (ff 0) and a register one (ff 1), and for
 # 4/4 with the Liberty `make test` rebuilt into build/views.
 # Must fail (each on a damaged copy, never a switch in the product):
 #   - the SDC without the input delay on the tracks the LUT reads (the
@@ -79,7 +79,7 @@ proc ts_sdc_drop {text cmd clk drop} {
 
 # ---------------------------------------------------------------- the verdict on every tile
 
-foreach {K W} {4 4 3 2 3 4 4 2} {
+foreach {K W} {4 4 3 2 3 4 4 2 4 3 3 3} {
     foreach tag {ff0 ff1} {
         test tile-sta-$K-$W-$tag "clb -lut $K -tracks $W, configuration $tag: the verdict is empty" -body {
             set run [ts_run $K $W $tag]

@@ -84,26 +84,14 @@ proc zu::char::clockgate::characterize {S group kitlib vdd} {
             }
             lappend tbl $row
         }
-        foreach k [zu::char::range $n] {
-            set c [lindex $cells $k]
-            dict set c constraint $kind,$v [lmap row $tbl {lmap vals $row {lindex $vals $k}}]
-            lset cells $k $c
-        }
+        zu::char::scatter cells [list constraint $kind,$v] $tbl 2
     }
     # the narrowest low pulse of CLK that still opens the latch
     set per {}
     foreach s $cslews { lappend per [zu::char::clockgate::min_pulse $S $group $s $slew0 $cload $vdd $degrade] }
-    foreach k [zu::char::range $n] {
-        set c [lindex $cells $k]; dict set c mpw [lmap vals $per {lindex $vals $k}]; lset cells $k $c
-    }
-    set k 0
-    foreach st [zu::char::leakage $S $group $zu::char::clockgate::leak_walk {CLK 0 GATE 0} $vdd $slew0 $cload] {
-        set c [lindex $cells $k]; dict set c leakage $st; lset cells $k $c
-        incr k
-    }
-    return [dict create group [dict create slews $slews loads $loads cslews $cslews cload $cload \
-        gridseq [list $zu::char::clockgate::sequence GCLK] \
-        degrade_pct [dict get $grid degrade_pct]] cells $cells]
+    zu::char::scatter cells mpw $per 1
+    zu::char::scatter cells leakage [zu::char::leakage $S $group $zu::char::clockgate::leak_walk {CLK 0 GATE 0} $vdd $slew0 $cload]
+    return [zu::char::state_group $slews $loads $cslews $cload $zu::char::clockgate::sequence GCLK $grid $cells]
 }
 
 # ---- constraints ---------------------------------------------------------------

@@ -105,11 +105,7 @@ proc zu::char::combinational::characterize {S group kitlib vdd} {
     set cells {}
     foreach g [zu::char::grid_runs $S $group $seq $out $slews $loads $vdd] { lappend cells [dict create grid $g] }
     set init {}; foreach p [zu::cell::inputs $cell] { dict set init $p 0 }
-    set k 0
-    foreach st [zu::char::leakage $S $group [zu::char::combinational::leak_walk $cell] $init $vdd [lindex $slews 0] [lindex $loads 0]] {
-        set c [lindex $cells $k]; dict set c leakage $st; lset cells $k $c
-        incr k
-    }
+    zu::char::scatter cells leakage [zu::char::leakage $S $group [zu::char::combinational::leak_walk $cell] $init $vdd [lindex $slews 0] [lindex $loads 0]]
     return [dict create group [dict create slews $slews loads $loads cslews {} cload {} degrade_pct {} \
         gridseq [list $seq $out] \
         sequence $seq tags $tags out $out] cells $cells]

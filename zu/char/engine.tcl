@@ -47,6 +47,31 @@ proc zu::char::spacing {slew load} {
 
 proc zu::char::range {n} { set o {}; for {set i 0} {$i < $n} {incr i} { lappend o $i }; return $o }
 
+# A group's cells (a zuloom cell and its kit peer) are simulated in one
+# circuit, so a measure returns one value per cell: tbl holds, depth lists
+# deep, such per-cell lists.  zu::char::scatter gives cell k (of the list
+# in cellsVar) the keys path set to tbl with every per-cell list replaced
+# by its k-th value.
+proc zu::char::scatter {cellsVar keys tbl {depth 0}} {
+    upvar 1 $cellsVar cells
+    foreach k [zu::char::range [llength $cells]] {
+        set c [lindex $cells $k]
+        dict set c {*}$keys [zu::char::column $tbl $k $depth]
+        lset cells $k $c
+    }
+}
+proc zu::char::column {tbl k depth} {
+    if {$depth == 0} { return [lindex $tbl $k] }
+    return [lmap x $tbl {zu::char::column $x $k [expr {$depth - 1}]}]
+}
+
+# What the kinds that hold state (latch, clock gate, flip-flop) return:
+# the group's grids and sequence, and its cells.
+proc zu::char::state_group {slews loads cslews cload seq out grid cells} {
+    return [dict create group [dict create slews $slews loads $loads cslews $cslews cload $cload \
+        gridseq [list $seq $out] degrade_pct [dict get $grid degrade_pct]] cells $cells]
+}
+
 proc zu::char::need {r key what} {
     if {![dict exists $r $key]} { error "measurement failed: $what ($key)" }
 }

@@ -147,28 +147,16 @@ proc zu::char::flipflop::characterize {S group kitlib vdd} {
             }
             lappend tbl $row
         }
-        foreach k [zu::char::range $n] {
-            set c [lindex $cells $k]
-            dict set c constraint $kind,$v [lmap row $tbl {lmap vals $row {lindex $vals $k}}]
-            lset cells $k $c
-        }
+        zu::char::scatter cells [list constraint $kind,$v] $tbl 2
     }
     # minimum pulse widths: CLK high, CLK low, RB low
     foreach pulse {clk_high clk_low rb_low} {
         set per {}
         foreach s $cslews { lappend per [zu::char::flipflop::min_pulse $S $group $pulse $s $slew0 $cload $vdd $degrade] }
-        foreach k [zu::char::range $n] {
-            set c [lindex $cells $k]; dict set c mpw $pulse [lmap vals $per {lindex $vals $k}]; lset cells $k $c
-        }
+        zu::char::scatter cells [list mpw $pulse] $per 1
     }
-    set k 0
-    foreach st [zu::char::leakage $S $group $zu::char::flipflop::leak_walk {D 0 CLK 0 RB 0} $vdd $slew0 $cload] {
-        set c [lindex $cells $k]; dict set c leakage $st; lset cells $k $c
-        incr k
-    }
-    return [dict create group [dict create slews $slews loads $loads cslews $cslews cload $cload \
-        gridseq [list $zu::char::flipflop::sequence Q] \
-        degrade_pct [dict get $grid degrade_pct]] cells $cells]
+    zu::char::scatter cells leakage [zu::char::leakage $S $group $zu::char::flipflop::leak_walk {D 0 CLK 0 RB 0} $vdd $slew0 $cload]
+    return [zu::char::state_group $slews $loads $cslews $cload $zu::char::flipflop::sequence Q $grid $cells]
 }
 
 # ---- constraints ------------------------------------------------------------------

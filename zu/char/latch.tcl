@@ -103,15 +103,7 @@ proc zu::char::latch::characterize {S group kitlib vdd} {
             }
             lappend tbl $row
         }
-        foreach k [zu::char::range $n] {
-            set t {}
-            foreach row $tbl {
-                set tr {}
-                foreach vals $row { lappend tr [lindex $vals $k] }
-                lappend t $tr
-            }
-            set c [lindex $cells $k]; dict set c constraint $kind,$v $t; lset cells $k $c
-        }
+        zu::char::scatter cells [list constraint $kind,$v] $tbl 2
     }
     # minimum pulse widths
     foreach role {EN RB} {
@@ -120,21 +112,11 @@ proc zu::char::latch::characterize {S group kitlib vdd} {
             set r [zu::char::latch::min_pulse $S $group $role $s $slew0 $cload $vdd $degrade]
             lappend per [dict get $r values]
         }
-        foreach k [zu::char::range $n] {
-            set t {}
-            foreach vals $per { lappend t [lindex $vals $k] }
-            set c [lindex $cells $k]; dict set c mpw $role $t; lset cells $k $c
-        }
+        zu::char::scatter cells [list mpw $role] $per 1
     }
     # leakage
-    set k 0
-    foreach st [zu::char::leakage $S $group $zu::char::latch::leak_walk {D 0 EN 0 RB 0} $vdd $slew0 $cload] {
-        set c [lindex $cells $k]; dict set c leakage $st; lset cells $k $c
-        incr k
-    }
-    return [dict create group [dict create slews $slews loads $loads cslews $cslews cload $cload \
-        gridseq [list $zu::char::latch::sequence Q] \
-        degrade_pct [dict get $grid degrade_pct]] cells $cells]
+    zu::char::scatter cells leakage [zu::char::leakage $S $group $zu::char::latch::leak_walk {D 0 EN 0 RB 0} $vdd $slew0 $cload]
+    return [zu::char::state_group $slews $loads $cslews $cload $zu::char::latch::sequence Q $grid $cells]
 }
 
 # ---- constraints ------------------------------------------------------------------

@@ -44,7 +44,7 @@ proc zu::bitstream_bits {t cfg} {
     dict for {key v} $cfg {
         switch -- $key {
             lut {
-                set digits [expr {max(1, (1 << $K) / 4)}]
+                set digits [zu::bitstream_lut_digits $K]
                 if {![regexp {^[0-9a-fA-F]+$} $v] || [string length $v] != $digits} {
                     error "configuration: lut must be $digits hex digits (a LUT$K's [expr {1 << $K}] bits), got '$v'"
                 }
@@ -101,6 +101,10 @@ proc zu::bitstream_bits {t cfg} {
     zu::bitstream_judge $t $val
     return [lmap n $names {dict get $val $n}]
 }
+
+# A LUT's truth table in hex: 2^K / 4 digits, at least one.
+proc zu::bitstream_lut_digits {K} { return [expr {max(1, (1 << $K) / 4)}] }
+proc zu::bitstream_lut_hex {K table} { return [format %0*X [zu::bitstream_lut_digits $K] $table] }
 
 # The bit of the driver from `from` to track `to`, or "".
 proc zu::bitstream_driver {routing from to} {

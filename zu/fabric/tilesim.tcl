@@ -180,36 +180,45 @@ proc zu::tilesim::input_tracks {t} {
 # `out`, every input value once, through the bypass (ff 0).
 proc zu::tilesim_lut_actions {t name table inputs out} {
     set K [dict get $t params lut]
-    set cfg [dict create lut [format %0*X [expr {max(1, (1 << $K) / 4)}] $table] ff 0 inputs $inputs out [list $out]]
+    set cfg [dict create lut [zu::bitstream_lut_hex $K $table] ff 0 inputs $inputs out [list $out]]
     set acts [list [list load [zu::bitstream_bits $t $cfg]] {rst 1}]
     for {set v 0} {$v < (1 << $K)} {incr v} {
-        set d {}
-        dict for {i trk} $inputs { lappend d $trk [expr {($v >> $i) & 1}] }
-        lappend acts [list drive $d] [list sample $name.$v [list $out [expr {($table >> $v) & 1}]]]
+        lappend acts [zu::tilesim::drive_inputs $inputs $v] [list sample $name.$v [list $out [expr {($table >> $v) & 1}]]]
     }
-    lappend acts [list drive [concat {*}[lmap trk [dict values $inputs] {list $trk z}]]]
+    lappend acts [zu::tilesim::release $inputs]
     return $acts
 }
 
 # The registered path: the table through the register (ff 1).  After each
 # input value, before the clock edge the output still shows the last
-# edge's value; after it, the new one.  Then rst_n low clears it at once.
+# edge's value; after it, the new one.  Then rst_n low clears it at once:
+# the last value's output must be 1, or the clear would show nothing.
 proc zu::tilesim_reg_actions {t name table inputs out values} {
     set K [dict get $t params lut]
-    set cfg [dict create lut [format %0*X [expr {max(1, (1 << $K) / 4)}] $table] ff 1 inputs $inputs out [list $out]]
+    set cfg [dict create lut [zu::bitstream_lut_hex $K $table] ff 1 inputs $inputs out [list $out]]
     set acts [list {rst 0} [list load [zu::bitstream_bits $t $cfg]] {rst 1}]
     set q 0
     lappend acts [list sample $name.cleared [list $out 0]]
     foreach v $values {
-        set d {}
-        dict for {i trk} $inputs { lappend d $trk [expr {($v >> $i) & 1}] }
-        lappend acts [list drive $d] [list sample $name.$v.before [list $out $q]] clk
+        lappend acts [zu::tilesim::drive_inputs $inputs $v] [list sample $name.$v.before [list $out $q]] clk
         set q [expr {($table >> $v) & 1}]
         lappend acts [list sample $name.$v.after [list $out $q]]
     }
+    if {$q != 1} { error "tilesim: the registered values end on an output of 0: the reset would clear nothing" }
     lappend acts {rst 0} [list sample $name.reset [list $out 0]] {rst 1} [list sample $name.held [list $out 0]]
-    lappend acts [list drive [concat {*}[lmap trk [dict values $inputs] {list $trk z}]]]
+    lappend acts [zu::tilesim::release $inputs]
     return $acts
+}
+
+# The action driving each LUT input's track (inputs: input -> track) with
+# its bit of the input value v; the one releasing them.
+proc zu::tilesim::drive_inputs {inputs v} {
+    set d {}
+    dict for {i trk} $inputs { lappend d $trk [expr {($v >> $i) & 1}] }
+    return [list drive $d]
+}
+proc zu::tilesim::release {inputs} {
+    return [list drive [concat {*}[lmap trk [dict values $inputs] {list $trk z}]]]
 }
 
 # One switch-box connection: only its bit set; from's track driven 0 then

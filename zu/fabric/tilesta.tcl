@@ -409,8 +409,7 @@ proc zu::tile_sta_cfg_read {path} {
 # the first track it can; ff 0 (bypass) and ff 1 (register).
 proc zu::tile_sta_configs {t} {
     set K [dict get $t params lut]
-    set digits [expr {max(1, (1 << $K) / 4)}]
-    set lut [format %0${digits}X [expr {1 << ((1 << $K) - 1)}]]
+    set lut [zu::bitstream_lut_hex $K [expr {1 << ((1 << $K) - 1)}]]
     set inputs {}
     dict for {i c} [dict get $t routing candidates] { lappend inputs $i [lindex $c 0] }
     set out {}

@@ -19,6 +19,21 @@ namespace eval zu::runmode {
     variable t_reset 2.0  t_wl_on 3.0  t_wl_off 7.0  t_start 10.0
 }
 
+# A run-mode deck's probe of a node: its highest and lowest voltage over
+# the window from w0 to w1 (ns), as .meas key_max and key_min.
+proc zu::runmode::meas_extremes {key node w0 w1} {
+    return ".meas tran ${key}_max max v($node) from=${w0}n to=${w1}n\n.meas tran ${key}_min min v($node) from=${w0}n to=${w1}n\n"
+}
+
+# The end of a run-mode deck d: the transient to w1 (ns) at the bench's
+# largest run-mode step, the probes' measures, .end.
+proc zu::runmode::deck_end {d meas w1} {
+    append d ".tran 1p ${w1}n 0 [zu::bench::bench_value runmode_max_step_ns]n\n"
+    append d $meas
+    append d ".end\n"
+    return $d
+}
+
 proc zu::runmode::window {} {
     variable t_start
     set p [zu::bench::bench_value runmode_period_ns]
@@ -70,16 +85,12 @@ proc zu::runmode::deck {netlist corner P} {
             foreach piece [dict get $store $net] {
                 set key p[llength $probes]
                 set node [zu::bench::probe $netlist $piece X$v $map]
-                append meas ".meas tran ${key}_max max v($node) from=${w0}n to=${w1}n\n"
-                append meas ".meas tran ${key}_min min v($node) from=${w0}n to=${w1}n\n"
+                append meas [zu::runmode::meas_extremes ${key} $node $w0 $w1]
                 lappend probes [list $key X$v $piece $net $level]
             }
         }
     }
-    append d ".tran 1p ${w1}n 0 [zu::bench::bench_value runmode_max_step_ns]n\n"
-    append d $meas
-    append d ".end\n"
-    return [list $d $probes]
+    return [list [zu::runmode::deck_end $d $meas $w1] $probes]
 }
 
 # Extremes (min max) of a waveform given as a flat list t v t v ...
@@ -184,14 +195,10 @@ proc zu::runmode::gate_deck {netlist corner P} {
         set map [dict create $gate [string tolower $gate]$v $gclk [string tolower $gclk]$v]
         append d "[zu::bench::instance $netlist $map X$v]\n"
         set node [zu::bench::probe $netlist $gclk X$v $map]
-        append meas ".meas tran p${v}_max max v($node) from=${w0}n to=${w1}n\n"
-        append meas ".meas tran p${v}_min min v($node) from=${w0}n to=${w1}n\n"
+        append meas [zu::runmode::meas_extremes p${v} $node $w0 $w1]
         lappend probes [list p$v X$v $gclk $gclk 0]
     }
-    append d ".tran 1p ${w1}n 0 [zu::bench::bench_value runmode_max_step_ns]n\n"
-    append d $meas
-    append d ".end\n"
-    return [list $d $probes]
+    return [list [zu::runmode::deck_end $d $meas $w1] $probes]
 }
 
 proc zu::runmode::run_gate {netlist corner dir P} {
@@ -255,17 +262,13 @@ proc zu::runmode::ff_deck {netlist corner P} {
                 foreach piece [dict get $store $net] {
                     set key p[llength $probes]
                     set node [zu::bench::probe $netlist $piece $inst $map]
-                    append meas ".meas tran ${key}_max max v($node) from=${w0}n to=${w1}n\n"
-                    append meas ".meas tran ${key}_min min v($node) from=${w0}n to=${w1}n\n"
+                    append meas [zu::runmode::meas_extremes ${key} $node $w0 $w1]
                     lappend probes [list $key $inst $piece $net $level]
                 }
             }
         }
     }
-    append d ".tran 1p ${w1}n 0 [zu::bench::bench_value runmode_max_step_ns]n\n"
-    append d $meas
-    append d ".end\n"
-    return [list $d $probes]
+    return [list [zu::runmode::deck_end $d $meas $w1] $probes]
 }
 
 proc zu::runmode::run_ff {netlist corner dir P} {

@@ -634,17 +634,25 @@ proc zu::lib::cell_text_latch {cell L g} {
         append t [zu::lib::input_pin_text $L $pin [expr {$pin eq $EN}] [zu::char::latch::pin_arcs $P] $Q $con $vio $deg]
     }
     # the output
-    append t "        pin ([zu::lib::q $Q]) \{\n"
+    append t [zu::lib::state_output_text $L $Q [list $D $EN $RB] [zu::char::latch::pin_arcs $P] $del]
+    append t "    \}\n"
+    return $t
+}
+
+# The output pin of a latch or flip-flop (function IQ): its internal power
+# related to each pin of rels, its tail (capacitance, limits), and every arc
+# of arcs that ends at it.
+proc zu::lib::state_output_text {L Q rels arcs del} {
+    set t "        pin ([zu::lib::q $Q]) \{\n"
     append t "            direction : \"output\";\n            function : \"IQ\";\n"
-    foreach rel [list $D $EN $RB] { append t [zu::lib::output_power_text $L $Q $rel] }
+    foreach rel $rels { append t [zu::lib::output_power_text $L $Q $rel] }
     append t [zu::lib::output_tail $L]
-    foreach a [zu::char::latch::pin_arcs $P] {
+    foreach a $arcs {
         lassign $a apin rel type sense tnames
         if {$apin ne $Q} continue
         append t [zu::lib::timing_text $L $Q $rel $type $sense [lsort $tnames] $del]
     }
     append t "        \}\n"
-    append t "    \}\n"
     return $t
 }
 
@@ -668,16 +676,7 @@ proc zu::lib::cell_text_flipflop {cell L g} {
             append t [zu::lib::input_pin_text $L $pin [expr {$pin eq $CLK}] $arcs $Q $con $vio $deg]
             continue
         }
-        append t "        pin ([zu::lib::q $Q]) \{\n"
-        append t "            direction : \"output\";\n            function : \"IQ\";\n"
-        foreach rel [list $CLK $RB] { append t [zu::lib::output_power_text $L $Q $rel] }
-        append t [zu::lib::output_tail $L]
-        foreach a $arcs {
-            lassign $a apin rel type sense tnames
-            if {$apin ne $Q} continue
-            append t [zu::lib::timing_text $L $Q $rel $type $sense [lsort $tnames] $del]
-        }
-        append t "        \}\n"
+        append t [zu::lib::state_output_text $L $Q [list $CLK $RB] $arcs $del]
     }
     append t "    \}\n"
     return $t

@@ -4,7 +4,7 @@
 builds the fabric's logic tile from zuloom cells: a K-input LUT, an output
 register with a bypass, connection boxes, output drivers and a disjoint
 switch box with W tracks a side, configured through latches written column
-by column.  K is 2 to 4 and W 2 to 4 (`spec.tcl`, `tile clb`); the spec's
+by column.  K is 3 to 4 and W 2 to 4 (`spec.tcl`, `tile clb`); the spec's
 tile is K = 4, W = 4.  This issue's tile is a netlist; its layout is not
 built yet (`reports/unmet.txt`, row `spec tile built`).
 
@@ -92,7 +92,7 @@ Other K and W go to `build/tiles/zuloom_clb_l<K>_t<W>/`.
 
 ## What the gates run
 
-- `tests/tile_function.test`: each of the variants -lut 4/3 x -tracks 4/2,
+- `tests/tile_function.test`: every K and W spec.tcl allows (-lut 3, 4 by -tracks 2, 3, 4),
   loaded through its configuration ports in iverilog on the library
   Verilog (`views/zuloom.v`, with its specify delays): AND, XOR, a 2:1 mux
   and five truth tables drawn with a fixed seed, every input value, from
@@ -120,7 +120,8 @@ Other K and W go to `build/tiles/zuloom_clb_l<K>_t<W>/`.
   them).  Two clocks of the spec's period, the user clock and the
   configuration clock; each port's delays against the clock of the storage
   cells it reaches; the SDC read back against `spec.tcl`.  At tt, 10 ns,
-  for the spec's tile (the test prints them): the track-to-track path
+  for the spec's tile (`tclsh tests/all.tcl -file tile_sta.test` prints
+  them, lines `tile_sta: 4/4 ff0` and `ff1`): the track-to-track path
   through the LUT has 3.83 ns of setup slack (w0 through the connection
   box, the LUT tree, the bypass and ob_e_0 to e0), the register's D 6.30,
   its clock to a track 7.03, its clear's recovery 8.01; worst hold
