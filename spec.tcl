@@ -84,6 +84,12 @@ namespace eval zu::spec {
     # less 1/2 C V^2 of the load, crosses zero at mid loads, where no relative
     # tolerance holds; 0.01 fJ is 0.1 % of a write's energy); leakage
     # rebuild_abs_leak_nw (0.01 pW, 0.1 % of the cell's ~10 pW).
+    # The tile's OpenSTA paths against ngspice on the configured tile of our
+    # cells' extracted netlists (tests/tile_spice.test): at every net of
+    # each path, |OpenSTA - ngspice| / ngspice within tile_spice_rel (as
+    # independent_rel for a cell; the largest today 3.1 %, and a swapped
+    # edge at the register's Q, min for max and a factor of 2 all lie past
+    # it, the test shows by how much).
     variable limits {
         rebuild_rel 0.01   rebuild_abs_ps 0.5
         rebuild_abs_cap_pf 1e-5  rebuild_abs_energy_pj 1e-5  rebuild_abs_leak_nw 1e-5
@@ -96,6 +102,7 @@ namespace eval zu::spec {
         drc_min_rules 200
         drc_max_errors 0
         calibration_max_pct 5.0  calibration_goal_pct 3.0  corner_ratio_rel 0.10
+        tile_spice_rel 0.05
     }
 
     # Sign-off damage cases (zu/signoff/damage.tcl, tests/cell_*.test): met1 probes

@@ -495,10 +495,12 @@ proc zu::tile_sta_libs {{where views}} {
 # The OpenSTA script.  f: dict verilog sdc cfgsdc libs; paths: from
 # zu::tile_sta_paths; disabled: the drivers the configuration disabled;
 # undriven: the outputs it leaves undriven (zu::tile_sta_config).
-proc zu::tile_sta_script {t f paths disabled undriven} {
+# The first part of every OpenSTA run on a configured tile (the verdict's
+# and tests/tile_spice.test's): the libraries, the design, both SDCs, and
+# the disabled drivers cut from their tracks.
+proc zu::tile_sta_setup_text {t f disabled undriven} {
     set corner [zu::tile_sta_spec corner]
-    set clocks [zu::tile_sta_clocks $t]
-    set s "# timing of the configured tile [dict get $t name] at corner $corner (zu::tile_sta_script)\n"
+    set s "# timing of the configured tile [dict get $t name] at corner $corner\n"
     append s "read_liberty [list [zu::block_kit_lib $corner]]\n"
     foreach l [dict get $f libs] { append s "read_liberty [list $l]\n" }
     append s "read_verilog [list [dict get $f verilog]]\n"
@@ -530,6 +532,12 @@ foreach zu_i $zu_disabled {
 }
 dict for {zu_net zu_c} $zu_cut { set_load $zu_c [get_nets $zu_net] }
 }
+    return $s
+}
+
+proc zu::tile_sta_script {t f paths disabled undriven} {
+    set clocks [zu::tile_sta_clocks $t]
+    set s [zu::tile_sta_setup_text $t $f $disabled $undriven]
     # every zuloom cell's kind and roles, for the storage pins by role
     set kinds [dict create]
     foreach i [dict get $t insts] {

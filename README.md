@@ -511,7 +511,8 @@ and its budget with the ungated fault, run mode beside kit flip-flops), the
 spec comparison, the specification item by item against the unmet list
 (`tests/spec_items.test`), the CLB tile as a netlist (its circuit read
 back, its configurations, a configured tile in iverilog and in OpenSTA,
-three planted netlist faults: `tests/tile_*.test`, tiles/clb/README.md),
+three planted netlist faults, the configured tile in ngspice against
+OpenSTA's paths: `tests/tile_*.test`, tiles/clb/README.md),
 and `nokit` and bad-input errors.
 
 LVS (`zu/signoff/lvs.tcl`, `tests/cell_lvs.test`) passes a cell only on

@@ -17,7 +17,8 @@ built yet (`reports/unmet.txt`, row `spec tile built`).
 | timing of a configured tile (OpenSTA) | `zu/fabric/tilesta.tcl` |
 | the spec's tile: structural Verilog, description | [zuloom_clb_l4_t4.v](zuloom_clb_l4_t4.v), [zuloom_clb_l4_t4.txt](zuloom_clb_l4_t4.txt) |
 | its reference netlist for LVS (the cells' schematics joined by the Verilog) | `build/tiles/zuloom_clb_l4_t4/zuloom_clb_l4_t4.spice` (written, not committed) |
-| gates | `tests/tile_netlist.test`, `tile_bitstream.test`, `tile_function.test`, `tile_sta.test` |
+| gates | `tests/tile_netlist.test`, `tile_bitstream.test`, `tile_function.test`, `tile_sta.test`, `tile_spice.test` |
+| the configured tile at transistor level beside OpenSTA (ngspice) | `zu/fabric/tilespice.tcl` |
 
 Other K and W go to `build/tiles/zuloom_clb_l<K>_t<W>/`.
 
@@ -129,6 +130,31 @@ Other K and W go to `build/tiles/zuloom_clb_l<K>_t<W>/`.
   clock pin clocked.  Tracks no enabled driver drives are the only
   unconstrained endpoints OpenSTA names, and the test requires that no
   path reaches them.
+- `tests/tile_spice.test`: those OpenSTA paths against ngspice
+  (`zu/fabric/tilespice.tcl`).  The spec's tile is built of our cells'
+  Magic-extracted netlists (capacitance, the kit's stress parameters: the
+  netlists the Liberty was characterized from), loaded through its ports
+  with the same load sequence (2 ns a step; every bit read back), then
+  driven with the SDC's input slew and output load at tt.  At every net of
+  each path OpenSTA's time (max over the late derate, min over the early)
+  must lie within 5 % of ngspice's (`spec.tcl`, `tile_spice_rel`).  The run
+  `tclsh tests/all.tcl -file tile_spice.test` printed (ns, input 50 % to
+  output track 50 %):
+
+  | path | ngspice | OpenSTA max | OpenSTA min |
+  |---|---|---|---|
+  | w0 to e0 through the LUT, rising | 1.3939 | 1.3547 | 1.3514 |
+  | w0 to e0 through the LUT, falling | 1.9746 | 1.9710 | 1.9649 |
+  | clk to e0 through the register, rising | 0.8492 | 0.8270 | 0.8269 |
+  | clk to e0 through the register, falling | 0.7902 | 0.8025 | 0.8019 |
+
+  The largest difference on any net is 3.1 %; edges swapped, min for max,
+  a factor of 2 and tgmux2_1's delays halved in a Liberty copy all fail it.
+  Only the spec's tile is simulated, not the other K and W.  The same tile
+  of the cells' R+C extractions (`rc`, which counts coupling capacitance
+  twice and has no stress parameters) ran 13-29 % slower than OpenSTA in one
+  run outside the test: the figures hold for the extraction the Liberty was
+  built from.
 
 ## Tables
 
