@@ -222,9 +222,21 @@ proc zu::tile_spice {t} {
         set f [open $path]; set text [read $f]; close $f
         append s "\n* ---- [file join cells $cell [file tail $path]]\n" [string trim $text] "\n"
     }
+    append s "\n" [zu::tile_subckt $t]
+    return $s
+}
+
+# The .subckt line's ports of the tile: its ports bit by bit in port
+# order, then the supplies.
+proc zu::tile_subckt_ports {t} {
     set ports {}
     foreach p [dict get $t ports] { lappend ports {*}[zu::tile_port_bits $p] }
-    append s "\n.subckt [dict get $t name] [join $ports] VGND VNB VPB VPWR\n"
+    return [concat $ports {VGND VNB VPB VPWR}]
+}
+
+# The tile's own subcircuit, .subckt to .ends.
+proc zu::tile_subckt {t} {
+    set s ".subckt [dict get $t name] [join [zu::tile_subckt_ports $t]]\n"
     set power {VGND VGND VNB VNB VPB VPB VPWR VPWR}
     foreach i [dict get $t insts] {
         lassign $i inst cell conns

@@ -139,19 +139,6 @@ proc zu::tilespice_cells {t {o {}}} {
     return $out
 }
 
-# The tile's subcircuit as zu::tile_spice writes it: {text ports}, ports
-# those of its .subckt line in order.
-proc zu::tilespice_subckt {t} {
-    set n [dict get $t name]
-    set ref [zu::tile_spice $t]
-    if {![regexp -line -indices "^\\.subckt $n .*\$" $ref a] || ![regexp -line -indices "^\\.ends $n\\s*\$" $ref b] || [lindex $b 0] < [lindex $a 0]} {
-        error "tilespice: zu::tile_spice wrote no subcircuit $n"
-    }
-    set text [string range $ref [lindex $a 0] [lindex $b 1]]
-    set ports [lrange [regexp -all -inline {\S+} [string range $ref {*}$a]] 2 end]
-    return [list $text $ports]
-}
-
 # The transistor-level netlist: every cell's prepared extracted netlist,
 # then the tile's subcircuit.  cells: zu::tilespice_cells.
 proc zu::tilespice_netlist {t cells} {
@@ -166,7 +153,7 @@ proc zu::tilespice_netlist {t cells} {
         regsub -all -line {^\.end\s*$} $text {} text
         append s "\n* ---- $cell: $path\n" [string trim $text] "\n"
     }
-    append s "\n" [lindex [zu::tilespice_subckt $t] 0] "\n"
+    append s "\n" [zu::tile_subckt $t] "\n"
     return $s
 }
 
@@ -430,7 +417,7 @@ proc zu::tilespice_deck {t netlist cfgs probes} {
     set sample [zu::bench::bench_value sample_ns]
     set tb [zu::tilespice_tile $t]
     set ports [zu::tile_sta_ports $t]
-    lassign [zu::tilespice_subckt $t] - subports
+    set subports [zu::tile_subckt_ports $t]
     set inputs {}
     foreach p [dict get $t ports] { if {[lindex $p 1] eq "input"} { lappend inputs {*}[zu::tile_port_bits $p] } }
     # the phases of every run, in time
