@@ -7,7 +7,10 @@
 #                              reports/block_cfgslice.txt and the README's run-mode figure
 #   make block                 the same block into build/ only (what the gates read)
 #   make tile                  the CLB tile (LUT=4 TRACKS=4, the spec's; others into build/tiles/):
-#                              its Verilog, description and README tables under tiles/clb/
+#                              its Verilog, description, README tables and picture under tiles/clb/,
+#                              its layout placed by Tcl and routed by OpenROAD on two track sets,
+#                              DRC and LVS of it and of two tiles abutted (GDS under build/ only),
+#                              the report reports/tile_clb.txt
 #   make test                  set-up, every view rebuilt into build/views, every gate
 SHELL   := /bin/bash
 CELL    ?= cfglat_1
@@ -19,7 +22,7 @@ ZU      := tclsh zu/cli.tcl
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc zuloom.tcl
 CELLS   := $(notdir $(wildcard cells/*))
 
-.PHONY: tile all setup leaf leaves check char views macro block test clean kit rebuild-lef rebuild-char test-char test-block
+.PHONY: tile test-tile all setup leaf leaves check char views macro block test clean kit rebuild-lef rebuild-char test-char test-block
 
 # The main job: every library view, then the routed block.
 all: setup views macro
@@ -34,7 +37,7 @@ kit:
 
 LUT    ?= 4
 TRACKS ?= 4
-tile: kit
+tile: leaves
 	$(ZU) tile clb -lut $(LUT) -tracks $(TRACKS)
 
 leaf: kit
@@ -95,19 +98,21 @@ block: leaves
 # The gates check what the build left; a build that fails leaves files
 # missing, and the gates that need them fail by name, so the run always ends
 # with its count.  The leaves and the LEF first (the only step that writes
-# build/cells); then characterization and the routed block side by side
-# (the block reads the committed views/ and the leaves, not build/views),
-# sharing the cores; then the gates.
+# build/cells); then characterization, the routed block and the tiles'
+# layouts side by side (the block and the tiles read the committed views/
+# and the leaves, not build/views), sharing the cores; then the gates.
 test: setup kit
 	rm -f build/views/.done
 	-$(MAKE) rebuild-lef
-	-$(MAKE) --no-print-directory -j2 --output-sync=target test-char test-block
+	-$(MAKE) --no-print-directory -j2 --output-sync=target test-char test-block test-tile
 	tclsh tests/all.tcl
 
 test-char:
 	-$(MAKE) rebuild-char
 test-block:
 	-$(ZU) block_build
+test-tile:
+	-$(ZU) tile_layout_builds
 
 clean:
 	rm -rf build

@@ -54,6 +54,7 @@ namespace eval zu::spec {
         runmode-100    {tests/block_runmode.test block-runmode-held}
         fault-lvs-wl   {tests/cell_lvs.test lvs-damage-wl-extracted-$lvs_cell}
         fault-lvs-ports {tests/cell_lvs.test lvs-damage-ports-schematic-$lvs_cell}
+        tile           {tests/tile_report.test tile-report-gates}
     }
 
     # The figures each cell is held to stand in its definition

@@ -183,7 +183,7 @@ foreach v {{4 4} {3 4} {4 2} {3 2} {4 3} {3 3}} {
             if {![regexp -line "^\\.subckt zuloom__$cell (.*)\$" $sp -> ports]} { lappend bad "no schematic of $cell"; continue }
             if {[llength $ports] != [llength $nets]} { lappend bad "$inst: [llength $nets] nets for [llength $ports] ports"; continue }
             foreach p $ports net $nets {
-                set want [expr {$p in {VGND VNB VPB VPWR} ? $p : [dict get $conns $p]}]
+                set want [expr {$p in {VGND VPWR} ? $p : $p eq "VNB" ? "VGND" : $p eq "VPB" ? "VPWR" : [dict get $conns $p]}]
                 if {$net ne $want} { lappend bad "$inst.$p: $net, the Verilog has $want" }
             }
         }
@@ -223,10 +223,10 @@ test tile-netlist-committed "tiles/clb: the committed Verilog, description and R
     set out
 } -result {}
 
-test tile-netlist-magic "zu::tile clb -lut 3 -tracks 2 in Magic writes what it writes in tclsh" -body {
+test tile-netlist-magic "zu::tile clb -lut 3 -tracks 2 -layout 0 in Magic writes the netlist it writes in tclsh" -body {
     set d [file join $tn_dir magic]
     file delete -force $d
-    zu::run_magic [file join $tn_dir magic_run] "zu::tile clb -lut 3 -tracks 2 -dir [list $d]"
+    zu::run_magic [file join $tn_dir magic_run] "zu::tile clb -lut 3 -tracks 2 -dir [list $d] -layout 0"
     set t [zu::tile_build clb -lut 3 -tracks 2]
     list [expr {[zu::so_slurp [file join $d zuloom_clb_l3_t2.v]] eq [zu::tile_verilog $t]}] \
          [expr {[zu::so_slurp [file join $d zuloom_clb_l3_t2.txt]] eq [zu::tile_description $t]}]

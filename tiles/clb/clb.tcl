@@ -176,3 +176,162 @@ proc zu::tilegen::clb_inputs {K i} {
     for {set l [expr {$K - 1}]} {$l >= 0} {incr l -1} { append s [expr {($i >> $l) & 1}] }
     return "in[expr {$K - 1}]..in0 = $s"
 }
+
+# ---------------------------------------------------------------- floorplan
+#
+# The tile's rows, bottom to top (zu::tile_place packs them; zu/fabric/
+# tileplace.tcl says how taps and fills join them):
+#   rows 0..R-1   the configuration grid, one row of bits a row: the row's
+#                 bit-line buffer bl_<r> at the west edge, two slots of the
+#                 LUT tree beside it, then the row's bit of every column c
+#                 at the same x in every row (so the word line wl_<c> runs
+#                 straight down and the bit line bl_out[r] straight across);
+#                 a site left free between columns for the bits' outputs
+#                 to leave the grid
+#   row R         the register ff at the west, then each column's clock gate
+#                 cg_<c> over its column
+#   row R+1       the reset chain at the west, then each column's reset
+#                 buffer rst_<c> over its column
+#   rows above    two rows a track index t: the twelve switch-box drivers of
+#                 index t and the two output drivers onto e<t> and s<t>,
+#                 spread evenly along the rows, so that the four nets of
+#                 index t (trk_n/e/s/w[t]) stay within their two rows; the
+#                 connection box of LUT input i (3 tgmux2_1, reading tracks
+#                 i and i+1 of the west and north channels) at the west end
+#                 of the rows of track i mod W.
+# The LUT tree (2^K - 1 tgmux2_1) and the bypass sit in the slots beside
+# the grid's first columns, which hold the LUT's 2^K bits; the first level
+# one a row next to the bits it reads.
+proc zu::tilegen::clb_floor {t} {
+    set R [dict get $t rows]; set C [dict get $t columns]
+    set K [dict get $t params lut]; set W [dict get $t params tracks]
+    set it {{n {at {}}} { return [list $n $at] }}
+    # the grid's bits by row and column
+    set bitat [dict create]
+    dict for {n rc} [dict get $t address] { dict set bitat [lindex $rc 1],[lindex $rc 0] bit_$n }
+    # LUT slots: beside the grid (slot 2) on every row, then slot 1
+    set lutm {}
+    foreach i [dict get $t insts] { if {[string match lut_0_* [lindex $i 0]]} { lappend lutm [lindex $i 0] } }
+    foreach i [dict get $t insts] { if {[regexp {^lut_[1-9]} [lindex $i 0]]} { lappend lutm [lindex $i 0] } }
+    lappend lutm bypass
+    set slot [dict create]
+    set order {}
+    for {set r 0} {$r < $R} {incr r} { lappend order [list $r 2] }
+    for {set r 1} {$r < $R} {incr r} { lappend order [list $r 1] }
+    lappend order {0 1}
+    if {[llength $lutm] > [llength $order]} { error "tile [dict get $t name]: [llength $lutm] LUT muxes for [llength $order] slots beside the grid" }
+    foreach m $lutm o [lrange $order 0 [expr {[llength $lutm] - 1}]] { dict set slot $o $m }
+    set rows {}
+    set w_bl 6; set w_mux 9; set w_bit 9; set gap 1
+    for {set r 0} {$r < $R} {incr r} {
+        set line [list [apply $it bl_$r 0]]
+        foreach s {1 2} {
+            if {[dict exists $slot [list $r $s]]} {
+                lappend line [apply $it [dict get $slot [list $r $s]] [expr {$w_bl + ($s - 1) * $w_mux}]]
+            }
+        }
+        for {set c 0} {$c < $C} {incr c} {
+            if {![dict exists $bitat $r,$c]} continue
+            # (+N as a string: expr would read "+1" as the number 1)
+            if {$r > 0} { set at [list of [dict get $bitat 0,$c]] } elseif {$c > 0} { set at +$gap } else { set at "" }
+            lappend line [apply $it [dict get $bitat $r,$c] $at]
+        }
+        lappend rows $line
+    }
+    set line [list [apply $it ff]]
+    for {set c 0} {$c < $C} {incr c} { lappend line [apply $it cg_$c [list of [dict get $bitat 0,$c]]] }
+    lappend rows $line
+    set line [list [apply $it rst_chain]]
+    for {set c 0} {$c < $C} {incr c} { lappend line [apply $it rst_$c [list of [dict get $bitat 0,$c]]] }
+    lappend rows $line
+    # two rows a track index: its drivers, and the connection boxes
+    set gridw [expr {$w_bl + 2 * $w_mux + ($w_bit + $gap) * $C}]
+    for {set k 0} {$k < $W} {incr k} {
+        set drv {}
+        foreach from {n e s w} {
+            foreach to {n e s w} { if {$from ne $to} { lappend drv sb_${from}_${to}_$k } }
+        }
+        lappend drv ob_e_$k ob_s_$k
+        set half [expr {([llength $drv] + 1) / 2}]
+        foreach part [list [lrange $drv 0 [expr {$half - 1}]] [lrange $drv $half end]] j {0 1} {
+            set cbs {}
+            for {set i 0} {$i < $K} {incr i} {
+                # input i's box on the first row of track i mod W, or the
+                # second when K > W puts a second box there
+                if {$i % $W == $k && ($i / $W) % 2 == $j} { lappend cbs cb_${i}_0_0 cb_${i}_0_1 cb_${i}_1_0 }
+            }
+            set line [lmap m $cbs {apply $it $m}]
+            set start [expr {[llength $cbs] * $w_mux}]
+            set step [expr {double($gridw - $start) / [llength $part]}]
+            set n 0
+            foreach d $part { lappend line [apply $it $d [expr {$start + int(round($n * $step))}]]; incr n }
+            lappend rows $line
+        }
+    }
+    if {[llength $rows] % 2} { lappend rows {} }
+    # taps: beside the LUT slots, after the last column, and between the
+    # middle columns of a wide grid (zu/fabric/tileplace.tcl says why)
+    set taps [list [list before [dict get $bitat 0,0]]]
+    if {$C > 6} { lappend taps [list before [dict get $bitat 0,[expr {($C + 1) / 2}]]] }
+    lappend taps [list after [dict get $bitat 0,[expr {$C - 1}]]]
+    return [dict create rows $rows taps $taps]
+}
+
+# The tile's ports on its edges, each exactly opposite its partner
+# (clb_partners): bit lines and the configuration reset on the west and
+# east edges at their rows; the west and east tracks of index t in the
+# first row of track t's drivers; the north and south tracks three met2 tracks apart
+# near the east edge; the column selects and both clocks as met4 stripes
+# from edge to edge (one net passes down the tile), a column's select over
+# its clock gate, the clocks near the gates and the register they feed.
+proc zu::tilegen::clb_pins {t p} {
+    set R [dict get $t rows]; set C [dict get $t columns]; set W [dict get $t params tracks]
+    set rh [dict get $p row_h]
+    set pins {}
+    for {set r 0} {$r < $R} {incr r} {
+        set y [zu::tile_met3_y [expr {$r * $rh + 1.02}]]
+        lappend pins [zu::tile_edge_pin $p "bl_in\[$r\]" w $y] [zu::tile_edge_pin $p "bl_out\[$r\]" e $y]
+    }
+    set y [zu::tile_met3_y [expr {($R + 1) * $rh + 1.02}]]
+    lappend pins [zu::tile_edge_pin $p cfg_rst_n_in w $y] [zu::tile_edge_pin $p cfg_rst_n_out e $y]
+    for {set k 0} {$k < $W} {incr k} {
+        # in the first of track k's two rows
+        set y [zu::tile_met3_y [expr {($R + 2 + 2 * $k) * $rh + 1.02}]]
+        lappend pins [zu::tile_edge_pin $p "trk_w\[$k\]" w $y] [zu::tile_edge_pin $p "trk_e\[$k\]" e $y]
+    }
+    for {set k 0} {$k < $W} {incr k} {
+        set x [zu::tile_met2_x [expr {[dict get $p width] - 3.0 - $k * 1.38}]]
+        lappend pins [zu::tile_edge_pin $p "trk_n\[$k\]" n $x] [zu::tile_edge_pin $p "trk_s\[$k\]" s $x]
+    }
+    set taken {}
+    set lef [zu::lef_macros [dict get $p lef]]
+    set wof [dict create]
+    foreach c {clkgate_1 dfrtp_1} { dict set wof $c [lindex [dict get $lef [zu::full_name $c] size] 0] }
+    for {set c 0} {$c < $C} {incr c} {
+        lassign [zu::tile_inst_xy $p cg_$c] x
+        set s [zu::tile_met4_x $p [expr {$x + [dict get $wof clkgate_1] / 2.0}] $taken]
+        lappend taken $s
+        lappend pins [zu::tile_stripe_pin $p "col\[$c\]" $s]
+    }
+    lassign [zu::tile_inst_xy $p cg_0] x
+    set s [zu::tile_met4_x $p [expr {$x - 1.0}] $taken]; lappend taken $s
+    lappend pins [zu::tile_stripe_pin $p cfg_clk $s]
+    lassign [zu::tile_inst_xy $p ff] x
+    foreach port {clk rst_n} f {0.3 0.7} {
+        set s [zu::tile_met4_x $p [expr {$x + $f * [dict get $wof dfrtp_1]}] $taken]; lappend taken $s
+        lappend pins [zu::tile_stripe_pin $p $port $s]
+    }
+    return $pins
+}
+
+# Ports that must lie exactly opposite each other: {port edge port edge}.
+proc zu::tilegen::clb_partners {t} {
+    set R [dict get $t rows]; set C [dict get $t columns]; set W [dict get $t params tracks]
+    set out {}
+    for {set r 0} {$r < $R} {incr r} { lappend out "bl_in\[$r\]" w "bl_out\[$r\]" e }
+    lappend out cfg_rst_n_in w cfg_rst_n_out e
+    for {set k 0} {$k < $W} {incr k} { lappend out "trk_w\[$k\]" w "trk_e\[$k\]" e "trk_n\[$k\]" n "trk_s\[$k\]" s }
+    for {set c 0} {$c < $C} {incr c} { lappend out "col\[$c\]" n "col\[$c\]" s }
+    foreach port {cfg_clk clk rst_n} { lappend out $port n $port s }
+    return $out
+}

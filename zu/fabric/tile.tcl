@@ -43,7 +43,8 @@ proc zu::tile_spec {kind key} {
 proc zu::tile_options {kind argv} {
     zu::tile_dir $kind
     set o [dict merge [zu::tile_spec $kind default] {}]
-    if {[llength $argv] % 2} { error "zu::tile $kind: options come in pairs (-lut K -tracks W ?-dir D?), got '$argv'" }
+    dict set o layout 1
+    if {[llength $argv] % 2} { error "zu::tile $kind: options come in pairs (-lut K -tracks W ?-dir D? ?-layout 0|1?), got '$argv'" }
     foreach {k v} $argv {
         switch -- $k {
             -lut - -tracks {
@@ -55,7 +56,11 @@ proc zu::tile_options {kind argv} {
                 dict set o $key [expr {$v}]
             }
             -dir { dict set o dir $v }
-            default { error "zu::tile $kind: unknown option '$k' (use -lut, -tracks, -dir)" }
+            -layout {
+                if {$v ni {0 1}} { error "zu::tile $kind: -layout must be 0 (the netlist only) or 1 (and its layout), got '$v'" }
+                dict set o layout $v
+            }
+            default { error "zu::tile $kind: unknown option '$k' (use -lut, -tracks, -dir, -layout)" }
         }
     }
     return $o
@@ -212,7 +217,9 @@ proc zu::tile_verilog {t} {
 
 # The reference netlist for LVS: the reference schematic of every cell the
 # tile uses, then the tile's subcircuit (ports bit by bit in port order,
-# then VGND VNB VPB VPWR), each instance's nets in its cell's .subckt order.
+# then VGND VPWR), each instance's nets in its cell's .subckt order.  The
+# tile has two supplies: its layout's tap cells tie every cell's wells to
+# the rails (VPB to VPWR, VNB to VGND), so its netlist does too.
 proc zu::tile_spice {t} {
     set s [join [lmap l [split [zu::tile_header $t "reference netlist for LVS"] \n] {set _ "* $l"}] \n]
     append s "\n"
@@ -231,13 +238,13 @@ proc zu::tile_spice {t} {
 proc zu::tile_subckt_ports {t} {
     set ports {}
     foreach p [dict get $t ports] { lappend ports {*}[zu::tile_port_bits $p] }
-    return [concat $ports {VGND VNB VPB VPWR}]
+    return [concat $ports {VGND VPWR}]
 }
 
 # The tile's own subcircuit, .subckt to .ends.
 proc zu::tile_subckt {t} {
     set s ".subckt [dict get $t name] [join [zu::tile_subckt_ports $t]]\n"
-    set power {VGND VGND VNB VNB VPB VPB VPWR VPWR}
+    set power {VGND VGND VNB VGND VPB VPWR VPWR VPWR}
     foreach i [dict get $t insts] {
         lassign $i inst cell conns
         set nets [lmap pin [zu::tile_cell_ports $cell] {
@@ -330,9 +337,22 @@ proc zu::tile {kind args} {
     set sp [file join [zu::build_dir tiles $n] $n.spice]
     zu::so_spit $sp [zu::tile_spice $t]
     lappend files $sp
-    if {[zu::tile_is_default $t] && ![dict exists $o dir]} {
-        lappend files [zu::tile_readme $t]
-    }
+    set spec [expr {[zu::tile_is_default $t] && ![dict exists $o dir]}]
+    if {$spec} { lappend files [zu::tile_readme $t] }
+    if {![dict get $o layout]} { return [join $files \n] }
+    # The layout (zu/fabric/tilereport.tcl): its report beside the netlist
+    # (the spec tile's into reports/), its picture for the README; the GDS
+    # stays under build/.  Every gate's verdict is in the report; a failed
+    # one is an error once everything is written.
+    set b [zu::tile_layout_build $t]
+    set rep [expr {$spec ? [file join $zu::root reports tile_$kind.txt] : [file join $dir $n.layout.txt]}]
+    file copy -force [dict get $b report] $rep
+    lappend files $rep
+    set run [dict get $b runs [dict get $zu::tile_track_use uses]]
+    set png [zu::tile_picture [dict get $run gds] $n [file join $dir $n.png]]
+    lappend files $png
+    set failed [zu::tile_layout_failed $b]
+    if {[llength $failed]} { error "tile $n: layout gates failed: [join $failed {; }] (see $rep)" }
     return [join $files \n]
 }
 

@@ -277,8 +277,9 @@ proc zu::tilespice_path_ends {t cfg} {
 # OpenSTA on each configuration (cfgs: tag -> configuration): zu::tile_sta's
 # files and script up to its checks, then the path from the start to the
 # end for each edge of the end, max and min.  o (optional): dir, libs (our
-# Liberty files).  Returns dict tag -> {log out paths}: paths from
-# zu::tilespice_sta_read.
+# Liberty files), spef (a SPEF of the routed tile, read after link_design:
+# zu/fabric/tilewires.tcl).  Returns dict tag -> {log out paths}: paths
+# from zu::tilespice_sta_read.
 proc zu::tilespice_sta {t cfgs {o {}}} {
     set n [dict get $t name]
     set dir [expr {[dict exists $o dir] ? [dict get $o dir] : [zu::build_dir tests tile_spice $n sta]}]
@@ -288,6 +289,7 @@ proc zu::tilespice_sta {t cfgs {o {}}} {
     set out [dict create]
     dict for {tag cfg} $cfgs {
         set f [dict create libs $libs]
+        if {[dict exists $o spef]} { dict set f spef [dict get $o spef] }
         dict set f verilog [zu::so_spit [file join $dir $n.v] [zu::tile_verilog $t]]
         dict set f sdc [zu::so_spit [file join $dir $n.sdc] [zu::tile_sta_sdc_text $t]]
         dict set f cfgsdc [zu::so_spit [file join $dir $n.$tag.cfg.sdc] [zu::tile_sta_cfg_text $t $cfg]]
@@ -481,7 +483,7 @@ proc zu::tilespice_deck {t netlist cfgs probes} {
     set d "* $n configured through its ports, then run (zu::tilespice_deck, zu/fabric/tilespice.tcl), corner $corner\n"
     append d [zu::spice::corner_lines $corner]
     append d ".include \"[file normalize $netlist]\"\n"
-    set rails {VPWR 1 VPB 1 VGND 0 VNB 0}
+    set rails {VPWR 1 VGND 0}
     dict for {r lv} $rails { append d "V$r [string tolower $r] 0 [expr {$lv * $vdd}]\n" }
     dict for {b pts} $srcs { append d "V[zu::tilespice_node $b] [zu::tilespice_node $b] 0 PWL([join $pts { }])\n" }
     set load [dict get $zu::spec::sdc output_load]
@@ -666,16 +668,26 @@ proc zu::tilespice_logic {results} {
 # ngspice in batch there (one thread, zu::spice::batch).  Returns dict deck
 # (zu::tilespice_deck's), out (ngspice's log), res (zu::tilespice_measures)
 # and results (zu::tilespice_results); any fault of zu::tilespice_logic is
-# an error.
+# an error.  o's vector_ns and window_ns, when given, stand for the
+# namespace's during this run: a slower tile (the routed one, with its
+# wires: zu/fabric/tilewires.tcl) needs longer phases and windows.
 proc zu::tilespice_sim {t netlist cfgs probes {o {}}} {
     set dir [expr {[dict exists $o dir] ? [dict get $o dir] : [zu::build_dir tests tile_spice [dict get $t name] sim]}]
     file mkdir $dir
-    set dk [zu::tilespice_deck $t $netlist $cfgs $probes]
-    zu::so_spit [file join $dir tile.sp] [dict get $dk deck]
-    set out [zu::spice::batch $dir tile.sp]
-    set res [zu::tilespice_measures $out [dict get $dk want]]
-    set results [zu::tilespice_results $t [dict get $dk meta] $res]
-    zu::tilespice_logic $results
+    set saved [dict create]
+    foreach k {vector_ns window_ns} {
+        if {[dict exists $o $k]} { dict set saved $k [set ::zu::tilespice::$k]; set ::zu::tilespice::$k [dict get $o $k] }
+    }
+    try {
+        set dk [zu::tilespice_deck $t $netlist $cfgs $probes]
+        zu::so_spit [file join $dir tile.sp] [dict get $dk deck]
+        set out [zu::spice::batch $dir tile.sp]
+        set res [zu::tilespice_measures $out [dict get $dk want]]
+        set results [zu::tilespice_results $t [dict get $dk meta] $res]
+        zu::tilespice_logic $results
+    } finally {
+        dict for {k v} $saved { set ::zu::tilespice::$k $v }
+    }
     return [dict create deck $dk out $out res $res results $results]
 }
 

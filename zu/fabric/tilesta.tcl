@@ -1,9 +1,11 @@
 # zu/fabric/tilesta.tcl -- the OpenSTA view of a configured tile:
-#   zu::tile_sta t cfg ?o?   (o: dir, tag, libs, sdc, cfgsdc)
+#   zu::tile_sta t cfg ?o?   (o: dir, tag, libs, sdc, cfgsdc, corner, spef)
 # writes the tile's Verilog (zu::tile_verilog), its SDC (from spec.tcl
 # only) and the configuration's SDC into build/tests/tile_sta/<name>/ (or
 # o's dir), runs `sta -no_init -no_splash -exit` on them with the kit's
-# Liberty and ours at the tile's corner (spec.tcl tile corner), and returns
+# Liberty and ours at the tile's corner (spec.tcl tile corner, or o's
+# corner), with the wires' parasitics of o's SPEF when given (the routed
+# tile's: zu/fabric/tilewires.tcl), and returns
 # the log; zu::tile_sta_parse reads it as numbers and zu::tile_sta_faults
 # is the verdict: a list of faults, empty when met (tests/tile_sta.test).
 #
@@ -485,37 +487,48 @@ proc zu::tile_sta_paths {t cfg} {
 
 # ---------------------------------------------------------------- the OpenSTA run
 
-# Our Liberty at the tile's corner: views/ (where = views) or the rebuilt
-# build/views (where = build/views).
-proc zu::tile_sta_libs {{where views}} {
-    set corner [zu::tile_sta_spec corner]
+# Our Liberty at the tile's corner (or at corner): views/ (where = views)
+# or the rebuilt build/views (where = build/views).
+proc zu::tile_sta_libs {{where views} {corner {}}} {
+    if {$corner eq ""} { set corner [zu::tile_sta_spec corner] }
     return [list [file join $zu::root $where [zu::spec::corner $corner lib]]]
 }
 
-# The OpenSTA script.  f: dict verilog sdc cfgsdc libs; paths: from
+# The OpenSTA script.  f: dict verilog sdc cfgsdc libs ?corner? ?spef?
+# (corner: the kit's Liberty's, default spec.tcl tile corner; spef: read
+# after link_design when given); paths: from
 # zu::tile_sta_paths; disabled: the drivers the configuration disabled;
 # undriven: the outputs it leaves undriven (zu::tile_sta_config).
 # The first part of every OpenSTA run on a configured tile (the verdict's
 # and tests/tile_spice.test's): the libraries, the design, both SDCs, and
 # the disabled drivers cut from their tracks.
 proc zu::tile_sta_setup_text {t f disabled undriven} {
-    set corner [zu::tile_sta_spec corner]
+    set corner [expr {[dict exists $f corner] ? [dict get $f corner] : [zu::tile_sta_spec corner]}]
     set s "# timing of the configured tile [dict get $t name] at corner $corner\n"
     append s "read_liberty [list [zu::block_kit_lib $corner]]\n"
     foreach l [dict get $f libs] { append s "read_liberty [list $l]\n" }
     append s "read_verilog [list [dict get $f verilog]]\n"
     append s "link_design [dict get $t name]\n"
+    # the routed tile's wires (zu::tile_layout_spef); its nets are the
+    # Verilog's, which the router read
+    if {[dict exists $f spef]} { append s "read_spef [list [dict get $f spef]]\n" }
     append s "read_sdc [list [dict get $f sdc]]\n"
     append s "read_sdc [list [dict get $f cfgsdc]]\n"
     append s "set_propagated_clock \[all_clocks\]\n"
     append s "set zu_disabled [list $disabled]\n"
     append s "set zu_undriven [list $undriven]\n"
+    append s "set zu_spef [dict exists $f spef]\n"
     append s {
 # The drivers the configuration turned off, cut from their tracks: OpenSTA
 # levelizes (finds loops, and cuts one edge of each, which can break a real
 # path) without reading set_disable_timing or constants, so the switch box's
 # drivers would close loops track -> track -> track.  Each cut output pin's
-# capacitance stays on its net as load (set_load on the net).
+# capacitance stays on its net as load (set_load on the net).  With a SPEF
+# read, a net's set_load would stand in place of the net's parasitics
+# (OpenSTA's delay calculation takes a net's load before its parasitics:
+# the 4/4 tile's trk_e[0] had 11.3 fF of cut pins and none of its 14.4 fF
+# of wire), so the cut pins' capacitance goes on the net's port as pin
+# load, beside the SDC's; a cut net without a port is then an error.
 set zu_cut {}
 foreach zu_i $zu_disabled {
     set zu_x [get_cells $zu_i]
@@ -530,8 +543,17 @@ foreach zu_i $zu_disabled {
         disconnect_pin $zu_net $zu_p
     }
 }
-dict for {zu_net zu_c} $zu_cut { set_load $zu_c [get_nets $zu_net] }
+dict for {zu_net zu_c} $zu_cut {
+    if {!$zu_spef} { set_load $zu_c [get_nets $zu_net]; continue }
+    set zu_port [get_ports -quiet $zu_net]
+    if {[llength $zu_port] != 1} { error "ZU-CUT: net $zu_net has no port to carry its cut pins' load beside the SPEF" }
+    foreach zu_m {min max} {
+        set_load -pin_load -$zu_m [expr {[sta::capacitance_sta_ui [sta::port_ext_pin_cap $zu_port $zu_m]] + $zu_c}] $zu_port
+    }
 }
+}
+    # which drivers the SPEF left without parasitics (zu::tile_layout_annotation)
+    if {[dict exists $f spef]} { append s "puts \"ZU-BEGIN annotation\"\nreport_parasitic_annotation -report_unannotated\nputs \"ZU-END annotation\"\n" }
     return $s
 }
 
@@ -650,7 +672,9 @@ proc zu::tile_sta_tool {script log} {
 # The whole run on tile t in configuration cfg.  o (all optional): dir
 # (default build/tests/tile_sta/<name>), tag (the log's name, default
 # "run"), libs (our Liberty files), sdc (an SDC file to read instead of
-# the one written from spec.tcl), cfgsdc (likewise for the configuration).
+# the one written from spec.tcl), cfgsdc (likewise for the configuration),
+# corner (the kit's Liberty's and, without libs, ours; default spec.tcl
+# tile corner), spef (a SPEF of the routed tile to read).
 # Returns dict log, out (the log's text), files (what it read), paths
 # (zu::tile_sta_paths), config (zu::tile_sta_config).
 proc zu::tile_sta {t cfg {o {}}} {
@@ -658,8 +682,14 @@ proc zu::tile_sta {t cfg {o {}}} {
     set dir [expr {[dict exists $o dir] ? [dict get $o dir] : [zu::build_dir tests tile_sta $n]}]
     file mkdir $dir
     set tag [expr {[dict exists $o tag] ? [dict get $o tag] : "run"}]
-    set f [dict create libs [expr {[dict exists $o libs] ? [dict get $o libs] : [zu::tile_sta_libs]}]]
+    set corner [expr {[dict exists $o corner] ? [dict get $o corner] : ""}]
+    set f [dict create libs [expr {[dict exists $o libs] ? [dict get $o libs] : [zu::tile_sta_libs views $corner]}]]
     foreach l [dict get $f libs] { if {![file exists $l]} { error "no Liberty $l (make views)" } }
+    if {$corner ne ""} { dict set f corner $corner }
+    if {[dict exists $o spef]} {
+        if {![file exists [dict get $o spef]]} { error "no SPEF [dict get $o spef]" }
+        dict set f spef [dict get $o spef]
+    }
     dict set f verilog [zu::so_spit [file join $dir $n.v] [zu::tile_verilog $t]]
     dict set f sdc [expr {[dict exists $o sdc] ? [dict get $o sdc] : [zu::so_spit [file join $dir $n.sdc] [zu::tile_sta_sdc_text $t]]}]
     dict set f cfgsdc [expr {[dict exists $o cfgsdc] ? [dict get $o cfgsdc] : [zu::so_spit [file join $dir $n.$tag.cfg.sdc] [zu::tile_sta_cfg_text $t $cfg]]}]

@@ -42,7 +42,8 @@ what is missing):
     make macro                   # the routed block of the five cells (a configuration slice):
                                  # reports/block_cfgslice.txt and the run-mode figure above
 
-    % zu::tile clb -lut 4 -tracks 4   ;# the CLB tile as a netlist: tiles/clb/ (Verilog, description, tables)
+    % zu::tile clb -lut 4 -tracks 4   ;# the CLB tile: its netlist (tiles/clb/), its layout placed by Tcl and
+                                      ;# routed by OpenROAD (GDS under build/tiles/), reports/tile_clb.txt
     make tile                    # the same (LUT=3 TRACKS=2 for another variant, into build/tiles/)
     tclsh zu/cli.tcl bitstream clb tests/cases/tile_and4.cfg   # a configuration's load sequence
 
@@ -473,24 +474,47 @@ Liberty itself.
 
 ## The CLB tile
 
-`zu::tile clb -lut 4 -tracks 4` builds the fabric's logic tile as a netlist
-of the six cells: a LUT4 (16 cfglat_1, a tree of 15 tgmux2_1), a dfrtp_1
-with a bypass tgmux2_1, a 4:1 connection box for each LUT input, a tbuf_2
-from the output onto each east and south track, and a disjoint switch box
-of 48 tbuf_2 with 4 tracks a side; 81 configuration bits in 9 columns,
-each column's word line the GCLK of its own clkgate_1.  Its architecture,
-ports and every bit's address and meaning: [tiles/clb/README.md](tiles/clb/README.md).
-Configured through its ports in iverilog it computes every tested truth
-table, registers, bypasses and routes (`tests/tile_function.test`);
-OpenSTA times it configured (`tests/tile_sta.test`).  The sum of its cell
-areas is 2134.55 um2 against 2892.77 um2 for the same tile of kit cells
-(`make tile`, `tiles/clb/zuloom_clb_l4_t4.txt`; before placement).  Its
-layout is not built yet (`reports/unmet.txt`).
+`zu::tile clb -lut 4 -tracks 4` builds the fabric's logic tile from the
+six cells: a LUT4 (16 cfglat_1, a tree of 15 tgmux2_1), a dfrtp_1 with a
+bypass tgmux2_1, a 4:1 connection box for each LUT input, a tbuf_2 from
+the output onto each east and south track, and a disjoint switch box of
+48 tbuf_2 with 4 tracks a side; 81 configuration bits in 9 columns, each
+column's word line the GCLK of its own clkgate_1.  Its architecture,
+ports, every bit's address and meaning, and its layout:
+[tiles/clb/README.md](tiles/clb/README.md).  Configured through its ports
+in iverilog it computes every tested truth table, registers, bypasses and
+routes (`tests/tile_function.test`); OpenSTA times it configured
+(`tests/tile_sta.test`).
+
+Its layout is placed by Tcl on the kit's rows and sites (a grid of
+configuration bits whose word and bit lines run straight, the LUT tree
+beside its bits, the drivers grouped by track index; kit taps and fills),
+routed by OpenROAD on met1 to met4, and built by Magic.  In the run that
+wrote [reports/tile_clb.txt](reports/tile_clb.txt) (`make tile`): 57.96 x
+54.40 um, 38.93 um2 a configuration bit, zero DRC errors from Magic
+`drc(full)` and from the kit's KLayout deck on the tile, on two tiles side
+by side and on two stacked, and an LVS match of each against its
+reference netlist, ports in order.  OpenSTA with the wires OpenRCX
+extracted from it times the track-to-track path through the LUT at
+2.3491 ns at tt and 5.2054 ns at ss; ngspice on Magic's extraction of the
+same layout runs that path up to 10.75 % slower, past the 5 % the tile's
+timing is held to (`reports/unmet.txt`, `tile layout_spice_rel`).  The sum of its cell areas is 2134.55
+um2 against 2892.77 um2 for the same tile of kit cells (before placement;
+the kit tile is not placed and routed yet: `reports/unmet.txt`,
+`tile-vs-kit`).  What it takes, on this machine with NUM_CORES=2:
+`time make tile` 5 min 28 s (the leaves remade first; the detailed routes
+37 s on the kit's tracks and 159 s on the 1:1 set); `make test`'s build of
+the tiles' layouts (`time tclsh zu/cli.tcl tile_layout_builds`: the spec's
+tile on both sets with its timing, -lut 3 -tracks 2 on the kit's) 6 min
+37 s; their gates (`time tclsh tests/all.tcl -file <file>`)
+`tile_layout.test` 65 s, `tile_layout_sta.test` 90 s, `tile_report.test`
+under a second.
 
 ## Gates
 
 `make test` rebuilds every view into `build/views` and, beside it on the
-same cores, the block into `build/block`, then runs `tests/all.tcl`
+same cores, the block into `build/block` and the tiles' layouts into
+`build/tiles` (`zu::tile_layout_builds`), then runs `tests/all.tcl`
 (tcltest; each test file in a tclsh of its own, `NUM_CORES` at a time, the
 counts added up): rebuild (LEF and Verilog equal, Liberty within 1 % or
 0.5 ps), Magic `drc(full)` and the kit's `sky130A_mr.drc` on the cell
@@ -512,7 +536,10 @@ spec comparison, the specification item by item against the unmet list
 (`tests/spec_items.test`), the CLB tile as a netlist (its circuit read
 back, its configurations, a configured tile in iverilog and in OpenSTA,
 three planted netlist faults, the configured tile in ngspice against
-OpenSTA's paths: `tests/tile_*.test`, tiles/clb/README.md),
+OpenSTA's paths), the tile's layout (DRC and LVS of the tile, of two side
+by side and two stacked, the placement check, four damaged copies, timing
+with its extracted parasitics, its report: `tests/tile_*.test`,
+tiles/clb/README.md, Layout),
 and `nokit` and bad-input errors.
 
 LVS (`zu/signoff/lvs.tcl`, `tests/cell_lvs.test`) passes a cell only on

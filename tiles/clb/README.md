@@ -5,8 +5,9 @@ builds the fabric's logic tile from zuloom cells: a K-input LUT, an output
 register with a bypass, connection boxes, output drivers and a disjoint
 switch box with W tracks a side, configured through latches written column
 by column.  K is 3 to 4 and W 2 to 4 (`spec.tcl`, `tile clb`); the spec's
-tile is K = 4, W = 4.  This issue's tile is a netlist; its layout is not
-built yet (`reports/unmet.txt`, row `spec tile built`).
+tile is K = 4, W = 4.  It is built as a netlist and as a layout: placed
+by Tcl, routed by OpenROAD, clean in DRC and LVS alone and with a copy of
+itself abutted on either side ([Layout](#layout)).
 
 | what | where |
 |---|---|
@@ -17,8 +18,13 @@ built yet (`reports/unmet.txt`, row `spec tile built`).
 | timing of a configured tile (OpenSTA) | `zu/fabric/tilesta.tcl` |
 | the spec's tile: structural Verilog, description | [zuloom_clb_l4_t4.v](zuloom_clb_l4_t4.v), [zuloom_clb_l4_t4.txt](zuloom_clb_l4_t4.txt) |
 | its reference netlist for LVS (the cells' schematics joined by the Verilog) | `build/tiles/zuloom_clb_l4_t4/zuloom_clb_l4_t4.spice` (written, not committed) |
-| gates | `tests/tile_netlist.test`, `tile_bitstream.test`, `tile_function.test`, `tile_sta.test`, `tile_spice.test` |
+| gates | `tests/tile_netlist.test`, `tile_bitstream.test`, `tile_function.test`, `tile_sta.test`, `tile_spice.test`, `tile_layout.test`, `tile_layout_sta.test`, `tile_report.test` |
 | the configured tile at transistor level beside OpenSTA (ngspice) | `zu/fabric/tilespice.tcl` |
+| the floorplan: rows, ports, which ports face each other | [clb.tcl](clb.tcl) (`zu::tilegen::clb_floor`, `clb_pins`, `clb_partners`) |
+| placement by Tcl: packing, taps, fills, straps, the placement check | `zu/fabric/tileplace.tcl` (`zu::tile_place`, `zu::tile_place_faults`) |
+| routing by OpenROAD, the track sets | `zu/fabric/tileroute.tcl` (`zu::tile_route`) |
+| the layout in Magic, DRC and LVS of the tile and of abutted pairs | `zu/fabric/tilelayout.tcl` (`zu::tile_layout_run`) |
+| the layout's report and picture | `zu/fabric/tilereport.tcl`; [reports/tile_clb.txt](../../reports/tile_clb.txt), [zuloom_clb_l4_t4.png](zuloom_clb_l4_t4.png) |
 
 Other K and W go to `build/tiles/zuloom_clb_l<K>_t<W>/`.
 
@@ -155,6 +161,107 @@ Other K and W go to `build/tiles/zuloom_clb_l<K>_t<W>/`.
   twice and has no stress parameters) ran 13-29 % slower than OpenSTA in one
   run outside the test: the figures hold for the extraction the Liberty was
   built from.
+
+## Layout
+
+![the spec's tile, routed](zuloom_clb_l4_t4.png)
+
+The spec's tile as `make tile` drew it (KLayout, the kit's layer colours;
+bit lines enter on the left, the tracks' east and west ports are the four
+labels above the reset row): 57.96 x 54.40 um, 126 sites by 20 rows,
+3153.02 um2, 38.93 um2 a configuration bit, 67.7 % of it our cells
+(`reports/tile_clb.txt`, written by `make tile`).
+
+- **Floorplan** (`zu::tilegen::clb_floor`).  The bottom nine rows are the
+  configuration grid: a row of bits a row, each row's bit-line buffer at
+  the west edge, every column's bit at the same x in every row, so that a
+  column's word line runs straight down and a row's bit line straight
+  across; one free site between columns lets the bits' outputs leave the
+  grid.  The LUT tree and the bypass fill two slots beside the grid's
+  first two columns, which hold the LUT's 16 bits.  Above the grid: the
+  register and the clock gates (each over its column), then the reset
+  chain and the columns' reset buffers.  Above those, two rows a track
+  index: the twelve switch-box drivers of index t and the two output
+  drivers onto e<t> and s<t>, spread along the rows, with the connection
+  box of LUT input t at the west end (it reads tracks t and t+1 of the
+  west and north channels).  Grouping the drivers by track index keeps the
+  four nets of an index in their two rows; an earlier floorplan that
+  packed the drivers left to right into the rows above the grid took 4
+  minutes of detailed route on 4 cores (a run outside the tests), where
+  this one takes 37 s on 2.
+- **Taps and fills** (`zu/fabric/tileplace.tcl`, its header says why).
+  The kit's `sky130_fd_sc_hd__tapvpwrvgnd_1` sits in three fixed slots a
+  row: beside the LUT slots, in the middle of the grid and after its last
+  column (at 11.04, 34.50 and 52.90 um), the inner rows taking every other slot
+  (a checkerboard: the two rows sharing a well band tap every slot), the
+  bottom and top rows every slot.  Slots more than 15 um apart make every
+  tap needed: `tests/tile_layout.test` takes one away and Magic's latch-up
+  rules (LU.2, LU.3) find it.  The kit's fill cells close every gap, so
+  each row's met1 rails run from edge to edge.
+- **Ports** (`zu::tilegen::clb_pins`).  Each port lies exactly opposite
+  its partner (`clb_partners`): bit lines and the configuration reset on
+  the west and east edges at their rows (met3); the west and east tracks
+  of index t in the first row of track t's drivers (met3); the north and
+  south tracks near the east edge, three met2 tracks apart; the column
+  selects and the three clocks and resets that pass down the tile as met4
+  stripes from the bottom edge to the top (one net each), a column's
+  select over its clock gate.  The placement check reads the ports back
+  from the routed DEF and fails a port off its partner.
+- **Power.**  The rows' met1 rails (OpenROAD's pdngen, followpins) reach
+  both side edges; a VPWR and a VGND strap of 1.6 um on met4 in each half
+  of the tile, at the same x in every tile, reach the top and bottom
+  edges; both are pins on met4.  The tile's reference netlist has the two
+  supplies only: its taps tie every well to its rail.
+- **Routing** (`zu/fabric/tileroute.tcl`).  OpenROAD reads the placement
+  as it is (every cell FIRM), routes globally and in detail on met1 to
+  met4 with seed 42; met5 stays free for the block that will use the tile.
+  Magic builds the .mag and GDS (under `build/tiles/`, never committed)
+  from the routed DEF and the cells' layouts: ours from `build/cells/`,
+  the kit's read from `$PDK_ROOT`.
+- **Track sets** (SPEC.md `track-ratio`).  The tile is routed on the kit's
+  tracks (met1 0.34, met2 0.46 um: 1.353) and once more on a 1:1 set (met2
+  at 0.34 um, offset 0.17).  In the run that wrote `reports/tile_clb.txt`
+  the kit's set took 6411 um of wire and 1507 vias in 37 s of detailed
+  route; the 1:1 set 6505 um and 1536 vias in 159 s (2 cores), and it left
+  15 met3.6 (met3 area) errors in Magic and 3 m3.6 in KLayout, which the
+  router does not check.  The tile keeps the kit's set, the one the block
+  that places it routes on; the `track-ratio` row of `reports/unmet.txt`
+  stays, with both results.
+
+What the layout gates run (`tests/tile_layout.test`, on what `make test`
+built into `build/tiles/`: the spec's tile on both track sets and the
+-lut 3 -tracks 2 tile on the kit's):
+
+- Magic `drc(full)` on the flattened tile and the kit's KLayout deck
+  (feol, beol, offgrid): zero errors on the tile, on two tiles side by side
+  and on two stacked.
+- netgen LVS of Magic's extraction of the tile against the reference
+  netlist `zu::tile` writes from the tile's Verilog, ports in order; of
+  each pair against two tile netlists joined at their shared edge ports
+  (`zu::tile_pair`: the pair's ports are labels on the first tile's pins,
+  so a port that misses its partner leaves two nets where the reference
+  has one).
+- the placement check on the routed DEF (rows, sites, overlaps, rows
+  filled edge to edge, ports opposite their partners).
+- damaged copies, each caught by the gate named: one route segment of a
+  LUT select net cut (LVS), one edge port moved one track along its edge
+  (the pair's LVS), two cells overlapping by one site (the placement
+  check), one tap taken from a row (LU.2/LU.3 in Magic's DRC).
+- `tests/tile_layout_sta.test` (`zu/fabric/tilewires.tcl`): OpenRCX's
+  SPEF of the routed tile at each corner's deck (total C in the decks'
+  order), OpenSTA's track-to-track path through the LUT with it at tt and
+  ss (ss slower), and, as the independent check, ngspice on Magic's
+  capacitance extraction of the routed tile against that OpenSTA path at
+  every net, within `tile_spice_rel` (5 %).  It misses: ngspice is 5 to
+  10.75 % slower (`reports/unmet.txt`, row `tile layout_spice_rel`, with
+  what was measured of the cause: Magic sees more capacitance on the path's
+  nets than OpenRCX, part of it the routing over the cells' insides, which
+  OpenRCX does not see through the LEF abstracts).  The path in
+  `reports/tile_clb.txt`: trk_w[0] to trk_e[0] through a connection box,
+  the LUT tree, the bypass and ob_e_0, 2.3491 ns at tt and 5.2054 ns at ss
+  (OpenSTA with OpenRCX's wires, the late derate in it).
+- `tests/tile_report.test`: `reports/tile_clb.txt` against the one `make
+  test` rebuilt, the measured times aside.
 
 ## Tables
 
