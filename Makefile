@@ -11,6 +11,8 @@
 #                              its layout placed by Tcl and routed by OpenROAD on two track sets,
 #                              DRC and LVS of it and of two tiles abutted (GDS under build/ only),
 #                              the report reports/tile_clb.txt
+#   make bench-char CORNER=tt REF=HEAD   characterization's cost: the corner on one core by this
+#                              tree's characterizer and REF's side by side: reports/bench_char_<corner>.txt
 #   make test                  set-up, every view rebuilt into build/views, every gate
 SHELL   := /bin/bash
 CELL    ?= cfglat_1
@@ -22,7 +24,7 @@ ZU      := tclsh zu/cli.tcl
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc zuloom.tcl
 CELLS   := $(notdir $(wildcard cells/*))
 
-.PHONY: tile test-tile all setup leaf leaves check char views macro block test clean kit rebuild-lef rebuild-char test-char test-block
+.PHONY: tile test-tile bench-char all setup leaf leaves check char views macro block test clean kit rebuild-lef rebuild-char test-char test-block
 
 # The main job: every library view, then the routed block.
 all: setup views macro
@@ -91,6 +93,11 @@ rebuild-char:
 
 macro: leaves
 	$(ZU) macro
+
+REF ?= HEAD
+bench-char: leaves
+	$(ZU) char_bench $(CORNER) $(REF)
+	@cat reports/bench_char_$(CORNER).txt
 
 block: leaves
 	$(ZU) block_build

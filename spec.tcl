@@ -211,7 +211,11 @@ namespace eval zu::spec {
 # load apart; Q must end within settled_frac of the rail or the run stops.
 # Constraints: bisect_steps bisection steps from a bracket bracket_margin
 # beyond the edges' ramps (hold/removal's capturing end hold_fail_extra
-# further); violation = the kit's delay
+# further); the steps whose outcome a window of hint_window either side of
+# the answer expected from the table's earlier points already decides are
+# not run (zu::char::bisect: where pass and fail are monotone, the same
+# answer in fewer transients);
+# violation = the kit's delay
 # degradation (its violation_delay_degrade_pct) or, where Q must keep its
 # value (hold, removal), Q moving by more than glitch_frac of the supply.
 # The constraint load is the grid's load at constraint_load_index.  Leakage:
@@ -226,7 +230,7 @@ namespace eval zu::spec {
     variable char {
         reltol 1e-4  chgtol 1e-18  tstep 5e-12  tmax 50e-12
         settle_base {tt 0.5e-9 ss 1.5e-9 ff 0.4e-9}  settle_s_per_f 6e4  settled_frac 0.02
-        bisect_steps 14  bracket_margin 0.1e-9  hold_fail_extra 1.0e-9  td_margin 10e-12
+        bisect_steps 14  hint_window 10e-12  bracket_margin 0.1e-9  hold_fail_extra 1.0e-9  td_margin 10e-12
         glitch_frac 0.1  constraint_load_index 0
         leak_hold 1e-3  leak_avg 1e-4  leak_tmax 1e-5  leak_gmin 1e-15  leak_abstol 1e-15
         report_point {slew_index 2 load_index 2}  pin_cap_slew_index 2

@@ -80,7 +80,7 @@ proc zu::char::clockgate::characterize {S group kitlib vdd} {
         foreach sclk $cslews {
             set row {}
             foreach sg $cslews {
-                lappend row [zu::char::clockgate::constraint $S $group $kind $v $sclk $sg $slew0 $cload $vdd $degrade]
+                lappend row [zu::char::clockgate::constraint $S $group $kind $v $sclk $sg $slew0 $cload $vdd $degrade [zu::char::grid_hint $tbl $row]]
             }
             lappend tbl $row
         }
@@ -169,7 +169,7 @@ proc zu::char::clockgate::test {S group kind v slew_clk slew_g slew0 cload vdd r
     return $ok
 }
 
-proc zu::char::clockgate::constraint {S group kind v slew_clk slew_g slew0 cload vdd degrade} {
+proc zu::char::clockgate::constraint {S group kind v slew_clk slew_g slew0 cload vdd degrade {hint {}}} {
     set duts [dict get $group duts]
     set n [llength $duts]
     set rc [zu::char::ramp $slew_clk]; set rg [zu::char::ramp $slew_g]
@@ -193,7 +193,7 @@ proc zu::char::clockgate::constraint {S group kind v slew_clk slew_g slew0 cload
     # GATE edge has had the latch, the NAND and a settled output behind it.
     set pass_at $far
     set fail_at [expr {-($rc + $rg) - [zu::char::opt hold_fail_extra] - [zu::char::opt bracket_margin]}]
-    return [zu::char::bisect $duts $test $pass_at $fail_at $what]
+    return [zu::char::bisect $duts $test $pass_at $fail_at $what $hint]
 }
 
 # ---- minimum low pulse of CLK ----------------------------------------------------

@@ -20,6 +20,11 @@
 # seconds and farads; the Liberty writer converts to the kit's units.
 namespace eval zu::char {
     variable nsim 0
+    # What a job's transients cost, by phase (zu::char::phase): phase ->
+    # {transients n seconds s}, the seconds those of ngspice's answers; and
+    # the model loads (each deck's load, models included): {loads n seconds s}.
+    variable cost {}
+    variable model_loads {loads 0 seconds 0.0}
     # The corner being characterized (set by the job: zu::char::group_job,
     # zu::char::scale_job).
     variable corner tt
@@ -179,9 +184,13 @@ proc zu::char::open_groups {dir corner groups} {
         lappend all $g
         if {[dict exists $g extra]} { lappend all {*}[dict get $g extra] }
     }
+    variable model_loads
     foreach g $all {
         set deck [zu::char::deck [file join $dir group_[dict get $g name].cir] $corner $g]
+        set t0 [clock microseconds]
         if {$S eq ""} { set S [zu::spice::open_session $dir $deck] } else { zu::spice::load $S $deck }
+        dict incr model_loads loads
+        dict set model_loads seconds [expr {[dict get $model_loads seconds] + ([clock microseconds] - $t0) / 1e6}]
     }
     set out [zu::spice::send $S setcirc]
     foreach g $all {
@@ -260,7 +269,9 @@ proc zu::char::transient {S group stims loads tstop meas {tmax {}}} {
     lappend cmds "destroy all"
     variable nsim
     incr nsim
+    set t0 [clock microseconds]
     set got [zu::spice::measures [zu::spice::send $S {*}$cmds]]
+    zu::char::charge [zu::char::phase] [expr {([clock microseconds] - $t0) / 1e6}]
     set out {}
     set k 0
     foreach ms $meas {
@@ -271,6 +282,62 @@ proc zu::char::transient {S group stims loads tstop meas {tmax {}}} {
         }
         lappend out $r
         incr k
+    }
+    return $out
+}
+
+# The phase a transient belongs to, from the procs that asked for it: the
+# delay and energy grid (grid_runs), a constraint's bisection or its
+# reference (bisect, constraint), a pulse width (min_pulse), leakage, a
+# calibration's model ratios (scale::run); anything else is "other".
+proc zu::char::phase {} {
+    for {set l [expr {[info level] - 1}]} {$l >= 1} {incr l -1} {
+        switch -glob -- [lindex [info level $l] 0] {
+            *::min_pulse { return "pulse widths" }
+            *::bisect { return constraints }
+            *::constraint { return "constraint references" }
+            *::grid_runs { return "delay grid" }
+            *::leakage { return leakage }
+            *::scale::run { return "model ratios" }
+        }
+    }
+    return other
+}
+
+# Add one transient of s seconds to phase's cost.
+proc zu::char::charge {phase s} {
+    variable cost
+    set n 0; set t 0.0
+    if {[dict exists $cost $phase]} { lassign [dict values [dict get $cost $phase]] n t }
+    dict set cost $phase [dict create transients [incr n] seconds [expr {$t + $s}]]
+}
+
+# Two jobs' costs added (dicts with cost and model_loads, as the jobs return).
+proc zu::char::cost_add {a b} {
+    foreach k {loads seconds} {
+        dict set a model_loads $k [expr {[dict get $a model_loads $k] + ([dict exists $b model_loads $k] ? [dict get $b model_loads $k] : 0)}]
+    }
+    if {[dict exists $b cost]} {
+        dict for {ph c} [dict get $b cost] {
+            foreach k {transients seconds} {
+                set x [expr {[dict exists $a cost $ph $k] ? [dict get $a cost $ph $k] : 0}]
+                dict set a cost $ph $k [expr {$x + [dict get $c $k]}]
+            }
+        }
+    }
+    return $a
+}
+
+# The cost lines of a job's result (its `cost` and `model_loads`), indented.
+proc zu::char::cost_lines {job indent} {
+    set out {}
+    if {[dict exists $job model_loads]} {
+        lappend out [format "%smodel loads: %d, %.1f s" $indent [dict get $job model_loads loads] [dict get $job model_loads seconds]]
+    }
+    if {[dict exists $job cost]} {
+        dict for {ph c} [dict get $job cost] {
+            lappend out [format "%s%-22s %5d transients, %6.1f s of ngspice" $indent $ph: [dict get $c transients] [dict get $c seconds]]
+        }
     }
     return $out
 }
@@ -438,20 +505,107 @@ proc zu::char::grid_runs {S group sequence outrole slews loads vdd} {
 # ---- constraints: bisection, the cells of a group side by side --------------------
 # A test is a proc that, given the trial values (one per cell), builds the
 # stimuli and judges pass/fail per cell.  Bisection runs a fixed number of
-# steps (spec char bisect_steps) from a bracket whose ends are checked first.
-proc zu::char::bisect {duts test pass_at fail_at what} {
-    set lo {}; set hi {}
-    foreach d $duts { lappend lo $fail_at; lappend hi $pass_at }
-    set ok_pass [{*}$test $hi]
-    set ok_fail [{*}$test $lo]
-    foreach d $duts p $ok_pass f $ok_fail {
-        if {!$p} { error "[dict get $d cell] $what: fails even at the easy end ($pass_at s) of the bracket" }
-        if {$f} { error "[dict get $d cell] $what: passes even at the hard end ($fail_at s) of the bracket" }
+# steps (spec char bisect_steps) from the bracket {fail_at pass_at}, whose
+# ends are checked first, and returns the passing end.
+#
+# What it costs, and why a hint changes only that.  Every step halves the
+# bracket at its middle, so the trial values of the whole run are fixed by
+# the bracket: the same steps, the same middles, whatever is known before.
+# hint (optional, one value a cell or "" for a cell without one) is where
+# each cell's answer is expected (zu::char::grid_hint: its neighbours' in
+# the table).  A window around it is checked first (its passing side must
+# pass, its failing side fail; widened, doubling, on a side the check
+# refutes, up to the bracket's own ends); then every step whose middle lies
+# outside every cell's window has its outcome known from the window's ends
+# (a constraint passes at every value on the passing side of one that
+# passes, the monotony a bisection stands on) and is not run.  A step that
+# is run runs every cell at the same middle as without a hint, in the same
+# transient, so its results are the same numbers, and where pass and fail
+# are monotone in the value the answer is the same value; only the number
+# of transients changes (spec char hint_window: the window's first
+# half-width).  Checks that contradict monotony (a pass on the failing side
+# of a fail) send the run back to the bracket's ends and every step.
+proc zu::char::bisect {duts test pass_at fail_at what {hint {}}} {
+    set n [llength $duts]
+    set sgn [expr {$pass_at > $fail_at ? 1.0 : -1.0}]
+    # per cell: the value known to pass nearest the failing side (P) and the
+    # value known to fail nearest the passing side (F); "" while unknown
+    set P [lrepeat $n {}]; set F [lrepeat $n {}]
+    if {[llength $hint] != $n || [lsearch -not -exact $hint {}] < 0} {
+        set hint [lrepeat $n {}]
     }
+    # the window's two sides for each cell with a hint, the bracket's ends
+    # for one without (the checks of a run without hints)
+    set w0 [zu::char::opt hint_window]
+    set wp {}; set wf {}; set width {}
+    foreach h $hint {
+        if {$h eq ""} {
+            lappend wp $pass_at; lappend wf $fail_at; lappend width {}
+        } else {
+            lappend wp [zu::char::clamp [expr {$h + $sgn * $w0}] $fail_at $pass_at]
+            lappend wf [zu::char::clamp [expr {$h - $sgn * $w0}] $fail_at $pass_at]
+            lappend width $w0
+        }
+    }
+    set tries [list $wp $wf]
+    while {[llength $tries]} {
+        set vals [lindex $tries 0]; set tries [lrange $tries 1 end]
+        set ok [{*}$test $vals]
+        set next {}; set more 0
+        foreach k [zu::char::range $n] {
+            set v [lindex $vals $k]; set p [lindex $ok $k]
+            zu::char::known P F $k $v $p $sgn
+        }
+        # a side still unknown: widen the window that way (doubling), at
+        # most to the bracket's end, which must then pass (fail)
+        if {![llength $tries]} {
+            set vals {}
+            foreach k [zu::char::range $n] {
+                set d [lindex $duts $k]
+                set p [lindex $P $k]; set f [lindex $F $k]
+                if {$p ne "" && $f ne ""} { lappend vals $p; continue }
+                set more 1
+                if {$p eq "" && $f == $pass_at} { error "[dict get $d cell] $what: fails even at the easy end ($pass_at s) of the bracket" }
+                if {$f eq "" && $p == $fail_at} { error "[dict get $d cell] $what: passes even at the hard end ($fail_at s) of the bracket" }
+                set w [expr {2 * [lindex $width $k]}]
+                lset width $k $w
+                if {$p eq ""} {
+                    lappend vals [zu::char::clamp [expr {$f + $sgn * $w}] $fail_at $pass_at]
+                } else {
+                    lappend vals [zu::char::clamp [expr {$p - $sgn * $w}] $fail_at $pass_at]
+                }
+            }
+            if {$more} { lappend tries $vals }
+        }
+    }
+    # a cell that passed on the failing side of a value it failed at is not
+    # the monotony the skipped steps rely on: every cell back to the bracket's
+    # own ends, checked, and every step run, as without a hint
+    foreach p $P f $F {
+        if {$sgn * ($p - $f) < 0} {
+            set P [lrepeat $n {}]; set F [lrepeat $n {}]
+            foreach k [zu::char::range $n] v [{*}$test [lrepeat $n $pass_at]] { zu::char::known P F $k $pass_at $v $sgn }
+            foreach k [zu::char::range $n] v [{*}$test [lrepeat $n $fail_at]] { zu::char::known P F $k $fail_at $v $sgn }
+            foreach d $duts p $P f $F {
+                if {$p ne $pass_at} { error "[dict get $d cell] $what: fails even at the easy end ($pass_at s) of the bracket" }
+                if {$f ne $fail_at} { error "[dict get $d cell] $what: passes even at the hard end ($fail_at s) of the bracket" }
+            }
+            break
+        }
+    }
+    set lo [lrepeat $n $fail_at]; set hi [lrepeat $n $pass_at]
     for {set i 0} {$i < [zu::char::opt bisect_steps]} {incr i} {
         set mid {}
         foreach a $lo b $hi { lappend mid [expr {($a + $b) / 2.0}] }
-        set ok [{*}$test $mid]
+        # the outcome each cell's middle has by the known values, "" if none
+        set ok {}; set run 0
+        foreach m $mid p $P f $F {
+            if {$sgn * ($m - $p) >= 0} { lappend ok 1 } elseif {$sgn * ($f - $m) >= 0} { lappend ok 0 } else { lappend ok {}; set run 1 }
+        }
+        if {$run} {
+            set ok [{*}$test $mid]
+            foreach k [zu::char::range $n] { zu::char::known P F $k [lindex $mid $k] [lindex $ok $k] $sgn }
+        }
         set nlo {}; set nhi {}
         foreach a $lo b $hi m $mid p $ok {
             if {$p} { lappend nlo $a; lappend nhi $m } else { lappend nlo $m; lappend nhi $b }
@@ -460,6 +614,40 @@ proc zu::char::bisect {duts test pass_at fail_at what} {
     }
     # the passing end: the constraint that is known to hold
     return $hi
+}
+
+# Note cell k's outcome p (1 pass, 0 fail) at value v in the known values
+# (the variables named P and F of the caller, see zu::char::bisect).
+proc zu::char::known {Pvar Fvar k v p sgn} {
+    upvar 1 $Pvar P $Fvar F
+    if {$p} {
+        if {[lindex $P $k] eq "" || $sgn * ([lindex $P $k] - $v) > 0} { lset P $k $v }
+    } else {
+        if {[lindex $F $k] eq "" || $sgn * ($v - [lindex $F $k]) > 0} { lset F $k $v }
+    }
+}
+
+proc zu::char::clamp {v a b} {
+    set lo [expr {min($a, $b)}]; set hi [expr {max($a, $b)}]
+    return [expr {$v < $lo ? $lo : ($v > $hi ? $hi : $v)}]
+}
+
+# Where a table point's answer is expected, from the answers before it in
+# the same table (each a list with a value a cell): tbl the rows done, row
+# the current row so far.  The point above-left's two neighbours carried
+# over (a plane through three points), or along the row or the column
+# where there is no such corner, or the only neighbour; "" for the first
+# point.  A hint changes no answer (zu::char::bisect), only what it costs.
+proc zu::char::grid_hint {tbl row} {
+    set i [llength $tbl]; set j [llength $row]
+    if {$i == 0 && $j == 0} { return {} }
+    if {$i > 0 && $j > 0} {
+        set a [lindex $row end]; set b [lindex $tbl end $j]; set c [lindex $tbl end [expr {$j - 1}]]
+        return [lmap x $a y $b z $c {expr {$x + $y - $z}}]
+    }
+    if {$i == 0} { set line $row } else { set line [lmap r $tbl {lindex $r 0}] }
+    if {[llength $line] == 1} { return [lindex $line 0] }
+    return [lmap x [lindex $line end] y [lindex $line end-1] {expr {2 * $x - $y}}]
 }
 
 # ---- minimum pulse width, the cells of a group side by side ----------------------
@@ -667,6 +855,8 @@ proc zu::char::grid {kitlib peer delay_arc {constraint_arc {}}} {
 # result> transients n seconds s}.
 proc zu::char::group_job {corner dir g} {
     variable nsim
+    variable cost {}
+    variable model_loads {loads 0 seconds 0.0}
     set ::zu::char::corner $corner
     set vdd [zu::spec::corner $corner vdd]
     set t0 [clock milliseconds]
@@ -686,7 +876,8 @@ proc zu::char::group_job {corner dir g} {
     } finally {
         zu::spice::close_session $S
     }
-    return [dict create res $res transients $nsim seconds [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    return [dict create res $res transients $nsim seconds [expr {([clock milliseconds] - $t0) / 1000.0}] \
+        cost $cost model_loads $model_loads]
 }
 
 # Model set v of a corner's calibration for one group, in run folder dir;
@@ -694,13 +885,16 @@ proc zu::char::group_job {corner dir g} {
 # {grids <one list of coarse-grid points a cell> transients n seconds s}.
 proc zu::char::scale_job {corner dir g res v} {
     variable nsim
+    variable cost {}
+    variable model_loads {loads 0 seconds 0.0}
     set ::zu::char::corner $corner
     set vdd [zu::spec::corner $corner vdd]
     set models [dict get [zu::spec::corner $corner] scale $v]
     set t0 [clock milliseconds]
     set nsim 0
     set grids [zu::char::scale::run $dir $corner $g $res $v $models $vdd]
-    return [dict create grids $grids transients $nsim seconds [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    return [dict create grids $grids transients $nsim seconds [expr {([clock milliseconds] - $t0) / 1000.0}] \
+        cost $cost model_loads $model_loads]
 }
 
 # The corner's results from its jobs' (jobs: job name -> what the job
@@ -719,6 +913,7 @@ proc zu::char::assemble {corner groups jobs} {
         set gd [dict get $res group]
         dict set gd transients [dict get $j transients]
         dict set gd seconds [dict get $j seconds]
+        foreach k {cost model_loads} { if {[dict exists $j $k]} { dict set gd $k [dict get $j $k] } }
         dict set gd kind [dict get $g kind]
         dict set gd members [lmap d [dict get $g duts] {dict get $d cell}]
         dict set gdata $name $gd
@@ -737,13 +932,16 @@ proc zu::char::assemble {corner groups jobs} {
         foreach g $groups {
             set name [dict get $g name]
             set grids {}
+            set ccost [dict create cost {} model_loads {loads 0 seconds 0.0}]
             dict for {v models} [dict get $c scale] {
                 set j [dict get $jobs $name@$v]
                 dict set grids $v [dict get $j grids]
                 incr n [dict get $j transients]
                 set secs [expr {$secs + [dict get $j seconds]}]
+                set ccost [zu::char::cost_add $ccost $j]
             }
             dict set gdata $name scaled [dict get $c scale]
+            dict set gdata $name calibration_cost $ccost
             foreach d [dict get $g duts] r [zu::char::scale::rescale [dict get $raw $name] $grids] {
                 dict set cells [dict get $d cell] grid [dict get $r grid]
             }
@@ -783,6 +981,10 @@ proc zu::char::summary {corner out wall} {
     set lines [list $out [format "zu::char %s: %d transients in %.1f s in all" $corner [dict get $data transients] $wall]]
     dict for {n gd} [dict get $data groups] {
         lappend lines [format "  group %-10s (%s, %s): %d transients, %.1f s" $n [dict get $gd kind] [join [dict get $gd members] { beside }] [dict get $gd transients] [dict get $gd seconds]]
+        lappend lines {*}[zu::char::cost_lines $gd "    "]
+        if {[dict exists $gd calibration_cost]} {
+            lappend lines "    its calibration by model ratios:" {*}[zu::char::cost_lines [dict get $gd calibration_cost] "      "]
+        }
         if {[dict exists $gd calibration_transients]} {
             lappend lines [format "  calibration by model ratios, every group: %d transients, %.1f s" [dict get $gd calibration_transients] [dict get $gd calibration_seconds]]
         }

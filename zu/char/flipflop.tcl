@@ -143,7 +143,7 @@ proc zu::char::flipflop::characterize {S group kitlib vdd} {
         foreach sclk $cslews {
             set row {}
             foreach sc $cslews {
-                lappend row [zu::char::flipflop::constraint $S $group $kind $v $sclk $sc $slew0 $cload $vdd $degrade]
+                lappend row [zu::char::flipflop::constraint $S $group $kind $v $sclk $sc $slew0 $cload $vdd $degrade [zu::char::grid_hint $tbl $row]]
             }
             lappend tbl $row
         }
@@ -249,7 +249,7 @@ proc zu::char::flipflop::test {S group kind v slew_clk slew_c slew0 cload vdd re
 # has the two edges' ramps apart the other way (hold and removal further
 # by hold_fail_extra: a D edge that ends just before CLK's starts may still
 # be on its way through the master; recovery at far the other way).
-proc zu::char::flipflop::constraint {S group kind v slew_clk slew_c slew0 cload vdd degrade} {
+proc zu::char::flipflop::constraint {S group kind v slew_clk slew_c slew0 cload vdd degrade {hint {}}} {
     set duts [dict get $group duts]
     set n [llength $duts]
     set rk [zu::char::ramp $slew_clk]; set rc [zu::char::ramp $slew_c]
@@ -274,7 +274,7 @@ proc zu::char::flipflop::constraint {S group kind v slew_clk slew_c slew0 cload 
         set fail_at [expr {-($rk + $rc) - [zu::char::opt hold_fail_extra] - [zu::char::opt bracket_margin]}]
     }
     set test [list zu::char::flipflop::test $S $group $kind $v $slew_clk $slew_c $slew0 $cload $vdd $refs $degrade]
-    return [zu::char::bisect $duts $test $far $fail_at $what]
+    return [zu::char::bisect $duts $test $far $fail_at $what $hint]
 }
 
 # ---- minimum pulse widths -----------------------------------------------------------

@@ -98,7 +98,7 @@ proc zu::char::latch::characterize {S group kitlib vdd} {
         foreach sen $cslews {
             set row {}
             foreach sc $cslews {
-                set r [zu::char::latch::constraint $S $group $kind $v $sen $sc $slew0 $cload $vdd $degrade]
+                set r [zu::char::latch::constraint $S $group $kind $v $sen $sc $slew0 $cload $vdd $degrade [zu::char::grid_hint $tbl $row]]
                 lappend row [dict get $r values]
             }
             lappend tbl $row
@@ -190,8 +190,9 @@ proc zu::char::latch::hold_meas {v vdd s tstop} {
 }
 
 # One constraint value per cell: kind setup|hold|recovery|removal, constrained
-# edge v, slews of EN (related) and of the constrained pin.
-proc zu::char::latch::constraint {S group kind v slew_en slew_c slew0 cload vdd degrade} {
+# edge v, slews of EN (related) and of the constrained pin; hint: where each
+# cell's value is expected (zu::char::bisect: it changes no value).
+proc zu::char::latch::constraint {S group kind v slew_en slew_c slew0 cload vdd degrade {hint {}}} {
     set duts [dict get $group duts]
     set ren [zu::char::ramp $slew_en]
     set rc [zu::char::ramp $slew_c]
@@ -211,14 +212,14 @@ proc zu::char::latch::constraint {S group kind v slew_en slew_c slew0 cload vdd 
         set maxd 0; foreach x $refd { set maxd [expr {max($maxd, $x)}] }
         set pass_at [expr {$ren + $rc + 2 * $maxd + [zu::char::opt bracket_margin]}]
         set fail_at [expr {-($ren + $rc) - [zu::char::opt bracket_margin]}]
-        set res [zu::char::bisect $duts $test $pass_at $fail_at $what]
+        set res [zu::char::bisect $duts $test $pass_at $fail_at $what $hint]
         return [list values $res reference $refd]
     }
     # hold/removal: the closing must be done before the edge to pass
     set test [list zu::char::latch::hold_test $S $group $kind $v $slew_en $slew_c $slew0 $cload $vdd]
     set pass_at [expr {$ren + $rc + [zu::char::opt bracket_margin]}]
     set fail_at [expr {-($ren + $rc) - [zu::char::opt hold_fail_extra] - [zu::char::opt bracket_margin]}]
-    set res [zu::char::bisect $duts $test $pass_at $fail_at $what]
+    set res [zu::char::bisect $duts $test $pass_at $fail_at $what $hint]
     return [list values $res reference {}]
 }
 

@@ -147,7 +147,29 @@ takes (KIT-NOTES, "ngspice", gives the load times of both model libraries
 and of such a cut-down one; no run in this repository measures them).  The
 small library files are written at run time under
 `${XDG_CACHE_HOME:-~/.cache}/zuloom/models`, never in the repository.
-`make char` prints the transients each group ran and the time it took.
+`make char` prints the transients each group ran and the time it took,
+and each group's cost by phase: its model loads, and the transients and
+ngspice seconds of its delay grid, its constraints' bisections and their
+references, its pulse widths, its leakage and (ss, ff) its calibration's
+model ratios (`zu::char::phase`).
+
+A constraint's bisection halves a fixed bracket `bisect_steps` times
+(`spec.tcl`, `char`), so its trial values are fixed before it starts;
+`zu::char::bisect` takes where each cell's answer is expected from the
+table's earlier points (`zu::char::grid_hint`), checks a window around it,
+and does not run the steps whose outcome those checks already decide.
+Every step it runs is the same transient as before, so the answer is the
+same wherever pass and fail are monotone in the value (a window check
+that contradicts monotony sends the run back to every step):
+`tests/unit_bisect.test` on tests that need no simulator, and the
+rebuilt Liberty of every corner against the committed one
+(`tests/cell_rebuild_lib.test`).
+
+`make bench-char CORNER=tt REF=<commit>` (`zu/char/bench.tcl`) runs a
+corner on one core with this tree's characterizer and, side by side, with
+the one of a reference commit, and writes `reports/bench_char_<corner>.txt`:
+each group's transients and seconds in both, their ratio, and whether the
+two Liberty files hold the same figures.
 
 ## cfglat_1 beside the kit's dlrtp_1
 
