@@ -169,7 +169,16 @@ rebuilt Liberty of every corner against the committed one
 corner on one core with this tree's characterizer and, side by side, with
 the one of a reference commit, and writes `reports/bench_char_<corner>.txt`:
 each group's transients and seconds in both, their ratio, and whether the
-two Liberty files hold the same figures.
+two Liberty files hold the same figures.  Against 21e6633 (the
+characterizer before the window), the committed reports give: tt 2823 to
+2358 transients, 804.6 to 702.2 s (ratio 1.15); ss 2985 to 2674, 1232.6 to
+1141.5 s (1.08); ff 2985 to 2503, 980.7 to 882.5 s (1.11); the Liberty
+byte-identical at each corner (`reports/bench_char_tt.txt`, `_ss`, `_ff`,
+each run on one core with the reference beside it).  Where the rest goes,
+by the same reports: at tt the constraints' bisections take 136, 64 and
+220 s of ngspice in cfglat_1's, clkgate_1's and dfrtp_1's groups, their
+delay grids 51, 41 and 110 s (49 transients each, 1 to 2.2 s a
+transient).
 
 ## cfglat_1 beside the kit's dlrtp_1
 
