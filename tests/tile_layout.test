@@ -236,6 +236,15 @@ proc tl_copy_sound {src before out} {
 }
 proc tl_stamp {src} { list [file size $src] [file mtime $src] }
 
+foreach v [dict keys $tl_runs] {
+    test tile-layout-$v-as-placed "[tl_name $v]: the routed DEF holds exactly the placement zu::tile_place makes (every instance and pin): OpenROAD moved nothing" -body {
+        set p [zu::tile_place [tl_t $v]]
+        set got [zu::tile_def_place [tl_file $v route routed.def] $tl_lef]
+        list [expr {[lsort [dict get $got insts]] eq [lsort [dict get $p insts]]}] [expr {[lsort [dict get $got pins]] eq [lsort [dict get $p pins]]}] \
+            [dict get $got sites] [dict get $got rows] [expr {[dict get $p sites] == [dict get $got sites] && [dict get $p rows] == [dict get $got rows]}]
+    } -match glob -result {1 1 * * 1}
+}
+
 test tile-layout-damage-cut "a wire of the LUT select net lutin_0 cut (spec tile): LVS fails, netgen naming lutin_0, the devices the same" -body {
     set v l4_t4
     set d [tl_damage_dir $v cut]
@@ -413,6 +422,29 @@ test tile-layout-garbled-def-count "a DEF whose COMPONENTS count is one more tha
     set f [zu::so_spit [file join $tl_scratch count.def] [string map [list $line "\nCOMPONENTS [expr {$nc + 1}] ;"] $text]]
     list [catch {zu::tile_def_place $f $tl_lef} e] $e
 } -match glob -result {1 {*COMPONENTS says * read}}
+
+# The route's figures are its last iteration's and its last time line's,
+# not the largest or the least: a log with two iterations on unequal counts,
+# in both orders, gives the later one each time.
+proc tl_route_log {viols times} {
+    set t ""
+    foreach v $viols s $times {
+        append t "\[INFO DRT-0199\]   Number of violations = $v.\n"
+        append t "\[INFO DRT-0267\] cpu time = 00:00:01, elapsed time = 00:00:[format %02d $s], memory = 1.00 (MB), peak = 1.00 (MB)\n"
+    }
+    append t "Total wire length = 100 um.\n"
+    foreach l {li1 met1 met2 met3 met4 met5} { append t "Total wire length on LAYER $l = 20 um.\n" }
+    append t "Total number of vias = 7.\n"
+    return [zu::so_spit [file join $::tl_scratch order.log] $t]
+}
+test tile-layout-route-figures-last "router DRC and time are the last iteration's: counts 3 then 0 give 0, 0 then 3 give 3; times 5 then 40 give 40, 40 then 5 give 5" -body {
+    set out {}
+    foreach {v s} {{3 0} {5 40} {0 3} {40 5}} {
+        set f [zu::tile_route_figures [tl_route_log $v $s]]
+        lappend out [dict get $f router_drc] [dict get $f route_s] [dict get $f iterations]
+    }
+    set out
+} -result {0 40 2 3 5 2}
 
 test tile-layout-garbled-log "a route log without its \"Total wire length\" lines (the detailed route cut short) is an error; so is one without the router's violations" -body {
     set text [zu::so_slurp [tl_file l3_t2 route route.log]]

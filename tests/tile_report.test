@@ -110,6 +110,26 @@ test tile-report-failed-garbled "a summary without a gate's verdict is an error,
     catch {zu::tile_layout_failed [dict create runs [dict create kit $s]]}
 } -result 1
 
+test tile-report-kit-tracks "the tile's kit track set is the platform's make_tracks, layer by layer, and the row template's pitches" -body {
+    set f [file join $::env(FLOW_HOME) platforms sky130hd make_tracks.tcl]
+    set plat [dict create]
+    foreach {- l xo xp yo yp} [regexp -all -inline -line {^make_tracks (\S+) -x_offset (\S+) -x_pitch (\S+) -y_offset (\S+) -y_pitch (\S+)} [zu::so_slurp $f]] {
+        dict set plat $l [list $xo $xp $yo $yp]
+    }
+    set kit [zu::tile_tracks kit]
+    set out {}
+    if {[lsort [dict keys $plat]] ne [lsort [dict keys $kit]]} { lappend out "layers: platform [dict keys $plat], kit [dict keys $kit]" }
+    dict for {l v} $kit {
+        if {![dict exists $plat $l]} continue
+        foreach a $v b [dict get $plat $l] { if {abs($a - $b) > 1e-9} { lappend out "$l: kit {$v}, platform {[dict get $plat $l]}" } }
+    }
+    if {abs([lindex [dict get $kit met1] 3] - $zu::tpl::met1_pitch) > 1e-9 || abs([lindex [dict get $kit met2] 1] - $zu::tpl::met2_pitch) > 1e-9} {
+        lappend out "met1/met2 pitches differ from the row template's"
+    }
+    if {abs([zu::tile_track_ratio kit] - [dict get [zu::tpl::track_ratio] ratio]) > 1e-9} { lappend out "ratio differs from zu::tpl::track_ratio" }
+    set out
+} -result {}
+
 test tile-report-track-ratio-row "reports/unmet.txt's track-ratio row names what both track sets gave in the tile" -body {
     set row [lsearch -inline -glob [split [zu::so_slurp [file join $zu::root reports unmet.txt]] \n] {template track-ratio *}]
     list [regexp {tile} $row] [regexp {1to1|1:1} $row] [regexp {reports/tile_clb.txt} $row]

@@ -241,15 +241,7 @@ proc zu::block_signoff {d} {
     }
 
     # DRC: Magic drc(full), flat; KLayout's deck.
-    set m [zu::block_drc_magic [dict get $p gds] $name [file join $so drc]]
-    set mbad {}
-    if {[catch {zu::signoff_drc_verdict "magic drc(full)" [dict get $m count]} e]} { lappend mbad $e }
-    dict set sum drc_magic [dict create count [dict get $m count] rules [lmap rb [dict get $m rules] {lindex $rb 0}] faults $mbad pass [expr {![llength $mbad]}]]
-    set k [zu::klayout_drc [dict get $p gds] $name [file join $so drc $name.lyrdb]]
-    set kbad {}
-    if {[catch {zu::signoff_klayout_verdict "klayout sky130A_mr.drc" [dict get $k count] [dict get $k categories]} e]} { lappend kbad $e }
-    dict set sum drc_klayout [dict create count [dict get $k count] categories [dict get $k categories] \
-        rules [lsort -unique [lmap it [dict get $k items] {lindex $it 0}]] faults $kbad pass [expr {![llength $kbad]}]]
+    set sum [dict merge $sum [zu::signoff_drc_gates [dict get $p gds] $name [file join $so drc]]]
 
     # LVS.
     set lv [file join $so lvs]

@@ -19,16 +19,6 @@ proc zu::tile_damage_header {src what} {
     return "# DELIBERATE TEST BUG (zu/fabric/tiledamage.tcl): a damaged copy of\n# $src\n# for tests/tile_layout.test: $what.\n# Never a build output.\n"
 }
 
-# A DEF's lines, and the index range {first last} of the lines of section
-# sec (COMPONENTS, NETS, ...), from its head line to its END line.  An
-# error when either is missing.
-proc zu::tile_def_section {lines sec path} {
-    set a [lsearch -regexp $lines "^$sec \\d+ ;"]
-    set b [lsearch -exact $lines "END $sec"]
-    if {$a < 0 || $b < $a} { error "$path: no $sec section" }
-    return [list $a $b]
-}
-
 # The statements (one a net) of a NETS section: {first last} line indices
 # of each, keyed by net name.
 proc zu::tile_def_nets {lines range} {
@@ -180,12 +170,12 @@ proc zu::tile_damage_move_pin {p port} {
         lassign $pin n layer x1 y1 x2 y2
         if {$n eq $port && $moved eq ""} {
             if {abs($x1) < 1e-6 || abs($x2 - $W) < 1e-6} {
-                set d [zu::tile_lay met3_pitch]
+                set d [lindex [zu::tile_track met3] 1]
                 if {($y1 + $y2) / 2.0 > $H / 2.0} { set d -$d }
                 set y1 [zu::tile_snap [expr {$y1 + $d}]]; set y2 [zu::tile_snap [expr {$y2 + $d}]]
                 set moved "$port moved $d um along y"
             } elseif {abs($y1) < 1e-6 || abs($y2 - $H) < 1e-6} {
-                set d [zu::tile_lay met2_pitch]
+                set d [lindex [zu::tile_track met2] 1]
                 if {($x1 + $x2) / 2.0 > $W / 2.0} { set d -$d }
                 set x1 [zu::tile_snap [expr {$x1 + $d}]]; set x2 [zu::tile_snap [expr {$x2 + $d}]]
                 set moved "$port moved $d um along x"

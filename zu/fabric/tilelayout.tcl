@@ -74,17 +74,30 @@ proc zu::tile_mg_pair {gds name how w h top labels} {
 
 # ---------------------------------------------------------------- the routed DEF read back
 
+# A DEF's lines, and the index range {first last} of the lines of section
+# sec (COMPONENTS, PINS, NETS, ...), from its head line to its END line.
+# An error when either is missing.
+proc zu::tile_def_section {lines sec path} {
+    set a [lsearch -regexp $lines "^$sec \\d+ ;"]
+    set b [lsearch -exact $lines "END $sec"]
+    if {$a < 0 || $b < $a} { error "$path: no $sec section" }
+    return [list $a $b]
+}
+
 # The placement a routed DEF holds, in zu::tile_place's form (insts, pins,
 # sites, rows, width, height), for zu::tile_place_faults: what was built,
 # not what was asked for.  lef: the library LEF (cell widths).
 proc zu::tile_def_place {def lef} {
     set text [zu::so_slurp $def]
+    set lines [split $text \n]
     set site [dict get $zu::spec::row site]; set rh [dict get $zu::spec::row height]
     if {![regexp {UNITS DISTANCE MICRONS (\d+)} $text -> dbu]} { error "$def: no UNITS DISTANCE MICRONS" }
     if {![regexp {DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)} $text -> x0 y0 x1 y1]} { error "$def: no DIEAREA rectangle" }
     if {$x0 != 0 || $y0 != 0} { error "$def: the die does not start at 0 0" }
     set W [expr {double($x1) / $dbu}]; set H [expr {double($y1) / $dbu}]
-    if {![regexp {\nCOMPONENTS (\d+) ;(.*?)\nEND COMPONENTS} $text -> ncomp comps]} { error "$def: no COMPONENTS section" }
+    lassign [zu::tile_def_section $lines COMPONENTS $def] a b
+    regexp {^COMPONENTS (\d+) ;} [lindex $lines $a] -> ncomp
+    set comps [join [lrange $lines [expr {$a + 1}] [expr {$b - 1}]] \n]
     set insts {}
     foreach st [split [string map {";" "\x01"} $comps] "\x01"] {
         set st [string trim $st]
@@ -101,20 +114,20 @@ proc zu::tile_def_place {def lef} {
     }
     if {[llength $insts] != $ncomp} { error "$def: COMPONENTS says $ncomp, [llength $insts] read" }
     set pins {}
-    if {[regexp {\nPINS (\d+) ;(.*?)\nEND PINS} $text -> npins ptext]} {
-        foreach st [split [string map {";" "\x01"} $ptext] "\x01"] {
-            set st [string trim $st]
-            if {$st eq "" || ![regexp {^- (\S+)} $st -> port]} continue
-            if {[regexp {USE (POWER|GROUND)} $st]} continue
-            if {![regexp {LAYER (\S+) \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \).*\+ (?:FIXED|PLACED) \( (-?\d+) (-?\d+) \) (\S+)} $st -> layer a b c d px py po]} {
-                error "$def: pin $port does not read as one placed rectangle"
-            }
-            if {$po ne "N"} { error "$def: pin $port in orientation $po (only N is read)" }
-            lappend pins [list [string map {\\ ""} $port] $layer \
-                [zu::tile_snap [expr {double($px + $a) / $dbu}]] [zu::tile_snap [expr {double($py + $b) / $dbu}]] \
-                [zu::tile_snap [expr {double($px + $c) / $dbu}]] [zu::tile_snap [expr {double($py + $d) / $dbu}]]]
+    lassign [zu::tile_def_section $lines PINS $def] a b
+    set ptext [join [lrange $lines [expr {$a + 1}] [expr {$b - 1}]] \n]
+    foreach st [split [string map {";" "\x01"} $ptext] "\x01"] {
+        set st [string trim $st]
+        if {$st eq "" || ![regexp {^- (\S+)} $st -> port]} continue
+        if {[regexp {USE (POWER|GROUND)} $st]} continue
+        if {![regexp {LAYER (\S+) \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \).*\+ (?:FIXED|PLACED) \( (-?\d+) (-?\d+) \) (\S+)} $st -> layer x1 y1 x2 y2 px py po]} {
+            error "$def: pin $port does not read as one placed rectangle"
         }
-    } else { error "$def: no PINS section" }
+        if {$po ne "N"} { error "$def: pin $port in orientation $po (only N is read)" }
+        lappend pins [list [string map {\\ ""} $port] $layer \
+            [zu::tile_snap [expr {double($px + $x1) / $dbu}]] [zu::tile_snap [expr {double($py + $y1) / $dbu}]] \
+            [zu::tile_snap [expr {double($px + $x2) / $dbu}]] [zu::tile_snap [expr {double($py + $y2) / $dbu}]]]
+    }
     set S [expr {round($W / $site)}]; set N [expr {round($H / $rh)}]
     return [dict create site $site row_h $rh sites $S rows $N width [zu::tile_snap $W] height [zu::tile_snap $H] \
         insts $insts pins $pins lef $lef]
@@ -269,17 +282,8 @@ proc zu::tile_layout_run {t set {o {}}} {
 # order too) of one layout against its reference netlist.  Returns dict
 # drc_magic, drc_klayout, lvs: each with its numbers, faults and pass.
 proc zu::tile_layout_checks {gds top ref dir} {
-    set r [dict create]
     file mkdir $dir
-    set m [zu::block_drc_magic $gds $top [file join $dir drc]]
-    set bad {}
-    if {[catch {zu::signoff_drc_verdict "magic drc(full)" [dict get $m count]} e]} { lappend bad $e }
-    dict set r drc_magic [dict create count [dict get $m count] rules [lsort -unique [lmap rb [dict get $m rules] {lindex $rb 0}]] faults $bad pass [expr {![llength $bad]}]]
-    set k [zu::klayout_drc $gds $top [file join $dir drc $top.lyrdb]]
-    set bad {}
-    if {[catch {zu::signoff_klayout_verdict "klayout sky130A_mr.drc" [dict get $k count] [dict get $k categories]} e]} { lappend bad $e }
-    dict set r drc_klayout [dict create count [dict get $k count] categories [dict get $k categories] \
-        rules [lsort -unique [lmap it [dict get $k items] {lindex $it 0}]] faults $bad pass [expr {![llength $bad]}]]
+    set r [zu::signoff_drc_gates $gds $top [file join $dir drc]]
     set l [zu::signoff_lvs $gds $top $ref [file join $dir lvs]]
     dict set r lvs [dict create result [dict get $l result] port_order [dict get $l port_order] \
         faults [expr {[dict get $l pass] ? {} : [list "netgen: [dict get $l result]"]}] pass [dict get $l pass] report [dict get $l report]]

@@ -18,8 +18,9 @@
 #
 # Why the taps sit where they do: the kit's latch-up rules (LU.2, LU.3 in
 # Magic's drc(full)) want every diffusion within 15 um of a tap of its own
-# well band, and a band is shared by two flipped rows.  Slots are at most
-# tap_pitch apart and each edge slot within tap_edge of its edge; inner rows
+# well band, and a band is shared by two flipped rows.  The floorplan names
+# the slots (zu::tilegen::<kind>_floor); zu::tile_tap_faults holds them at
+# most tap_step apart and each edge slot within tap_edge of its edge; inner rows
 # take every other slot (a checkerboard: the two rows of a band together
 # tap every slot), the bottom and top rows every slot (their outer band has
 # no second row).  With slots more than 15 um apart, every tap is needed:
@@ -32,7 +33,6 @@ namespace eval zu {
         fill      {sky130_fd_sc_hd__fill_8 8 sky130_fd_sc_hd__fill_4 4 sky130_fd_sc_hd__fill_2 2 sky130_fd_sc_hd__fill_1 1}
         tap_step_um 29.0  tap_edge_um 13.0
         strap_w 1.6  strap_space 1.7  stripe_w 0.3
-        met2_x0 0.23 met2_pitch 0.46  met3_y0 0.34 met3_pitch 0.68  met4_x0 0.46 met4_pitch 0.92
         pin_depth 0.5
     }
 }
@@ -57,22 +57,6 @@ proc zu::tile_sites_of {um site what} {
     set n [expr {round($um / $site)}]
     if {abs($n * $site - $um) > 1e-4} { error "$what is $um um wide, not a whole number of $site um sites" }
     return $n
-}
-
-# Tap slots for a row of S sites when the floorplan names none: the fewest
-# evenly spread slots with the edge ones within tap_edge and neighbours
-# within tap_step.
-proc zu::tile_tap_slots {S} {
-    set site [dict get $zu::spec::row site]
-    set edge [expr {int([zu::tile_lay tap_edge_um] / $site)}]
-    set pitch [expr {int([zu::tile_lay tap_step_um] / $site)}]
-    set span [expr {$S - 1 - 2 * $edge}]
-    set n [expr {$span <= 0 ? 1 : int(ceil(double($span) / $pitch)) + 1}]
-    if {$n == 1} { return [list [expr {$S / 2}]] }
-    set step [expr {double($S - 1 - 2 * $edge) / ($n - 1)}]
-    set slots {}
-    for {set k 0} {$k < $n} {incr k} { lappend slots [expr {$edge + int(round($k * $step))}] }
-    return $slots
 }
 
 # Faults of a row's tap slots: an edge slot further than tap_edge from its
@@ -173,27 +157,25 @@ proc zu::tile_place {t {lef {}}} {
         foreach it $line { incr s [dict get $widths [lindex $it 1]] }
         set need [expr {max($need, $s)}]
     }
-    # the tap slots: where the floorplan puts them (just before or after an
-    # instance of its first row: {before INST}, {after INST}), else spread
-    # evenly
-    set anchors [expr {[dict exists $fl taps] ? [dict get $fl taps] : {}}]
+    # the tap slots, where the floorplan puts them: just before or after an
+    # instance of its first row ({before INST}, {after INST}), each slot
+    # shifting the ones after it by a site
+    if {![dict exists $fl taps] || ![llength [dict get $fl taps]]} { error "floorplan of [dict get $t name] names no tap slot" }
+    set anchors [dict get $fl taps]
     set S [expr {$need + [llength $anchors] + 2}]
     set slots {}
-    if {[llength $anchors]} {
-        set first [zu::tile_pack_row 0 [lindex $lines 0] $widths {} [expr {4 * $S}] {}]
-        set k 0
-        foreach a $anchors {
-            lassign $a how inst
-            if {$how ni {before after} || ![dict exists $first $inst]} { error "floorplan of [dict get $t name]: tap anchor '$a' is not {before|after INST} of an instance of its first row" }
-            set x [dict get $first $inst]
-            if {$how eq "after"} { incr x [dict get $widths [dict get $cellof $inst]] }
-            lappend slots [expr {$x + $k}]
-            incr k
-        }
+    set first [zu::tile_pack_row 0 [lindex $lines 0] $widths {} [expr {4 * $S}] {}]
+    set k 0
+    foreach a $anchors {
+        lassign $a how inst
+        if {$how ni {before after} || ![dict exists $first $inst]} { error "floorplan of [dict get $t name]: tap anchor '$a' is not {before|after INST} of an instance of its first row" }
+        set x [dict get $first $inst]
+        if {$how eq "after"} { incr x [dict get $widths [dict get $cellof $inst]] }
+        lappend slots [expr {$x + $k}]
+        incr k
     }
     while 1 {
         if {$S % 2} { incr S }
-        if {![llength $anchors]} { set slots [zu::tile_tap_slots $S] }
         set placed [dict create]
         set ok 1
         set r 0
@@ -289,7 +271,7 @@ proc zu::tile_snap {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]]
 # s, met3 at e and w).
 proc zu::tile_edge_pin {p port e pos} {
     set W [dict get $p width]; set H [dict get $p height]
-    set d [zu::tile_lay pin_depth]
+    set d [zu::tile_snap [zu::tile_lay pin_depth]]
     switch -- $e {
         n { return [list $port met2 [zu::tile_snap [expr {$pos - 0.07}]] [zu::tile_snap [expr {$H - $d}]] [zu::tile_snap [expr {$pos + 0.07}]] $H] }
         s { return [list $port met2 [zu::tile_snap [expr {$pos - 0.07}]] 0.000 [zu::tile_snap [expr {$pos + 0.07}]] $d] }
@@ -305,12 +287,20 @@ proc zu::tile_stripe_pin {p port x} {
     return [list $port met4 [zu::tile_snap [expr {$x - $h}]] 0.000 [zu::tile_snap [expr {$x + $h}]] [dict get $p height]]
 }
 
+# A layer's routing track of the set the tile routes on
+# (zu::tile_track_sets, zu::tile_track_use): {offset pitch} across the
+# layer's direction (x for met2 and met4, y for met3).
+proc zu::tile_track {layer} {
+    lassign [dict get [zu::tile_tracks [dict get $zu::tile_track_use uses]] $layer] xo xp yo yp
+    return [expr {$layer in {met1 met3 met5} ? [list $yo $yp] : [list $xo $xp]}]
+}
+
 # The met2 track nearest x; the met3 track nearest y; the met4 track
 # nearest x that keeps clear of the power straps and of the stripes taken.
-proc zu::tile_met2_x {x} { set x0 [zu::tile_lay met2_x0]; set pt [zu::tile_lay met2_pitch]; return [zu::tile_snap [expr {$x0 + $pt * round(($x - $x0) / $pt)}]] }
-proc zu::tile_met3_y {y} { set y0 [zu::tile_lay met3_y0]; set pt [zu::tile_lay met3_pitch]; return [zu::tile_snap [expr {$y0 + $pt * round(($y - $y0) / $pt)}]] }
+proc zu::tile_met2_x {x} { lassign [zu::tile_track met2] x0 pt; return [zu::tile_snap [expr {$x0 + $pt * round(($x - $x0) / $pt)}]] }
+proc zu::tile_met3_y {y} { lassign [zu::tile_track met3] y0 pt; return [zu::tile_snap [expr {$y0 + $pt * round(($y - $y0) / $pt)}]] }
 proc zu::tile_met4_x {p x taken} {
-    set x0 [zu::tile_lay met4_x0]; set pt [zu::tile_lay met4_pitch]
+    lassign [zu::tile_track met4] x0 pt
     set hw [expr {[zu::tile_lay stripe_w] / 2.0}]
     set k0 [expr {round(($x - $x0) / $pt)}]
     foreach d {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6} {

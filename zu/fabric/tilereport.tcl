@@ -131,7 +131,7 @@ proc zu::tile_layout_report_text {t p runs timing} {
             [dict get $r wire] [dict get $r wire_met1] [dict get $r wire_met2] [dict get $r wire_met3] [dict get $r wire_met4] [dict get $r wire_met5] \
             [dict get $r vias] [dict get $r router_drc] [dict get $r iterations] \
             [dict get $sum tile drc_magic count] [dict get $sum tile drc_klayout count] \
-            [expr {[llength $rules] ? " (rules [join $rules {, }])" : ""}] [dict get $r route_s] [zu::tile_cores]]
+            [expr {[llength $rules] ? " (rules [join $rules {, }])" : ""}] [dict get $r route_s] [zu::num_cores]]
     }
     append s "  the tile uses $use: [zu::tile_track_why $runs]\n\n"
     set u [dict get $runs $use]
@@ -151,11 +151,6 @@ proc zu::tile_layout_report_text {t p runs timing} {
         if {[llength [dict get $st faults]]} { append s "    OpenSTA verdict: FAIL: [join [dict get $st faults] {; }]\n" }
     }
     return $s
-}
-
-# The cores the routes ran on.
-proc zu::tile_cores {} {
-    return [expr {[info exists ::env(NUM_CORES)] && $::env(NUM_CORES) ne "" ? $::env(NUM_CORES) : 2}]
 }
 
 # Why the tile uses its track set, with the two runs' figures.

@@ -47,9 +47,8 @@ proc zu::tile_track_ratio {set} {
 proc zu::tile_route_script {p verilog tracks dir} {
     set dbu 1000
     set W [dict get $p width]; set H [dict get $p height]
-    set cores [expr {[info exists ::env(NUM_CORES)] && $::env(NUM_CORES) ne "" ? $::env(NUM_CORES) : 2}]
     set s "# written by zu::tile_route_script (zu/fabric/tileroute.tcl); do not edit\n"
-    append s "set_thread_count $cores\n"
+    append s "set_thread_count [zu::num_cores]\n"
     foreach l [list [zu::kit techlef] [zu::kit hdlef] [dict get $p lef]] { append s "read_lef [list $l]\n" }
     append s "read_verilog [list $verilog]\nlink_design [dict get $p name]\n"
     append s "initialize_floorplan -die_area {0 0 $W $H} -core_area {0 0 $W $H} -site [dict get $zu::spec::row site_name]\n"

@@ -240,6 +240,23 @@ proc zu::signoff_klayout_verdict {what errors categories} {
 }
 
 # One line per rule of a Magic or KLayout result, for the report.
+# The two DRC gates of a laid-out block or tile: Magic drc(full) on the
+# flattened top cell (zu::block_drc_magic) and the kit's KLayout deck,
+# each as {count rules ... faults pass} under drc_magic and drc_klayout.
+proc zu::signoff_drc_gates {gds top dir} {
+    set m [zu::block_drc_magic $gds $top $dir]
+    set bad {}
+    if {[catch {zu::signoff_drc_verdict "magic drc(full)" [dict get $m count]} e]} { lappend bad $e }
+    set r [dict create drc_magic [dict create count [dict get $m count] \
+        rules [lsort -unique [lmap rb [dict get $m rules] {lindex $rb 0}]] faults $bad pass [expr {![llength $bad]}]]]
+    set k [zu::klayout_drc $gds $top [file join $dir $top.lyrdb]]
+    set bad {}
+    if {[catch {zu::signoff_klayout_verdict "klayout sky130A_mr.drc" [dict get $k count] [dict get $k categories]} e]} { lappend bad $e }
+    dict set r drc_klayout [dict create count [dict get $k count] categories [dict get $k categories] \
+        rules [lsort -unique [lmap it [dict get $k items] {lindex $it 0}]] faults $bad pass [expr {![llength $bad]}]]
+    return $r
+}
+
 proc zu::signoff_faults {kind r} {
     set out {}
     if {$kind eq "magic"} {
